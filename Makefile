@@ -1,0 +1,46 @@
+# glosar build and checks
+
+PYTHON ?= python3
+SIGNOFF ?= signoff
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+CONVERTER_RUN := build/signoff/glosar.sim.converter/spec/converter
+
+.PHONY: all cells converter endpoints test pytest signoff-run clean
+
+all: cells build/glosar_sar_cosim.vvp synth converter
+
+include mk/logic.mk
+
+# Generated DAC netlist, checked against its generator
+cells: cells/glosar_cdac.spice
+	@mkdir -p build/cells
+	$(PYTHON) scripts/gen_cdac.py build/cells/glosar_cdac.spice
+	cmp build/cells/glosar_cdac.spice cells/glosar_cdac.spice
+
+# Transistor converter on its eight levels at tt
+converter: build/glosar_sar_cosim.vvp
+	$(SIGNOFF) sim signoff/glosar.toml converter --corner tt
+	@cat $(CONVERTER_RUN)/tt/post.log
+
+# End points at +-1.19 V, recorded whatever they show
+endpoints: build/glosar_sar_cosim.vvp
+	@mkdir -p runs
+	-$(SIGNOFF) sim signoff/glosar.toml converter --corner tt,ff_hot > runs/endpoints.log 2>&1
+	$(PYTHON) -m glosar.endpoints runs/endpoints.log $(CONVERTER_RUN) > runs/endpoints.txt
+	@cat runs/endpoints.txt
+
+test: cells build/glosar_sar_cosim.vvp synth pytest logic-test signoff-run
+	@echo "== signoff/pending"
+	@cat signoff/pending
+
+pytest:
+	$(PYTHON) -m pytest -q tests
+
+signoff-run:
+	@for config in $(CONFIGS); do \
+	  echo "== signoff run $$config"; \
+	  $(SIGNOFF) run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

@@ -1,0 +1,60 @@
+glosar comparator input offset
+.include ../cells/glosar_comparator.spice
+
+.param dvcm=0
+.csparam vcm={0.94+dvcm}
+.csparam vhalf={vdd/2}
+
+* Supply the comparator
+vdd_cmp vdd 0 {vdd}
+
+* Drive the inputs as the DAC does
+vinp inp_src 0 dc {0.94+dvcm}
+vinn inn_src 0 dc {0.94+dvcm}
+rinp inp_src inp 1k
+rinn inn_src inn 1k
+cdacp inp 0 1.6p
+cdacn inn 0 1.6p
+
+* Clock at 8 MHz, two evaluations a transient
+vclk clk 0 pulse(0 {vdd} 2n 100p 100p 62.4n 125n)
+
+xdut inp inn cmp cmpb clk vdd 0 glosar_comparator
+
+* Load the outputs with the logic input
+cloadp cmp 0 5f
+cloadn cmpb 0 5f
+
+.save v(cmp)
+
+.control
+let low = -0.02
+let high = 0.02
+let step = 0
+
+* Bisect the differential input, reading the second decision of each transient
+while step < 12
+  let middle = (low + high) / 2
+  let vp = vcm + middle / 2
+  let vn = vcm - middle / 2
+  alter vinp dc = $&vp
+  alter vinn dc = $&vn
+  tran 20p 185n
+  meas tran cmp_second find v(cmp) at=180n
+  let decided = cmp_second gt vhalf
+  set decided_high = $&decided
+  setplot const
+  if $decided_high gt 0
+    let high = middle
+  else
+    let low = middle
+  end
+  destroy all
+  echo "bisection step $&step: input $&middle V"
+  let step = step + 1
+end
+
+let offset = (low + high) / 2 * 1000
+echo "offset_mv = $&offset"
+.endc
+.end

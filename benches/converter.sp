@@ -1,0 +1,96 @@
+glosar converter, eight levels and the two end points
+
+.include ../cells/glosar_adc.spice
+
+* Levels, differential volts
+.param lev1=-1.05 lev2=-0.75 lev3=-0.45 lev4=-0.15 lev5=0.15 lev6=0.45 lev7=0.75 lev8=1.05
+.param end1=1.19 end2=-1.19
+.param vcm=0.6
+
+* Supply from power-up, bench reference
+vsupply vdd 0 pwl(0 0 200n {vdd})
+vreference refsource 0 {vref}
+rreference refsource ref 10
+creference ref 0 100n
+
+* Clocks and reset
+vbitclock clkb 0 pulse(0 {vdd} 62.5n 100p 100p 62.4n 125n)
+vframeclock clks 0 pulse(0 {vdd} 2u 100p 100p 0.9999u 2u)
+vreset rst_n 0 pwl(0 0 1.53u 0 1.5301u {vdd})
+
+* Input, one level a frame, changed in cycle 15 of the frame before
+vsourcep sourcep 0 pwl(0 {vcm+lev1/2}
++ 3.9625u {vcm+lev1/2} 3.9725u {vcm+lev2/2} 5.9625u {vcm+lev2/2} 5.9725u {vcm+lev3/2}
++ 7.9625u {vcm+lev3/2} 7.9725u {vcm+lev4/2} 9.9625u {vcm+lev4/2} 9.9725u {vcm+lev5/2}
++ 11.9625u {vcm+lev5/2} 11.9725u {vcm+lev6/2} 13.9625u {vcm+lev6/2} 13.9725u {vcm+lev7/2}
++ 15.9625u {vcm+lev7/2} 15.9725u {vcm+lev8/2} 17.9625u {vcm+lev8/2} 17.9725u {vcm+end1/2}
++ 19.9625u {vcm+end1/2} 19.9725u {vcm+end2/2})
+vsourcen sourcen 0 pwl(0 {vcm-lev1/2}
++ 3.9625u {vcm-lev1/2} 3.9725u {vcm-lev2/2} 5.9625u {vcm-lev2/2} 5.9725u {vcm-lev3/2}
++ 7.9625u {vcm-lev3/2} 7.9725u {vcm-lev4/2} 9.9625u {vcm-lev4/2} 9.9725u {vcm-lev5/2}
++ 11.9625u {vcm-lev5/2} 11.9725u {vcm-lev6/2} 13.9625u {vcm-lev6/2} 13.9725u {vcm-lev7/2}
++ 15.9625u {vcm-lev7/2} 15.9725u {vcm-lev8/2} 17.9625u {vcm-lev8/2} 17.9725u {vcm-end1/2}
++ 19.9625u {vcm-end1/2} 19.9725u {vcm-end2/2})
+rsourcep sourcep vinp 1k
+rsourcen sourcen vinn 1k
+
+* Converter
+xadc vinp vinn ref trk drive cmpclk
++ dp16 dp15 dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++ dn16 dn15 dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ cmp vdd 0 glosar_adc
+
+* SAR logic in Icarus, behind bridges with 100 ps edges
+abridgein [rst_n clks clkb cmp] [rst_n_d clks_d clkb_d cmp_d] tologic
+asar [rst_n_d clks_d clkb_d cmp_d]
++ [trk_d cmpclk_d drive_d dvalid_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
++ dp16_d dp15_d dp14_d dp13_d dp12_d dp11_d dp10_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
++ dn16_d dn15_d dn14_d dn13_d dn12_d dn11_d dn10_d dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d] sar
+abridgeout [trk_d cmpclk_d drive_d dvalid_d dout9_d dout8_d dout7_d dout6_d dout5_d dout4_d dout3_d dout2_d dout1_d dout0_d
++ dp16_d dp15_d dp14_d dp13_d dp12_d dp11_d dp10_d dp9_d dp8_d dp7_d dp6_d dp5_d dp4_d dp3_d dp2_d dp1_d dp0_d
++ dn16_d dn15_d dn14_d dn13_d dn12_d dn11_d dn10_d dn9_d dn8_d dn7_d dn6_d dn5_d dn4_d dn3_d dn2_d dn1_d dn0_d]
++ [trk cmpclk drive dvalid dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0
++ dp16 dp15 dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++ dn16 dn15 dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0] fromlogic
+.model sar d_cosim simulation="ivlng" sim_args=["$ROOT/build/glosar_sar_cosim.vvp"] delay=10p
+.model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+
+* Output code, read from the bridged dout bits
+bcode code 0 v = u(v(dout9)-vdd/2)*512 + u(v(dout8)-vdd/2)*256 + u(v(dout7)-vdd/2)*128
++ + u(v(dout6)-vdd/2)*64 + u(v(dout5)-vdd/2)*32 + u(v(dout4)-vdd/2)*16 + u(v(dout3)-vdd/2)*8
++ + u(v(dout2)-vdd/2)*4 + u(v(dout1)-vdd/2)*2 + u(v(dout0)-vdd/2)
+
+* Differential source level
+blevel level 0 v = v(sourcep) - v(sourcen)
+
+.save v(code) v(level) v(dvalid)
+.tran 1n 22.05u
+
+* Levels at each sampling instant, codes in the middle of cycle 15
+.meas tran level_1 find v(level) at=2.5625u
+.meas tran code_1 find v(code) at=4.0u
+.meas tran level_2 find v(level) at=4.5625u
+.meas tran code_2 find v(code) at=6.0u
+.meas tran level_3 find v(level) at=6.5625u
+.meas tran code_3 find v(code) at=8.0u
+.meas tran level_4 find v(level) at=8.5625u
+.meas tran code_4 find v(code) at=10.0u
+.meas tran level_5 find v(level) at=10.5625u
+.meas tran code_5 find v(code) at=12.0u
+.meas tran level_6 find v(level) at=12.5625u
+.meas tran code_6 find v(code) at=14.0u
+.meas tran level_7 find v(level) at=14.5625u
+.meas tran code_7 find v(code) at=16.0u
+.meas tran level_8 find v(level) at=16.5625u
+.meas tran code_8 find v(code) at=18.0u
+.meas tran end_level_1 find v(level) at=18.5625u
+.meas tran end_code_1 find v(code) at=20.0u
+.meas tran end_level_2 find v(level) at=20.5625u
+.meas tran end_code_2 find v(code) at=22.0u
+
+* dvalid must be high at each read
+.meas tran valid_1 find v(dvalid) at=4.0u
+.meas tran valid_10 find v(dvalid) at=22.0u
+
+.end

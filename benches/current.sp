@@ -1,0 +1,53 @@
+glosar current, one conversion after a hold, logic as kit cells
+
+.include ../cells/glosar_adc.spice
+.include ../build/synth/glosar_sar_gates.spice
+
+.param level=0.15 vcm=0.6
+
+* Supply from power-up, bench reference, meters at the pins
+vsupply supply 0 pwl(0 0 200n {vdd})
+vsupplymeter supply vdd 0
+vreference refsource 0 {vref}
+rreference refsource refcap 10
+creference refcap 0 100n
+vreferencemeter refcap ref 0
+
+* Clocks and reset
+vbitclock clkb 0 pulse(0 {vdd} 62.5n 100p 100p 62.4n 125n)
+vframeclock clks 0 pulse(0 {vdd} 2u 100p 100p 0.9999u 2u)
+vreset rst_n 0 pwl(0 0 1.53u 0 1.5301u {vdd})
+
+* Input
+vsourcep sourcep 0 {vcm+level/2}
+vsourcen sourcen 0 {vcm-level/2}
+rsourcep sourcep vinp 1k
+rsourcen sourcen vinn 1k
+
+* Converter and its logic
+xadc vinp vinn ref trk drive cmpclk
++ dp16 dp15 dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++ dn16 dn15 dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ cmp vdd 0 glosar_adc
+xsar clkb clks rst_n cmp trk cmpclk drive
++ dp16 dp15 dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
++ dn16 dn15 dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid vdd 0 glosar_sar_gates
+
+* Output code, read from dout
+bcode code 0 v = u(v(dout9)-vdd/2)*512 + u(v(dout8)-vdd/2)*256 + u(v(dout7)-vdd/2)*128
++ + u(v(dout6)-vdd/2)*64 + u(v(dout5)-vdd/2)*32 + u(v(dout4)-vdd/2)*16 + u(v(dout3)-vdd/2)*8
++ + u(v(dout2)-vdd/2)*4 + u(v(dout1)-vdd/2)*2 + u(v(dout0)-vdd/2)
+
+.save i(vsupplymeter) i(vreferencemeter) v(code)
+.tran 1n 4.1u
+
+* Average over the frame from cycle 0 to the next frame's cycle 0
+.meas tran supply_amps avg i(vsupplymeter) from=2.0625u to=4.0625u
+.meas tran reference_amps avg i(vreferencemeter) from=2.0625u to=4.0625u
+.meas tran code find v(code) at=4.0u
+.meas tran supply_ua param='supply_amps*1e6'
+.meas tran reference_ua param='reference_amps*1e6'
+.meas tran total_ua param='(supply_amps+reference_amps)*1e6'
+
+.end

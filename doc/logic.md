@@ -1,0 +1,96 @@
+# glosar SAR logic
+
+The SAR logic (`glosar_sar`, in `rtl/glosar_sar.sv`) sequences one conversion in 16 periods of the 8 MHz bit clock `clkb`. It samples the frame clock `clks` on every `clkb` rising edge and starts a frame at the first edge that sees `clks` high after seeing it low. Every action happens on a `clkb` rising edge, and every output comes straight from a register except `cmpclk`, which is the `evaluate` register gated with the low half of `clkb`.
+
+Sampling ends when `trk` falls at the start of cycle 4. From cycle 5 the top plates are driven, and the comparator is clocked in the low half of cycles 5 to 14. Each decision is taken at the next rising edge and switches one capacitor pair, so the result is complete at the start of cycle 15, when `dout` is loaded and `dvalid` is asserted for one `clkb` period. After cycle 15 the logic idles in its reset state until the next frame starts. A frame start always restarts the sequence at cycle 0, even in the middle of a conversion.
+
+## Ports
+
+| Port | Direction | Width | Function |
+| --- | --- | --- | --- |
+| `clkb` | input | 1 | 8 MHz bit clock |
+| `clks` | input | 1 | 500 kHz frame clock, rising on a `clkb` falling edge |
+| `rst_n` | input | 1 | asynchronous reset, active low |
+| `cmp` | input | 1 | comparator decision, 1 when the P top plate is above the N one |
+| `trk` | output | 1 | track (bootstrap switches closed) |
+| `cmpclk` | output | 1 | comparator clock, `~clkb & evaluate` |
+| `drive` | output | 1 | top-plate driver enable |
+| `dp` | output | 17 | P-side DAC control |
+| `dn` | output | 17 | N-side DAC control |
+| `dout` | output | 10 | conversion result, offset binary (1023 for the most positive input) |
+| `dvalid` | output | 1 | `dout` is new, high for cycle 15 only |
+
+Both DAC control words use the same map. A 1 connects that bottom plate to vref.
+
+| Bits | Capacitor |
+| --- | --- |
+| 0 | LSB unit |
+| 1 to 8 | H1 to H8 |
+| 9 to 16 | L1 to L8 (bit 8+k is L_k) |
+
+In the track state H1 to H7 and the LSB unit are at vref and H8 and every L plate are at ground, which is 17'h000FF on both sides.
+
+## Conversion cycle
+
+The cycle number counts `clkb` periods from the rising edge that starts the frame. Bit b9 is the MSB of `dout`.
+
+| Cycle | `trk` | `drive` | Comparator | DAC at the edge that starts the cycle |
+| --- | --- | --- | --- | --- |
+| 0 to 3 | 1 | 0 | idle | track state |
+| 4 | 0 | 0 | idle | track state (H5 and H6 float) |
+| 5 | 0 | 1 | comparison 1 | H8 set on both sides (17'h001FF) |
+| 6 to 13 | 0 | 1 | comparisons 2 to 9 | pair 14 - cycle switched by the previous decision |
+| 14 | 0 | 1 | comparison 10 | LSB unit of the higher side cleared by comparison 9 |
+| 15 | 0 | 0 | idle | track state, `dout` loaded with comparison 10 as b0, `dvalid` high |
+
+When a decision is 1 (P higher), H_k on P is cleared and L_k on N is set. When it is 0, H_k on N is cleared and L_k on P is set. In cycle 14 only the LSB unit of the higher side is cleared. Comparison i+1 gives bit b(9-i), so comparison 10 gives b0.
+
+`drive` is released in cycle 15, one cycle before `trk` rises, so that the top-plate driver and the input switches are never on together.
+
+## Reset
+
+While `rst_n` is low every output is held at a known level: `trk`, `drive`, `cmpclk`, `dvalid` and `dout` are 0, and `dp` and `dn` are in the track state. `trk` is low in reset so that the bootstrap capacitors can charge. The frame clock sample resets high, so the first frame after reset starts at the first `clks` rising edge that follows the release of reset and runs from cycle 0. An input beyond full scale gives 0 or 1023.
+
+## Running the testbench
+
+The testbench `tests/sar_sequence_tb.sv` places `glosar_sar` in an ideal charge-redistribution model with an ideal comparator. It checks the reset state, that no output is X after reset, the cycle positions of `trk`, `drive`, `cmpclk` and `dvalid`, ten comparator pulses per frame, and the codes of eight inputs, which include mid-scale, both ends and two inputs beyond full scale. The first frame after reset is one of them. Run it from the project root with:
+
+```
+make logic-test
+```
+
+It prints one line for each frame and ends with `N passed, M failed`. The pytest file fails when any check fails.
+
+## Synthesis
+
+You can synthesize the logic to sky130_fd_sc_hd with:
+
+```
+make synth
+```
+
+This runs Yosys on `synth/glosar_sar.ys` against the tt 25 °C 1.80 V liberty file and writes `build/synth/glosar_sar.v`. `scripts/netlist_to_spice.py` then converts that netlist to the subcircuit `glosar_sar_gates` in `build/synth/glosar_sar_gates.spice`. The subcircuit ports follow the module ports with buses MSB first, and end with `vdd` and `vss`. The kit cells are not copied, so your deck must include the PDK's `sky130_fd_sc_hd.spice` and the device models. The lpflow power-gating cells are excluded from mapping. `cmpclk` comes out as a single `nor2b` gate on the `evaluate` flop.
+
+| Result | Count |
+| --- | --- |
+| Cells | 196 |
+| Flip-flops (`dfrtp_1` and `dfstp_1`) | 62 |
+| Chip area | 2366 µm² |
+
+Yosys merges `evaluate` with `drive`, because the two registers are identical.
+
+## Co-simulation in ngspice
+
+`rtl/glosar_sar_cosim.sv` wraps the logic for the d_cosim model on Icarus. Build its image with `make build/glosar_sar_cosim.vvp`. The wrapper has one input vector, `in = {rst_n, clks, clkb, cmp}`, and the 48 output bits `{trk, cmpclk, drive, dvalid, dout[9:0], dp[16:0], dn[16:0]}`. In a d_cosim instance line the first net of each vector is its MSB, so the inputs are listed as `[rst_n clks clkb cmp]` and the outputs start with `trk` and end with `dn0`.
+
+Note that the outputs are split into two ports, `out_high[47:24]` and `out_low[23:0]`. ivlng handles at most 32 bits of a port, and a change in bit 16 or above of a single 48-bit port hangs ngspice. d_cosim places the two ports end to end, so your instance line still lists one vector of 48 nets.
+
+These model lines are known to work:
+
+```
+.model sar d_cosim simulation="ivlng" sim_args=["/path/to/build/glosar_sar_cosim.vvp"] delay=10p
+.model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
+.model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+```
+
+Set `delay` and the bridge edges explicitly, because their defaults are 1 ns. The register outputs are reported in reset, so every bridged output has its reset level from the start of the transient.

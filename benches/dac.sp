@@ -57,8 +57,8 @@ btemperature temperature 0 v=temper
 
 * H8 settling into the floating top plate, 50 ns after the edge, against 400 ns after
 .meas tran top_10ns find v(top) at=2.01u
-.meas tran settle_10ns_lsb param='abs(top_10ns-top_final)/2.34e-3'
 .meas tran top_50ns find v(top) at=2.05u
 .meas tran top_final find v(top) at=2.4u
+.meas tran settle_10ns_lsb param='abs(top_10ns-top_final)/2.34e-3'
 .meas tran settle_lsb param='abs(top_50ns-top_final)/2.34e-3'
 .end

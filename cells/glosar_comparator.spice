@@ -5,36 +5,25 @@ xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*w
 xmn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  $ width set by each instance
 .ends glosar_comparator_inv
 
-.subckt glosar_comparator_nand out a b vdd vss
-xmpa out a vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1u: stop load is one small inverter
-xmpb out b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmpa
-xmna out a mid vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1u: stacked, so twice the inverter nfet
-xmnb mid b vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmna
-.ends glosar_comparator_nand
-
 .subckt glosar_comparator inp inn cmp cmpb clk vdd vss
 
 * Buffer the clock
-xclk1 clkn clk vdd vss glosar_comparator_inv wp=1 wn=0.5  $ 1u/0.5u: light load on the logic
-xclk2 clkc clkn vdd vss glosar_comparator_inv wp=2 wn=1  $ 2u/1u: drives the preamp and latch clock inputs
+xclk1 clkn clk vdd vss glosar_comparator_inv wp=0.5 wn=0.42  $ 0.5u/0.42u: light load on the logic
+xclk2 clkc clkn vdd vss glosar_comparator_inv wp=1 wn=0.5  $ 1u/0.5u: two small clock inverters and 3 fF of wire
 
 * Pre-amplifier and latch
-xpreamp inp inn dip din clkc stop vdd vss glosar_preamp
+xpreamp inp inn dip din clkc outp outn vdd vss glosar_preamp
 xlatch dip din outp outn clkc vdd vss glosar_latch
 
 * Invert the latch outputs for the set-reset latch
-xsetn s_n outp vdd vss glosar_comparator_inv wp=1 wn=0.5  $ 1u/0.5u: small load on outp
-xresetn r_n outn vdd vss glosar_comparator_inv wp=1 wn=0.5  $ as xsetn
-
-* Raise stop once either side has fired
-xstop stop s_n r_n vdd vss glosar_comparator_nand  $ 1u: drives one preamp inverter
+xsetn s_n outp vdd vss glosar_comparator_inv wp=0.6 wn=0.42  $ 0.6u/0.42u: drives two 0.6u gates
+xresetn r_n outn vdd vss glosar_comparator_inv wp=0.6 wn=0.42  $ as xsetn
 
 * Hold the decision
 xsr s_n r_n cmp cmpb vdd vss glosar_srlatch
 
 * Wire estimates
 cw_clkc clkc vss 3f  $ wire estimate
-cw_stop stop vss 1f  $ wire estimate
 cw_s_n s_n vss 1f  $ wire estimate
 cw_r_n r_n vss 1f  $ wire estimate
 

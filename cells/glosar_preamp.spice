@@ -1,18 +1,24 @@
 * glosar dynamic-bias pre-amplifier
 
-.subckt glosar_preamp inp inn dip din clk stop vdd vss
+.subckt glosar_preamp inp inn dip din clk outp outn vdd vss
 
-* Buffer clk and stop
-xmclk_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1u: light load on the clock tree
-xmclk_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: balances the 1u pfet
-xmclkd_p clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 3u: drives precharge and tail gates
-xmclkd_n clkd clkb vss vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 1.5u: fast fall ends evaluation
-xmstop_p stopb stop vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1u: stop path is one stage
-xmstop_n stopb stop vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1u: opens the tail quickly on stop
+* Buffer clk
+xmclk_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: drives one small inverter
+xmclk_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
+xmclkd_p clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1u: precharge and clk tail gates, 5 fF
+xmclkd_n clkd clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: balances the 1u pfet
+
+* Invert the latch outputs for the tail
+* The stop switches take the latch outputs through one inverter each, so integration stops
+* two gate delays after either side fires.
+xmrunp_p runp outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: light load on outp
+xmrunp_n runp outp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: the falling edge stops the tail
+xmrunn_p runn outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xmrunp_p
+xmrunn_n runn outn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xmrunp_n
 
 * Precharge dip and din
-xmpre_p dip clkd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1u: recharges dip within the reset phase
-xmpre_n din clkd vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1u: as xmpre_p
+xmpre_p dip clkd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: 62 ns of reset, small drain on dip
+xmpre_n din clkd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmpre_p
 
 * Input pair, two fingers a side
 xmin_p1 dip inp cs vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.45 ad=1.015 as=1.015 pd=7.58 ps=7.58  $ 2x 3.5u/0.45u: pair offset 4.4 mV sigma
@@ -23,24 +29,23 @@ xmin_p2 dip inp cs vss sky130_fd_pr__nfet_01v8_lvt w=3.5 l=0.45 ad=1.015 as=1.01
 * Reset Ctail
 * The common source is left floating while clk is low. Grounding it with dip at vdd would pass
 * the pair's full current for the whole reset phase.
-xmtail_rst tail clkb vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1u: empties Ctail well within reset
+xmtail_rst tail clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: empties Ctail well within reset
 
-* Tail switch, opened by clk low or by stop
-xmtail_clk cs clkd tailmid vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 3u: series pair must not limit peak current
-xmtail_stop tailmid stopb tail vss sky130_fd_pr__nfet_01v8 w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 3u: as xmtail_clk
+* Tail switch, opened by clk low or by either latch output
+xmtail_clk cs clkd tailclk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2u: three in series stay below 2 kOhm
+xmtail_runp tailclk runp tailrun vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xmtail_clk
+xmtail_runn tailrun runn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xmtail_clk
 
 * Tail capacitor
-* Ctail is sized at ss_cold with the input common mode at 0.84 V, where the pair runs out of Vgs
-* soonest. The latch fires once dip and din have fallen about 0.83 V, so their common-mode drop
-* must reach 0.93 V. The tail settles near 0.33 V, Cp is about 16 fF a side and the floating
-* common source adds about 5 fC, so 2 x 16 fF x 0.93 V + 5 fC needs about 100 fF.
-* At 76 fF the drop did reach 1.1 V, but only as the pair ran out of Vgs, and decisions took 3.8 ns.
-xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 7u x 7u: 102 fF, 117 fF at cap high
+xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2  $ 6.2u x 6.2u: 80 fF, drop at ss_cold
 
 * Wire estimates
 cw_dip dip vss 2f  $ wire estimate
 cw_din din vss 2f  $ wire estimate
 cw_cs cs vss 1f  $ wire estimate
 cw_tail tail vss 1f  $ wire estimate
+cw_clkd clkd vss 1f  $ wire estimate
+cw_runp runp vss 0.5f  $ wire estimate
+cw_runn runn vss 0.5f  $ wire estimate
 
 .ends glosar_preamp

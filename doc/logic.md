@@ -2,7 +2,7 @@
 
 The SAR logic (`glosar_sar`, in `rtl/glosar_sar.sv`) sequences one conversion in 16 periods of the 8 MHz bit clock `clkb`. It samples the frame clock `clks` on every `clkb` rising edge and starts a frame at the first edge that sees `clks` high after seeing it low. Every action happens on a `clkb` rising edge, and every output comes straight from a register except `cmpclk`, which is the `evaluate` register gated with the low half of `clkb`.
 
-Sampling ends when `trk` falls at the start of cycle 4. From cycle 5 the top plates are driven, and the comparator is clocked in the low half of cycles 5 to 14. Each decision is taken at the next rising edge and switches one capacitor pair, so the result is complete at the start of cycle 15, when `dout` is loaded and `dvalid` is asserted for one `clkb` period. After cycle 15 the logic idles in its reset state until the next frame starts. A frame start always restarts the sequence at cycle 0, even in the middle of a conversion.
+Sampling ends when `trk` falls at the start of cycle 4. From cycle 5 the DAC switches, and the comparator is clocked in the low half of cycles 5 to 14. Each decision is taken at the next rising edge and switches one capacitor pair, so the result is complete at the start of cycle 15, when `dout` is loaded and `dvalid` is asserted for one `clkb` period. After cycle 15 the logic idles in its reset state until the next frame starts. A frame start always restarts the sequence at cycle 0, even in the middle of a conversion.
 
 ## Ports
 
@@ -14,7 +14,7 @@ Sampling ends when `trk` falls at the start of cycle 4. From cycle 5 the top pla
 | `cmp` | input | 1 | comparator decision, 1 when the P top plate is above the N one |
 | `trk` | output | 1 | track (bootstrap switches closed) |
 | `cmpclk` | output | 1 | comparator clock, `~clkb & evaluate` |
-| `drive` | output | 1 | top-plate driver enable |
+| `drive` | output | 1 | enable of the H5 and H6 bottom-plate drivers |
 | `dp` | output | 17 | P-side DAC control |
 | `dn` | output | 17 | N-side DAC control |
 | `dout` | output | 10 | conversion result, offset binary (1023 for the most positive input) |
@@ -45,7 +45,7 @@ The cycle number counts `clkb` periods from the rising edge that starts the fram
 
 When a decision is 1 (P higher), H_k on P is cleared and L_k on N is set. When it is 0, H_k on N is cleared and L_k on P is set. In cycle 14 only the LSB unit of the higher side is cleared. Comparison i+1 gives bit b(9-i), so comparison 10 gives b0.
 
-`drive` is released in cycle 15, one cycle before `trk` rises, so that the top-plate driver and the input switches are never on together.
+`drive` is released in cycle 15, one cycle before `trk` rises, so that the H5 and H6 drivers and their input gates are never on together.
 
 ## Reset
 

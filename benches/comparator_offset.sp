@@ -11,10 +11,14 @@ vdd_cmp vdd 0 {vdd}
 * Drive the inputs as the DAC does
 vinp inp_src 0 dc {0.94+dvcm}
 vinn inn_src 0 dc {0.94+dvcm}
-rinp inp_src inp 1k
-rinn inn_src inn 1k
-cdacp inp 0 1.6p
-cdacn inn 0 1.6p
+* The array couples each source onto a floating top plate, so kickback stays on the plate.
+* The 1 Gohm resistors only define the operating point.
+cdacp inp_src inp 1.9p
+cdacn inn_src inn 1.9p
+cparp inp 0 70f
+cparn inn 0 70f
+rbiasp inp_src inp 1g
+rbiasn inn_src inn 1g
 
 * Clock at 8 MHz, two evaluations a transient
 vclk clk 0 pulse(0 {vdd} 2n 100p 100p 62.4n 125n)

@@ -15,8 +15,8 @@ vreferencemeter refcap ref 0
 
 * Clocks and reset
 vbitclock clkb 0 pulse(0 {vdd} 62.5n 100p 100p 62.4n 125n)
-vframeclock clks 0 pulse(0 {vdd} 2u 100p 100p 0.9999u 2u)
-vreset rst_n 0 pwl(0 0 1.53u 0 1.5301u {vdd})
+vframeclock clks 0 pulse(0 {vdd} 1u 100p 100p 0.9999u 2u)
+vreset rst_n 0 pwl(0 0 0.53u 0 0.5301u {vdd})
 
 * Input
 vsourcep sourcep 0 {vcm+level/2}
@@ -40,12 +40,12 @@ bcode code 0 v = u(v(dout9)-vdd/2)*512 + u(v(dout8)-vdd/2)*256 + u(v(dout7)-vdd/
 + + u(v(dout2)-vdd/2)*4 + u(v(dout1)-vdd/2)*2 + u(v(dout0)-vdd/2)
 
 .save i(vsupplymeter) i(vreferencemeter) v(code)
-.tran 1n 4.1u
+.tran 1n 3.1u
 
 * Average over the frame from cycle 0 to the next frame's cycle 0
-.meas tran supply_amps avg i(vsupplymeter) from=2.0625u to=4.0625u
-.meas tran reference_amps avg i(vreferencemeter) from=2.0625u to=4.0625u
-.meas tran code find v(code) at=4.0u
+.meas tran supply_amps avg i(vsupplymeter) from=1.0625u to=3.0625u
+.meas tran reference_amps avg i(vreferencemeter) from=1.0625u to=3.0625u
+.meas tran code find v(code) at=3.0u
 .meas tran supply_ua param='supply_amps*1e6'
 .meas tran reference_ua param='reference_amps*1e6'
 .meas tran total_ua param='(supply_amps+reference_amps)*1e6'

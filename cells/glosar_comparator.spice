@@ -12,12 +12,9 @@ xclk1 clkn clk vdd vss glosar_comparator_inv wp=0.5 wn=0.42  $ 0.5u/0.42u: light
 xclk2 clkc clkn vdd vss glosar_comparator_inv wp=1 wn=0.5  $ 1u/0.5u: two small clock inverters and 3 fF of wire
 
 * Pre-amplifier and latch
-xpreamp inp inn dip din clkc outp outn vdd vss glosar_preamp
+* The preamp's stop inverters also provide s_n and r_n.
+xpreamp inp inn dip din clkc outp outn s_n r_n vdd vss glosar_preamp
 xlatch dip din outp outn clkc vdd vss glosar_latch
-
-* Invert the latch outputs for the set-reset latch
-xsetn s_n outp vdd vss glosar_comparator_inv wp=0.6 wn=0.42  $ 0.6u/0.42u: drives two 0.6u gates
-xresetn r_n outn vdd vss glosar_comparator_inv wp=0.6 wn=0.42  $ as xsetn
 
 * Hold the decision
 xsr s_n r_n cmp cmpb vdd vss glosar_srlatch

@@ -1,6 +1,6 @@
 * glosar dynamic-bias pre-amplifier
 
-.subckt glosar_preamp inp inn dip din clk outp outn vdd vss
+.subckt glosar_preamp inp inn dip din clk outp outn runp runn vdd vss
 
 * Buffer clk
 xmclk_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: drives one small inverter
@@ -8,13 +8,13 @@ xmclk_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122
 xmclkd_p clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1u: precharge and clk tail gates, 5 fF
 xmclkd_n clkd clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: balances the 1u pfet
 
-* Invert the latch outputs for the tail
+* Invert the latch outputs for the tail and the set-reset latch
 * The stop switches take the latch outputs through one inverter each, so integration stops
-* two gate delays after either side fires.
+* two gate delays after either side fires. The same inverters drive the set-reset latch.
 xmrunp_p runp outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: light load on outp
-xmrunp_n runp outp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: the falling edge stops the tail
+xmrunp_n runp outp vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ 0.7u: the falling edge stops the tail and sets the latch
 xmrunn_p runn outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xmrunp_p
-xmrunn_n runn outn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xmrunp_n
+xmrunn_n runn outn vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ as xmrunp_n
 
 * Precharge dip and din
 xmpre_p dip clkd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: 62 ns of reset, small drain on dip
@@ -37,7 +37,7 @@ xmtail_runp tailclk runp tailrun vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 
 xmtail_runn tailrun runn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xmtail_clk
 
 * Tail capacitor
-xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=6.2 l=6.2  $ 6.2u x 6.2u: 80 fF, drop at ss_cold
+xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 7u x 7u: 102 fF, drop at ss_cold
 
 * Wire estimates
 cw_dip dip vss 2f  $ wire estimate

@@ -21,8 +21,8 @@ def describe(folder):
 
 
 def main(argv):
-    summary, runs = Path(argv[0]), Path(argv[1])
-    print(f"End points of the transistor converter (schematic), from {summary}")
+    runs = Path(argv[0])
+    print("End points of the transistor converter, schematic, converter bench run by make endpoints")
     for corner in ("tt", "ff_hot"):
         print(describe(runs / corner))
     return 0

@@ -1,6 +1,7 @@
 """Static linearity of converter codes."""
 
 import numpy as np
+from scipy import linalg
 
 CODES = 1024
 
@@ -25,7 +26,7 @@ def fit_line(levels, codes):
     """Offset (codes) and gain (codes per volt) of the least-squares line through the codes."""
     levels, codes = _checked(levels, codes)
     matrix = np.column_stack([np.ones_like(levels), levels])
-    (offset, gain), *_ = np.linalg.lstsq(matrix, codes, rcond=None)
+    (offset, gain), *_ = linalg.lstsq(matrix, codes)
     return offset, gain
 
 

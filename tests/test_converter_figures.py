@@ -52,3 +52,15 @@ def test_command_prints_figures(capsys):
     printed = capsys.readouterr().out
     assert "max_error_lsb = 0" in printed
     assert "end_codes_clipped = 0" in printed
+
+
+def test_end_point_record(tmp_path):
+    from glosar import endpoints
+
+    for name, corner in (("converter_ideal.log", "tt"), ("converter_bent.log", "ff_hot"), ("converter_missing.log", "ss_cold")):
+        (tmp_path / corner).mkdir()
+        (tmp_path / corner / "run.log").write_text((CASES / name).read_text())
+    assert endpoints.describe(tmp_path / "tt") == "tt: +1.190 V reads 1020, -1.190 V reads 3 (within range)"
+    assert endpoints.describe(tmp_path / "ff_hot").endswith("(clipped)")
+    assert "FAILED" in endpoints.describe(tmp_path / "ss_cold")
+    assert "no run log" in endpoints.describe(tmp_path / "absent")

@@ -11,9 +11,13 @@ The comparator is a dynamic-bias pre-amplifier followed by a regenerative latch 
 
 ## Operation
 
-While `clk` is low, dip and din are precharged to vdd, Ctail is held at ground and the latch outputs are held low. When `clk` rises, the tail switch joins the common source to Ctail. The pair discharges dip and din, and the common-mode current charges Ctail until the pair runs out of Vgs. Falling dip and din turn on the latch's PMOS input devices, and the side that falls faster wins. Once either latch output is high, `stop` opens the tail switch, which bounds the swing at fast corners. Each latch output is inverted before it reaches the set-reset latch, so s_n and r_n rest high during reset.
+While `clk` is low, dip and din are precharged to vdd, Ctail is held at ground and the latch outputs are held low. When `clk` rises, the tail switch joins the common source to Ctail. The pair discharges dip and din, and the common-mode current charges Ctail until the pair runs out of Vgs. Falling dip and din turn on the latch's PMOS input devices, and the side that falls faster wins.
 
-Note that the common source floats during reset. It settles near 0.59 V at ss_cold and its charge is shared into Ctail when the tail switch closes. Ctail is sized with that charge included.
+Each latch output enters the pre-amplifier through its own inverter (runp, runn). Each inverter gates one of the two stop switches in series with the clocked tail switch, so integration stops two gate delays after either side fires. This bounds the swing at fast corners. The same two inverters drive the set-reset latch as s_n and r_n, which rest high during reset.
+
+Note that the common source floats during reset. Grounding it while dip and din are precharged to vdd would pass the pair's full current for the whole reset phase. It settles near 0.59 V at ss_cold and its charge is shared into Ctail when the tail switch closes. Ctail is sized with that charge included.
+
+Each latch reset device is in series with an NMOS gated by its own side's dip or din. An output is therefore cleared only after the precharge has turned its input device off. Without it, the reset devices fought the winning side's input device for the first 0.2 ns of reset while dip was still low.
 
 ## Sizes
 
@@ -21,26 +25,56 @@ Note that the common source floats during reset. It settles near 0.59 V at ss_co
 | --- | --- | --- |
 | Input pair (nfet_01v8_lvt) | 2 x 3.5u/0.45u a side | pair offset 4.4 mV sigma, about 20 fF at the input |
 | Ctail (cap_mim_m3_1) | 7u x 7u, 102 fF | common-mode drop at ss_cold, see below |
-| Tail switches | 3u/0.15u, two in series | clk and stop each open the tail |
-| Precharge | pfet 1u/0.15u | recharges dip within the reset phase |
-| Latch inputs (pfet_01v8_lvt) | 2u/0.5u | fire about 0.5 V below vdd at ss_cold, part of Cp |
+| Tail switches (nfet_01v8) | 2u/0.15u, three in series | clk, runp and runn each open the tail |
+| Stop inverters | pfet 0.5u, nfet 0.7u | fast falling edge, also drive the set-reset latch |
+| Precharge (pfet_01v8) | 0.42u/0.15u | least drain on dip, reset lasts 62 ns |
+| Latch inputs (pfet_01v8_lvt) | 2u/0.5u | latch offset at ff_hot, fire about 0.5 V below vdd at ss_cold |
 | Latch cross pair | pfet lvt 1u/0.35u, nfet lvt 0.5u/0.15u | regeneration at 1.62 V and -40 C |
+| Latch reset | two 0.42u nfet in series a side | cleared by clk low and its own dip or din high |
+| Clock buffer | 0.5u/0.42u, then 1u/0.5u | drives two small clock inverters and 3 fF of wire |
+| Set-reset latch | pfet 0.6u, feedback pfet 0.42u, nfet 0.6u stacked | 5 fF logic load |
 
-Ctail is sized for ss_cold with the input common mode at 0.84 V, where the pair runs out of Vgs soonest. The latch fires once dip and din have fallen about 0.83 V, so the common-mode drop must reach 0.93 V. The tail settles near 0.33 V and Cp is about 16 fF a side, so 2 x 16 fF x 0.93 V plus about 5 fC from the common source needs about 100 fF. A 76 fF capacitor reached 1.1 V only as the pair ran out of Vgs, and decisions then took 3.8 ns.
+Ctail is sized for ss_cold with the input common mode at 0.84 V, where the pair runs out of Vgs soonest. The common-mode drop of dip and din must reach about 0.93 V there. The tail runs out of range near 0.33 V. Cp is about 16 fF a side, so 2 x 16 fF x 0.93 V plus about 5 fC from the common source needs about 100 fF. A 76 fF capacitor reached the drop only as the pair ran out of Vgs, and decisions then took 3.8 ns.
 
 ## Measured figures
 
-Every figure is from the schematic with the testbenches comparator_speed and comparator_offset. Energy is from the comparator's own supply over the +1 mV cycle (clock rise to the next clock rise), clock buffer included.
+Every figure is from the schematic with the testbenches comparator_speed and comparator_offset. Energy is from the comparator's own supply over the +1 mV cycle (clock rise to the next clock rise), clock buffer included. In both testbenches each input source is coupled onto a floating node through 1.9 pF, with 70 fF to ground, as the DAC drives its top plate, so kickback stays on the node between clock cycles.
 
 | Figure | Corner | dvcm -0.1 | dvcm 0 | dvcm +0.1 | Target |
 | --- | --- | --- | --- | --- | --- |
-| Decision time +1 / -1 mV (ns) | ss_cold | 2.24 / 1.85 | 1.41 / 1.30 | 1.17 / 1.13 | 3 |
-| Energy (fJ) | tt | 329 | 344 | 360 | 250 |
-| Lowest dip/din (V) | tt | 0.51 | 0.43 | 0.40 | |
-| Decision held 10 ns after clk falls | ss_cold, tt | yes | yes | yes | |
-| Offset sigma, 6 samples (mV) | tt | | 4.89 | | 5 |
+| Energy (fJ) | tt | 218 | 228 | 239 | 250 |
+| Decision time +1 / -1 mV (ns) | ss_cold | 2.18 / 1.87 | 1.50 / 1.39 | 1.27 / 1.22 | 3 |
+| Decision time +1 / -1 mV (ns) | tt | 1.38 / 1.20 | 1.04 / 0.96 | 0.89 / 0.84 | |
+| Lowest dip/din (V) | tt | 0.60 | 0.51 | 0.48 | |
+| Lowest dip/din (V) | ss_cold | 0.40 | 0.36 | 0.34 | |
+| Lowest dip/din (V) | ff_hot | 0.84 | 0.69 | 0.66 | |
+| Decision held 10 ns after clk falls | tt, ss_cold, ff_hot | yes | yes | yes | |
+| Offset sigma, 20 samples (mV) | ff_hot | | | 4.84 | 5 |
 
-The energy misses its target, and the offset sigma is at the limit. The offset is set by the input pair, and a larger pair would exceed the input capacitance budget.
+The offset at tt and ss_cold has not yet been measured with the 2u/0.5u latch inputs. With 1u/0.35u inputs it was 4.63 mV (tt, dvcm 0) and 4.43 mV (ss_cold, dvcm -0.1), 20 samples each. The larger inputs are expected to lower it, but that is not yet shown.
+
+At ff_hot the comparator draws 550 fJ to 570 fJ a cycle (comparator_speed). Most of it is subthreshold leakage of the low-threshold latch devices, which reached about 1.7 uA through the reset phase with the 1u/0.35u inputs.
+
+The energy was split by block with a separate supply meter for each (tt, dvcm +0.1). The right-hand column is attempt 2 below.
+
+| Block | First cut (fJ) | Attempt 2 (fJ) |
+| --- | --- | --- |
+| Clock buffer | 47 | 31 |
+| Pre-amplifier | 154 | 112 |
+| Latch | 77 | 50 |
+| Output inverters and stop NAND | 45 | |
+| Set-reset latch | 38 | 30 |
+
+## Energy attempts
+
+Each attempt was measured with comparator_speed at tt for the three dvcm. Decision time is the slower sign at ss_cold, dvcm -0.1.
+
+| Attempt | Change | Energy -0.1 / 0 / +0.1 (fJ) | Decision (ns) | Offset sigma (mV) |
+| --- | --- | --- | --- | --- |
+| First cut | | 329 / 344 / 360 | 2.24 | 4.89, 6 samples, tt |
+| 1 | Latch inputs 1u/0.35u, Ctail 80 fF, stop taken from the latch outputs through one inverter and three series tail switches, stop NAND removed, smaller clock, precharge and set-reset devices | 230 / 241 / 255 | 2.26 | |
+| 2 | Stop inverters also drive the set-reset latch, latch reset gated by dip and din | 206 / 214 / 223 | 2.30 | 4.63 tt, 4.43 ss_cold -0.1, 5.56 ff_hot +0.1, 20 samples each |
+| 3 | Latch inputs back to 2u/0.5u and Ctail back to 102 fF, the rest as attempt 2 | 218 / 228 / 239 | 2.18 | 4.84 ff_hot +0.1, 20 samples |
 
 ## Design failures
 
@@ -48,3 +82,5 @@ The energy misses its target, and the offset sigma is at the limit. The offset i
 - Isolation switches between the pair drains and dip/din were tried to allow a grounded common source. The pair then sits in triode with its full channel charge, which pulled dip and din down by more than 1 V within 100 ps of the clock edge and left almost no gain. The switches were removed.
 - The first latch used regular-threshold PMOS devices for both the input and the cross-coupled pair. The two thresholds in series meant the latch fired only after dip fell about 1.1 V at ss_cold, and decisions took 6.8 ns. The PMOS devices and the cross-coupled NMOS devices are now low-threshold.
 - Inline comments written with `*` were read as extra nodes. Comments beside a device use `$`.
+- With the minimum precharge device, dip took 0.25 ns to recover at tt while the latch reset devices were already on. The winning side then conducted from vdd into its reset device, which cost about 15 fC a cycle. A weak 0.42u/3u pull-up in the latch's clock inverter delayed the reset, but its gate added about 10 fF to the clock buffer's load, which ate most of the saving. The reset path is now gated by dip and din instead.
+- With 1u/0.35u latch inputs the offset sigma at ff_hot, dvcm +0.1 was 5.56 mV, because the early stop leaves the least pre-amplifier gain there and the smaller inputs match worse. The 2u/0.5u inputs and the 102 fF Ctail were restored.

@@ -69,3 +69,7 @@ The boost at ff_hot first fell from 0.88*vdd to 0.82*vdd during the track phase.
 With minimum drivers on every half, the H8 step was 2 LSB short of its final value 50 ns after the edge at ss_cold. The drivers above 32 units were widened in proportion to their units.
 
 The first Ron reading in sampler_startup moved from 650 to 1030 ohm between track phases with nothing else changed. Trapezoidal integration rings by a few microamps on the current of a voltage source, so a single-point current is wrong. The testbench now averages the current over 100 ns.
+
+## Open points
+
+In steady state no device of the bootstrapped switch sees more than vdd plus a little across its terminals. Two edges go further and have not been mended: about 2.2 V from the boosted node to the switch gate at the end of track at ff_hot, and up to 2.8 V from gate to vout for a few nanoseconds at the start of track in a scratch run where vout started from 0 V. The 50 fF of top-plate wire is an estimate until the array is drawn. Ron is measured at vin = 1.2 V only on the final sizes, where it was highest on the earlier sweep from 0 to 1.2 V.

@@ -15,7 +15,7 @@ LINE = re.compile(r"^\s*(level|code|end_level|end_code)_(\d+)\s*=\s*(\S+)", re.I
 
 
 def read_log(text):
-    """The plan's levels and codes, and the two end points, from the lines that the deck's measures print."""
+    """The eight levels and their codes, and the two end points, from the lines that the deck's measures print."""
     found = {}
     for line in text.splitlines():
         match = LINE.match(line)

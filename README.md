@@ -16,11 +16,47 @@ glosar is a 10-bit, 500 kS/s differential SAR ADC on SKY130 for the telemetry ch
 
 ## Results
 
-Every figure below is from the schematic (no block is drawn yet), from one `signoff run signoff/glosar.toml` on this machine, the run that CI makes. Rows on `signoff/pending` are listed as open.
+Every figure below is from the schematic, since no block is drawn yet. Each comes from the `signoff run signoff/glosar.toml` that `.ci/run` made on a fresh clone, with the circuits, testbenches and logic as they stand here (19 min 37 s on 8 cores). Rows on `signoff/pending` are listed as open.
 
 | Row | Limit | Figure | Corner |
 | --- | --- | --- | --- |
-RESULTS
+| comp_offset_sigma | at most 5 mV | 4.84 mV (sigma of 20 samples) | ff_hot, dvcm +0.1 |
+| comp_offset_sigma_stretch | at most 3 mV (stretch) | 4.84 mV, missed | ff_hot, dvcm +0.1 |
+| comp_decision_time | at most 3 ns | 2.19 ns | ss_cold, dvcm −0.1 |
+| comp_energy | at most 250 fJ | 239 fJ | tt, dvcm +0.1 |
+| comp_hold (own row) | decision held | held | every corner and dvcm |
+| sampler_startup | boost ratio at least 0.9 | 1.001 | tt |
+| sampler_droop (own row) | at most 1.17 mV | 0.37 mV | ff_hot |
+| dac_parasitic (own row) | at most 45 Cu | 25.3 Cu | ff_hot |
+| dac_settling (own row) | at most 0.25 LSB | 0.0014 LSB | ff_hot |
+| converter_typical | at most 2 LSB | 0.31 LSB | tt |
+| converter_corners | at most 4 LSB | 0.46 LSB | ff_hot |
+| converter_monotonic | 0 steps | 0 | every corner |
+| converter_reach (own row) | ±1.19 V not on a rail | 986 to 994 and 29 to 37 | every corner |
+| total_current | at most 100 µA | 11.4 µA | tt |
+| total_current_stretch | at most 50 µA (stretch) | 11.4 µA | tt |
+| model_agreement | at most 1 LSB | open, no model yet | |
+| model_sndr | at least 57 dB | open, no model yet | |
+| logic_bench, logic_reset | 0 | open, no bench yet | |
+| flow_routed, flow_slack_slow, flow_slack_fast | 0, 0 ns | open, no flow script yet | |
+
+The converter bench's codes in that run, with each code's error after the least-squares fit of offset and gain:
+
+| Level (V) | tt | ss_cold | ff_hot |
+| --- | --- | --- | --- |
+| −1.05 | 90 (+0.17) | 93 (+0.25) | 85 (−0.25) |
+| −0.75 | 210 (−0.31) | 212 (−0.39) | 207 (−0.07) |
+| −0.45 | 331 (+0.21) | 332 (−0.04) | 329 (+0.11) |
+| −0.15 | 451 (−0.26) | 452 (+0.32) | 451 (+0.29) |
+| +0.15 | 572 (+0.26) | 571 (−0.32) | 573 (+0.46) |
+| +0.45 | 692 (−0.21) | 691 (+0.04) | 694 (−0.36) |
+| +0.75 | 813 (+0.31) | 811 (+0.39) | 816 (−0.18) |
+| +1.05 | 933 (−0.17) | 930 (−0.25) | 938 (0.00) |
+| +1.19 | 989 | 986 | 994 |
+| −1.19 | 34 | 37 | 29 |
+| Fitted LSB (mV) | 2.490 | 2.508 | 2.463 |
+
+The fitted LSB is above the nominal 2.34 mV because the top-plate parasitic (15 to 25 units) is well under the 45 units that the reach of 1.2 V allows, so the reach is about 1.27 V.
 
 The specification holds the comparator rows on the extracted layout. The comparator is not drawn yet, so these rows are judged on the schematic and the drawn core stands on `signoff/pending`.
 

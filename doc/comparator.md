@@ -49,9 +49,11 @@ Every figure is from the schematic with the testbenches comparator_speed and com
 | Lowest dip/din (V) | ss_cold | 0.40 | 0.36 | 0.34 | |
 | Lowest dip/din (V) | ff_hot | 0.84 | 0.69 | 0.66 | |
 | Decision held 10 ns after clk falls | tt, ss_cold, ff_hot | yes | yes | yes | |
-| Offset sigma, 20 samples (mV) | ff_hot | | | 4.84 | 5 |
+| Offset sigma, 20 samples (mV) | tt | 4.37 | 4.39 | 4.42 | 5 |
+| Offset sigma, 20 samples (mV) | ss_cold | 4.29 | 4.27 | 4.27 | 5 |
+| Offset sigma, 20 samples (mV) | ff_hot | 4.76 | 4.78 | 4.84 | 5 |
 
-The offset at tt and ss_cold has not yet been measured with the 2u/0.5u latch inputs. With 1u/0.35u inputs it was 4.63 mV (tt, dvcm 0) and 4.43 mV (ss_cold, dvcm -0.1), 20 samples each. The larger inputs are expected to lower it, but that is not yet shown.
+The offset sigma of 20 fixed-seed samples, from the `signoff run` that CI makes, is 4.37, 4.39 and 4.42 mV at tt, 4.29, 4.27 and 4.27 mV at ss_cold and 4.76, 4.78 and 4.84 mV at ff_hot, for dvcm −0.1, 0 and +0.1. It meets 5 mV everywhere but with little margin at ff_hot, and it misses the 3 mV stretch everywhere.
 
 At ff_hot the comparator draws 550 fJ to 570 fJ a cycle (comparator_speed). Most of it is subthreshold leakage of the low-threshold latch devices, which reached about 1.7 uA through the reset phase with the 1u/0.35u inputs.
 

@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERTER_RUN := build/signoff/glosar.sim.converter/spec/converter
 
-.PHONY: all cells converter endpoints test pytest signoff-run clean
+.PHONY: all cells converter endpoints plots test pytest signoff-run clean
 
 all: cells build/glosar_sar_cosim.vvp synth converter
 
@@ -29,6 +29,10 @@ endpoints: build/glosar_sar_cosim.vvp
 	-$(SIGNOFF) sim signoff/glosar.toml converter --corner tt,ff_hot
 	$(PYTHON) -m glosar.endpoints $(CONVERTER_RUN) > runs/endpoints.txt
 	@cat runs/endpoints.txt
+
+# Transfer plot from the converter runs of the last signoff run
+plots:
+	$(PYTHON) scripts/plot_converter.py build/signoff/glosar/spec/converter doc/converter.png
 
 test: cells build/glosar_sar_cosim.vvp synth pytest signoff-run
 	@echo "== signoff/pending"

@@ -56,6 +56,10 @@ The converter bench's codes in that run, with each code's error after the least-
 | −1.19 | 34 | 37 | 29 |
 | Fitted LSB (mV) | 2.490 | 2.508 | 2.463 |
 
+![Converter codes and their errors after the fit at tt, ss_cold and ff_hot](doc/converter.png)
+
+The plot is drawn by `make plots` (`scripts/plot_converter.py`, which needs matplotlib) from the converter runs of the same `signoff run`.
+
 The fitted LSB is above the nominal 2.34 mV because the top-plate parasitic (15 to 25 units) is well under the 45 units that the reach of 1.2 V allows, so the reach is about 1.27 V.
 
 The specification holds the comparator rows on the extracted layout. The comparator is not drawn yet, so these rows are judged on the schematic and the drawn core stands on `signoff/pending`.

@@ -20,7 +20,7 @@ The plan of glosar was reviewed twice before design work, by reading and hand ca
    * - 2
      - No tail capacitor meets both the drop needed at ss_cold with a low common mode and the floor on dip/din at ff_hot with a high one.
      - serious
-     - Ctail is sized for the binding case only (ss_cold, dvcm −0.1 V), the tail switch opens once the latch has decided (early cut-off), and the energy is budgeted at tt with dvcm +0.1 V. The fix also asked for the common source to be reset with Ctail, but grounding it while dip and din are precharged to vdd passes the pair's full current through the whole reset phase (tens of pJ a cycle against a limit of 250 fJ). The common source therefore floats during reset, and the charge that it brings to Ctail (about 5 fC at ss_cold) is counted in Ctail's size.
+     - Ctail is sized for the binding case only (ss_cold, dvcm −0.1 V), the tail switch opens once the latch has decided (early cut-off), and the energy is budgeted at tt with dvcm +0.1 V. The fix also asked for the common source to be reset with Ctail, but grounding it while dip and din are precharged to vdd passes the pair's full current through the whole reset phase (tens of pJ a cycle by hand estimate, against a limit of 250 fJ). The common source therefore floats during reset, and the charge that it brings to Ctail (about 5 fC at ss_cold) is counted in Ctail's size.
      - ``comp_decision_time`` at ss_cold and ``comp_energy`` at tt, each at dvcm −0.1, 0 and +0.1; ``comparator_speed`` prints the lowest dip/din.
    * - 3
      - A reset that leaves the sampler tracking never charges the bootstrap capacitors, so the switches stay open and the first frame converts the power-up charge.

@@ -4,6 +4,9 @@ PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERTER_RUN := build/signoff/glosar.sim.converter/spec/converter
+ENDPOINT_CORNERS := tt ff_hot
+comma := ,
+space := $(subst ,, )
 
 .PHONY: all cells converter endpoints plots test pytest signoff-run clean
 
@@ -26,8 +29,8 @@ converter: build/glosar_sar_cosim.vvp
 # End points at +-1.19 V, recorded whatever they show
 endpoints: build/glosar_sar_cosim.vvp
 	@mkdir -p runs
-	-$(SIGNOFF) sim signoff/glosar.toml converter --corner tt,ff_hot
-	$(PYTHON) -m glosar.endpoints $(CONVERTER_RUN) > runs/endpoints.txt
+	-$(SIGNOFF) sim signoff/glosar.toml converter --corner $(subst $(space),$(comma),$(ENDPOINT_CORNERS))
+	$(PYTHON) -m glosar.endpoints $(CONVERTER_RUN) $(ENDPOINT_CORNERS) > runs/endpoints.txt
 	@cat runs/endpoints.txt
 
 # Transfer plot from the converter runs of the last signoff run

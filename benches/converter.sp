@@ -56,10 +56,8 @@ abridgeout [trk_d cmpclk_d drive_d dvalid_d dout9_d dout8_d dout7_d dout6_d dout
 .model tologic adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=1p fall_delay=1p
 .model fromlogic dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
 
-* Output code, read from the bridged dout bits
-bcode code 0 v = u(v(dout9)-vdd/2)*512 + u(v(dout8)-vdd/2)*256 + u(v(dout7)-vdd/2)*128
-+ + u(v(dout6)-vdd/2)*64 + u(v(dout5)-vdd/2)*32 + u(v(dout4)-vdd/2)*16 + u(v(dout3)-vdd/2)*8
-+ + u(v(dout2)-vdd/2)*4 + u(v(dout1)-vdd/2)*2 + u(v(dout0)-vdd/2)
+* Output code, read from dout
+.include code_readout.spice
 
 * Differential source level
 blevel level 0 v = v(sourcep) - v(sourcen)

@@ -35,9 +35,7 @@ xsar clkb clks rst_n cmp trk cmpclk drive
 + dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid vdd 0 glosar_sar_gates
 
 * Output code, read from dout
-bcode code 0 v = u(v(dout9)-vdd/2)*512 + u(v(dout8)-vdd/2)*256 + u(v(dout7)-vdd/2)*128
-+ + u(v(dout6)-vdd/2)*64 + u(v(dout5)-vdd/2)*32 + u(v(dout4)-vdd/2)*16 + u(v(dout3)-vdd/2)*8
-+ + u(v(dout2)-vdd/2)*4 + u(v(dout1)-vdd/2)*2 + u(v(dout0)-vdd/2)
+.include code_readout.spice
 
 .save i(vsupplymeter) i(vreferencemeter) v(code)
 .tran 1n 3.1u

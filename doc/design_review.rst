@@ -16,7 +16,7 @@ The plan of glosar was reviewed twice before design work, by reading and hand ca
      - With top-plate sampling alone every DAC step is scaled by Cdac/(Cdac + Cpar) and the input is not, so the reach is about ±1.13 V and inputs beyond it clip.
      - serious
      - The H6 and H5 halves (48 units a side) sample the input on their bottom plates and go to vref after the sampling instant, which gives a reach of vref·511·Cu/(464·Cu + Cpar), at least 1.2 V while Cpar ≤ 45·Cu.
-     - Converter bench at every corner, end points at ±1.19 V (row ``converter_reach``); ``make endpoints`` records them at tt and ff_hot; ``dac`` bench prints ``cpar_units``.
+     - Converter bench at every corner, end points at ±1.19 V (row ``converter_reach``); ``make endpoints`` records them at tt and ff_hot; row ``dac_parasitic`` holds Cpar to 45 units at every corner.
    * - 2
      - No tail capacitor meets both the drop needed at ss_cold with a low common mode and the floor on dip/din at ff_hot with a high one.
      - serious
@@ -41,12 +41,12 @@ The plan of glosar was reviewed twice before design work, by reading and hand ca
      - A unit capacitor sized at nominal falls to about 2.0 fF at cap low, which comes with 125 C, so Cdac and kT/C miss their budget at ff_hot.
      - minor
      - The unit is sized at cap low (1.2 µm square drawn).
-     - ``dac`` bench prints Cdac, σu and kT/C at each corner.
+     - ``dac`` bench prints Cdac, σu and kT/C at each corner, in every ``signoff run`` through the rows ``dac_parasitic`` and ``dac_settling``.
    * - 7
      - A switch sized for 250 Ω at ss_cold leaks several nA at ff_hot with vin = 0, a droop of several mV on one side.
      - minor
      - Ron is set from settling (at most 1 kΩ), and droop at vin = 0 is measured at ff_hot.
-     - ``sampler_startup`` prints ``droop_mv`` at each corner; passing it to the model waits for the model.
+     - Row ``sampler_droop`` holds ``droop_mv`` to 1.17 mV at ff_hot; passing it to the model waits for the model.
    * - 8
      - An offset search that re-reads the models at each step takes 60 to 105 CPU-minutes, too long for CI on two cores.
      - minor

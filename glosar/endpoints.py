@@ -21,9 +21,11 @@ def describe(folder):
 
 
 def main(argv):
-    runs = Path(argv[0])
+    runs, corners = Path(argv[0]), argv[1:]
+    if not corners:
+        raise SystemExit("name at least one corner after the run folder")
     print("End points of the transistor converter, schematic, converter bench run by make endpoints")
-    for corner in ("tt", "ff_hot"):
+    for corner in corners:
         print(describe(runs / corner))
     return 0
 

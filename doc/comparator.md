@@ -38,24 +38,29 @@ Ctail is sized for ss_cold with the input common mode at 0.84 V, where the pair 
 
 ## Measured figures
 
-Every figure is from the schematic with the testbenches comparator_speed and comparator_offset. Energy is from the comparator's own supply over the +1 mV cycle (clock rise to the next clock rise), clock buffer included. In both testbenches each input source is coupled onto a floating node through 1.9 pF, with 70 fF to ground, as the DAC drives its top plate, so kickback stays on the node between clock cycles.
+Every figure in this table is from the schematic, from the `signoff run signoff/glosar.toml` that CI makes, with the testbenches comparator_speed and comparator_offset. Energy is from the comparator's own supply over the +1 mV cycle (clock rise to the next clock rise), clock buffer included. In both testbenches each input source is coupled onto a floating node through 1.9 pF, with 70 fF to ground, as the DAC drives its top plate, so kickback stays on the node between clock cycles.
 
 | Figure | Corner | dvcm -0.1 | dvcm 0 | dvcm +0.1 | Target |
 | --- | --- | --- | --- | --- | --- |
 | Energy (fJ) | tt | 218 | 228 | 239 | 250 |
-| Decision time +1 / -1 mV (ns) | ss_cold | 2.18 / 1.87 | 1.50 / 1.39 | 1.27 / 1.22 | 3 |
-| Decision time +1 / -1 mV (ns) | tt | 1.38 / 1.20 | 1.04 / 0.96 | 0.89 / 0.84 | |
+| Energy (fJ) | ss_cold | 169 | 179 | 190 | |
+| Energy (fJ) | ff_hot | 549 | 559 | 570 | |
+| Decision time +1 / -1 mV (ns) | ss_cold | 2.19 / 1.88 | 1.50 / 1.39 | 1.27 / 1.22 | 3 |
+| Decision time +1 / -1 mV (ns) | tt | 1.38 / 1.21 | 1.04 / 0.96 | 0.89 / 0.85 | |
+| Decision time +1 / -1 mV (ns) | ff_hot | 0.99 / 0.93 | 0.82 / 0.79 | 0.72 / 0.70 | |
 | Lowest dip/din (V) | tt | 0.60 | 0.51 | 0.48 | |
-| Lowest dip/din (V) | ss_cold | 0.40 | 0.36 | 0.34 | |
-| Lowest dip/din (V) | ff_hot | 0.84 | 0.69 | 0.66 | |
+| Lowest dip/din (V) | ss_cold | 0.40 | 0.36 | 0.33 | |
+| Lowest dip/din (V) | ff_hot | 0.84 | 0.69 | 0.65 | |
 | Decision held 10 ns after clk falls | tt, ss_cold, ff_hot | yes | yes | yes | |
 | Offset sigma, 20 samples (mV) | tt | 4.37 | 4.39 | 4.42 | 5 |
 | Offset sigma, 20 samples (mV) | ss_cold | 4.29 | 4.27 | 4.27 | 5 |
 | Offset sigma, 20 samples (mV) | ff_hot | 4.76 | 4.78 | 4.84 | 5 |
 
-The offset sigma of 20 fixed-seed samples, from the `signoff run` that CI makes, is 4.37, 4.39 and 4.42 mV at tt, 4.29, 4.27 and 4.27 mV at ss_cold and 4.76, 4.78 and 4.84 mV at ff_hot, for dvcm −0.1, 0 and +0.1. It meets 5 mV everywhere but with little margin at ff_hot, and it misses the 3 mV stretch everywhere.
+The offset meets 5 mV everywhere but with little margin at ff_hot, and it misses the 3 mV stretch everywhere.
 
-At ff_hot the comparator draws 550 fJ to 570 fJ a cycle (comparator_speed). Most of it is subthreshold leakage of the low-threshold latch devices, which reached about 1.7 uA through the reset phase with the 1u/0.35u inputs.
+At ff_hot the comparator draws 549 fJ to 570 fJ a cycle. Most of it is subthreshold leakage of the low-threshold latch devices, which reached about 1.7 uA through the reset phase in a scratch run of attempt 2 below (1u/0.35u latch inputs). No row bounds the energy at ff_hot.
+
+The figures below, the energy split and the attempts, come from `signoff sim` runs of comparator_speed and comparator_offset made while the comparator was designed, with each input fed through 1 kohm and 1.6 pF to ground. Moving to the present input network changed the final design's decision time by under 0.01 ns (ss_cold, every dvcm) and its energy by under 0.5 fJ (tt, every dvcm).
 
 The energy was split by block with a separate supply meter for each (tt, dvcm +0.1). The right-hand column is attempt 2 below.
 

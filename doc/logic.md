@@ -71,6 +71,8 @@ make synth
 
 This runs Yosys on `synth/glosar_sar.ys` against the tt 25 °C 1.80 V liberty file and writes `build/synth/glosar_sar.v`. `scripts/netlist_to_spice.py` then converts that netlist to the subcircuit `glosar_sar_gates` in `build/synth/glosar_sar_gates.spice`. The subcircuit ports follow the module ports with buses MSB first, and end with `vdd` and `vss`. The kit cells are not copied, so your deck must include the PDK's `sky130_fd_sc_hd.spice` and the device models. The lpflow power-gating cells are excluded from mapping. `cmpclk` comes out as a single `nor2b` gate on the `evaluate` flop.
 
+The counts below are from `make synth` (Yosys `stat`).
+
 | Result | Count |
 | --- | --- |
 | Cells | 196 |
@@ -94,3 +96,10 @@ These model lines are known to work:
 ```
 
 Set `delay` and the bridge edges explicitly, because their defaults are 1 ns. The register outputs are reported in reset, so every bridged output has its reset level from the start of the transient.
+
+## Design failures
+
+- The first wrapper had one 48-bit output port. This ivlng reads only 32 bits of a port, and a change in bit 16 or above hung ngspice, so the first converter run stopped only at its 15-minute limit. The outputs are now two ports of 24 bits.
+- abc first mapped part of the logic, the `cmpclk` gate among it, onto lpflow power-gating cells. The synthesis script now excludes `sky130_fd_sc_hd__lpflow_*`.
+- In Icarus 13, `$isunknown` of a concatenation that holds a net returned 1 with every bit known, so the testbench flagged false unknowns. It tests for X and Z with an XOR reduction instead.
+- Yosys cannot expand `$PDK_ROOT` inside a script, so `make synth` links the Liberty file into `build/synth` first.

@@ -1,15 +1,118 @@
 * glosar comparator
 
-.subckt glosar_comparator_inv out in vdd vss wp=1 wn=0.5
-xmp out in vdd vdd sky130_fd_pr__pfet_01v8 w={wp} l=0.15 ad={0.29*wp} as={0.29*wp} pd={2*(wp+0.29)} ps={2*(wp+0.29)}  $ width set by each instance
-xmn out in vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.15 ad={0.29*wn} as={0.29*wn} pd={2*(wn+0.29)} ps={2*(wn+0.29)}  $ width set by each instance
-.ends glosar_comparator_inv
+.subckt glosar_preamp inp inn dip din clk outp outn runp runn vdd vss
+
+* Buffer clk
+xmclk_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: drives one small inverter
+xmclk_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
+xmclkd_p clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1u: precharge and clk tail gates, 5 fF
+xmclkd_n clkd clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: balances the 1u pfet
+
+* Invert the latch outputs for the tail and the set-reset latch
+* The stop switches take the latch outputs through one inverter each, so integration stops
+* two gate delays after either side fires. The same inverters drive the set-reset latch.
+xmrunp_p runp outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: light load on outp
+xmrunp_n runp outp vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ 0.7u: the falling edge stops the tail and sets the latch
+xmrunn_p runn outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xmrunp_p
+xmrunn_n runn outn vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ as xmrunp_n
+
+* Precharge dip and din
+xmpre_p dip clkd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: 62 ns of reset, small drain on dip
+xmpre_n din clkd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmpre_p
+
+* Input pair, four fingers a side
+* The fingers form the ABBA over BAAB quad of the layout.
+xmin_p1 dip inp cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 4x 3u/0.45u: pair offset 3.4 mV sigma
+xmin_n1 din inn cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as xmin_p1
+xmin_n2 din inn cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as xmin_p1
+xmin_p2 dip inp cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as xmin_p1
+xmin_n3 din inn cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as xmin_p1
+xmin_p3 dip inp cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as xmin_p1
+xmin_p4 dip inp cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as xmin_p1
+xmin_n4 din inn cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as xmin_p1
+
+* Reset Ctail
+* The common source is left floating while clk is low. Grounding it with dip at vdd would pass
+* the pair's full current for the whole reset phase.
+xmtail_rst tail clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: empties Ctail well within reset
+
+* Tail switch, opened by clk low or by either latch output
+xmtail_clk cs clkd tailclk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2u: three in series stay below 2 kOhm
+xmtail_runp tailclk runp tailrun vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xmtail_clk
+xmtail_runn tailrun runn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xmtail_clk
+
+* Tail capacitor
+xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 7u x 7u: 102 fF, drop at ss_cold
+
+* Wire estimates
+cw_dip dip vss 2f  $ wire estimate
+cw_din din vss 2f  $ wire estimate
+cw_cs cs vss 1f  $ wire estimate
+cw_tail tail vss 1f  $ wire estimate
+cw_clkd clkd vss 1f  $ wire estimate
+cw_runp runp vss 0.5f  $ wire estimate
+cw_runn runn vss 0.5f  $ wire estimate
+
+.ends glosar_preamp
+
+.subckt glosar_latch dip din outp outn clk vdd vss
+
+* Invert clk
+xmclk_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: drives two minimum reset gates
+xmclk_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
+
+* Input devices fed by falling dip and din
+xmin_p np dip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2u/0.5u lvt: latch offset at ff_hot, fires 0.5 V below vdd at ss_cold
+xmin_n nn din vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xmin_p
+
+* Cross-coupled pair
+xmcp_p outp outn np vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1u/0.35u lvt: a second full threshold in the stack was too slow
+xmcp_n outn outp nn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmcp_p
+xmcn_p outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u lvt: joins regeneration earlier at ss_cold
+xmcn_n outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xmcn_p
+
+* Reset outputs low
+* Each reset path also passes through a device gated by its own side's dip or din. An output is
+* cleared only once its input device has been turned off by the precharge, because clearing the
+* winning side while its input device still conducts cost about 15 fC from vdd.
+xmrst_p outp clkb rstp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: small output load
+xmrst_n outn clkb rstn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: as xmrst_p
+xmrstdip_p rstp dip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: 0.7 fF on dip
+xmrstdip_n rstn din vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: as xmrstdip_p
+
+* Wire estimates
+cw_outp outp vss 1f  $ wire estimate
+cw_outn outn vss 1f  $ wire estimate
+
+.ends glosar_latch
+
+.subckt glosar_srlatch s_n r_n q qb vdd vss
+
+* Drive q from s_n and qb
+xmq_p1 q s_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ 0.6u: 5 fF logic load within 0.2 ns
+xmq_p2 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: holds q only
+xmq_n1 q s_n qmid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ 0.6u: stacked pair pulls q down
+xmq_n2 qmid qb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xmq_n1
+
+* Drive qb from r_n and q
+xmqb_p1 qb r_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xmq_p1
+xmqb_p2 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmq_p2
+xmqb_n1 qb r_n qbmid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xmq_n1
+xmqb_n2 qbmid q vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xmq_n1
+
+* Wire estimates
+cw_q q vss 1f  $ wire estimate
+cw_qb qb vss 1f  $ wire estimate
+
+.ends glosar_srlatch
 
 .subckt glosar_comparator inp inn cmp cmpb clk vdd vss
 
 * Buffer the clock
-xclk1 clkn clk vdd vss glosar_comparator_inv wp=0.5 wn=0.42  $ 0.5u/0.42u: light load on the logic
-xclk2 clkc clkn vdd vss glosar_comparator_inv wp=1 wn=0.5  $ 1u/0.5u: two small clock inverters and 3 fF of wire
+xmclk1_p clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: light load on the logic
+xmclk1_n clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
+xmclk2_p clkc clkn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1u: two small clock inverters and 3 fF of wire
+xmclk2_n clkc clkn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: balances the 1u pfet
 
 * Pre-amplifier and latch
 * The preamp's stop inverters also provide s_n and r_n.

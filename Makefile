@@ -8,7 +8,13 @@ ENDPOINT_CORNERS := tt ff_hot
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all cells converter endpoints plots test pytest signoff-run clean
+CROSSINGS_CONFIG := crossings/glosar_crossings.toml
+CROSSINGS := ss_cold_caplow ff_hot_lowv ff_cold_highv ss_hot_caphigh ss_hot_caplow
+CROSSING_BLOCKS := comparator sampler_dac offset
+CROSSING_SAMPLES := 6
+CROSSING_CORES := 3
+
+.PHONY: all cells converter endpoints crossings plots test pytest signoff-run clean
 
 all: cells build/glosar_sar_cosim.vvp synth converter
 
@@ -32,6 +38,47 @@ endpoints: build/glosar_sar_cosim.vvp
 	-$(SIGNOFF) sim signoff/glosar.toml converter --corner $(subst $(space),$(comma),$(ENDPOINT_CORNERS))
 	$(PYTHON) -m glosar.endpoints $(CONVERTER_RUN) $(ENDPOINT_CORNERS) > runs/endpoints.txt
 	@cat runs/endpoints.txt
+
+# Shortest bench of each block at the crossings of the ranges, recorded whatever they show
+# Each block's record is rerun only when its cells, decks or configurations change.
+crossings: runs/crossings.txt
+
+comparator_benches := comparator_speed
+sampler_dac_benches := sampler_startup dac
+offset_benches := comparator_offset
+offset_options := --samples $(CROSSING_SAMPLES)
+
+comparator_inputs := cells/glosar_comparator.spice benches/comparator_speed.sp
+sampler_dac_inputs := cells/glosar_bootswitch.spice cells/glosar_cdac.spice benches/sampler_startup.sp benches/dac.sp
+offset_inputs := cells/glosar_comparator.spice benches/comparator_offset.sp
+
+CROSSING_RECORDS := $(foreach crossing,$(CROSSINGS),$(foreach block,$(CROSSING_BLOCKS),build/crossings/$(crossing)/$(block).txt))
+
+runs/crossings.txt: $(CROSSING_RECORDS)
+	@mkdir -p runs
+	{ echo "Crossings of the ranges, each block's shortest bench, schematic, run by make crossings outside CI"; \
+	  echo "Configuration $(CROSSINGS_CONFIG); comparator_offset with $(CROSSING_SAMPLES) samples"; \
+	  echo "Figures, rows and tables are signoff sim's own output. A row is judged at the crossing in place of its own corners."; \
+	  echo "Each record says when it ran and from which commit; uncommitted changes to its inputs are listed."; \
+	  echo; cat $^; } > $@
+	@echo "crossings: wrote $@"
+
+# Run one block at one crossing; the stem is CROSSING/BLOCK
+.SECONDEXPANSION:
+build/crossings/%.txt: $$($$(notdir $$*)_inputs) $(CROSSINGS_CONFIG) signoff/glosar.toml signoff/glosar.limits.toml
+	@mkdir -p $(@D)
+	@echo "crossings: $(notdir $*) at $(*D)"
+	@{ echo "== $(notdir $*) at $(*D)"; \
+	  echo "ran $$(date -u '+%Y-%m-%d %H:%M UTC') from commit $$(git rev-parse --short HEAD)"; \
+	  git status --porcelain -- $^ | sed 's/^/changed: /'; \
+	  sed -n '/^name = "$(*D)"/,/^params/p' signoff/glosar.toml $(CROSSINGS_CONFIG); \
+	  echo "\$$ $(SIGNOFF) sim $(CROSSINGS_CONFIG) $($(notdir $*)_benches) --corner $(*D) $($(notdir $*)_options) -j $(CROSSING_CORES)"; \
+	  $(SIGNOFF) sim $(CROSSINGS_CONFIG) $($(notdir $*)_benches) --corner $(*D) $($(notdir $*)_options) \
+	    -j $(CROSSING_CORES) --out build/crossings/$* 2>&1; \
+	  echo "signoff sim exit status $$?"; \
+	  cat build/crossings/$*/spec/table.md 2>/dev/null || echo "no spec/table.md written"; \
+	  echo; } > $@.part
+	@mv $@.part $@
 
 # Transfer plot from the converter runs of the last signoff run
 plots:

@@ -75,6 +75,8 @@ make test   # runs the Python and logic tests and signoff run on every configura
 
 `make` prints the eight codes, their errors after the offset and gain fit and the two end points. `make endpoints` converts ±1.19 V at tt and ff_hot and records the codes in `runs/endpoints.txt`, whatever they show.
 
+`make crossings` runs each block's shortest bench once at the crossings of the ranges, which CI does not run: comparator_speed, sampler_startup with dac, and comparator_offset with 6 samples. The crossings are ss_cold_caplow (ss, 1.62 V, −40 °C, res and cap low), ff_hot_lowv (ff, 1.62 V, 125 °C), ff_cold_highv (ff, 1.98 V, −40 °C), both with res and cap low as at ff_hot, and ss at 1.62 V and 125 °C with res and cap high (ss_hot_caphigh) and low (ss_hot_caplow). They are defined in `crossings/glosar_crossings.toml`, which includes `signoff/glosar.toml`, and ss_cold_caplow is a corner of the project's configuration itself. Each row is judged at the crossing in place of its own corners, so a row held at one corner only (comp_energy at tt, for example) is printed against a limit that does not apply there. Every figure, row and table that `signoff sim` prints goes to `runs/crossings.txt`, failures too. A block is simulated again only when its cells, decks or the configurations change, so after a change to the comparator `make crossings` reruns the comparator alone. To run everything again, remove `build/crossings` first.
+
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. While rows or parts stand on `signoff/pending`, the run ends SIGNOFF OPEN, and every open item is printed with its reason.
 
 ## Layout of the project
@@ -88,6 +90,8 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | `glosar/` | measurement code in Python: the least-squares fit, the monotonic count and the converter figures |
 | `tests/` | pytest tests and the SAR sequence testbench; their own inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossings of the ranges, outside CI |
+| `runs/` | recorded results of the make targets that CI does not run (`runs/endpoints.txt`, `runs/crossings.txt`) |
 | `doc/` | block notes, the design review and notes on design failures |
 
 The block notes are `doc/comparator.md`, `doc/sampler_dac.md` and `doc/logic.md`. The review of the plan is `doc/design_review.rst`.

@@ -8,7 +8,7 @@ ENDPOINT_CORNERS := tt ff_hot
 comma := ,
 space := $(subst ,, )
 
-.PHONY: all cells converter endpoints plots test pytest signoff-run clean
+.PHONY: all cells converter endpoints plots test pytest signoff-run clean layout layout-plot
 
 all: cells build/glosar_sar_cosim.vvp synth converter
 
@@ -52,3 +52,12 @@ signoff-run:
 
 clean:
 	rm -rf build
+
+# Comparator core layout and its picture
+PYTHON_EXE ?= $(PYTHON)
+
+layout:
+	$(PYTHON_EXE) scripts/draw_comparator.py build/gds/glosar_comparator.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds/glosar_comparator.gds doc/comparator_layout.png

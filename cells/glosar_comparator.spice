@@ -45,13 +45,6 @@ xmtail_runn tailrun runn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=
 xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 7u x 7u: 102 fF, drop at ss_cold
 
 * Wire estimates
-cw_dip dip vss 2f  $ wire estimate
-cw_din din vss 2f  $ wire estimate
-cw_cs cs vss 1f  $ wire estimate
-cw_tail tail vss 1f  $ wire estimate
-cw_clkd clkd vss 1f  $ wire estimate
-cw_runp runp vss 0.5f  $ wire estimate
-cw_runn runn vss 0.5f  $ wire estimate
 
 .ends glosar_preamp
 
@@ -81,8 +74,6 @@ xmrstdip_p rstp dip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 xmrstdip_n rstn din vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: as xmrstdip_p
 
 * Wire estimates
-cw_outp outp vss 1f  $ wire estimate
-cw_outn outn vss 1f  $ wire estimate
 
 .ends glosar_latch
 
@@ -101,8 +92,6 @@ xmqb_n1 qb r_n qbmid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 
 xmqb_n2 qbmid q vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xmq_n1
 
 * Wire estimates
-cw_q q vss 1f  $ wire estimate
-cw_qb qb vss 1f  $ wire estimate
 
 .ends glosar_srlatch
 
@@ -123,8 +112,5 @@ xlatch dip din outp outn clkc vdd vss glosar_latch
 xsr s_n r_n cmp cmpb vdd vss glosar_srlatch
 
 * Wire estimates
-cw_clkc clkc vss 3f  $ wire estimate
-cw_s_n s_n vss 1f  $ wire estimate
-cw_r_n r_n vss 1f  $ wire estimate
 
 .ends glosar_comparator

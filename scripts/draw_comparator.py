@@ -1,0 +1,492 @@
+#!/usr/bin/env python3
+"""Comparator core layout."""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# Device sizes: name, W (um), L (um), fingers
+SIZES = {
+    "xpreamp.xmin": (3.0, 0.45, 4),
+    "xpreamp.xmtail_clk": (2.0, 0.15, 1),
+    "xpreamp.xmtail_runp": (2.0, 0.15, 1),
+    "xpreamp.xmtail_runn": (2.0, 0.15, 1),
+    "xpreamp.xmtail_rst": (0.42, 0.15, 1),
+    "xpreamp.xmclk_p": (0.5, 0.15, 1),
+    "xpreamp.xmclk_n": (0.42, 0.15, 1),
+    "xpreamp.xmclkd_p": (1.0, 0.15, 1),
+    "xpreamp.xmclkd_n": (0.5, 0.15, 1),
+    "xpreamp.xmrunp_p": (0.5, 0.15, 1),
+    "xpreamp.xmrunp_n": (0.7, 0.15, 1),
+    "xpreamp.xmrunn_p": (0.5, 0.15, 1),
+    "xpreamp.xmrunn_n": (0.7, 0.15, 1),
+    "xpreamp.xmpre_p": (0.42, 0.15, 1),
+    "xpreamp.xmpre_n": (0.42, 0.15, 1),
+    "xlatch.xmclk_p": (0.5, 0.15, 1),
+    "xlatch.xmclk_n": (0.42, 0.15, 1),
+    "xlatch.xmin_p": (2.0, 0.5, 1),
+    "xlatch.xmin_n": (2.0, 0.5, 1),
+    "xlatch.xmcp_p": (1.0, 0.35, 1),
+    "xlatch.xmcp_n": (1.0, 0.35, 1),
+    "xlatch.xmcn_p": (0.5, 0.15, 1),
+    "xlatch.xmcn_n": (0.5, 0.15, 1),
+    "xlatch.xmrst_p": (0.42, 0.15, 1),
+    "xlatch.xmrst_n": (0.42, 0.15, 1),
+    "xlatch.xmrstdip_p": (0.42, 0.15, 1),
+    "xlatch.xmrstdip_n": (0.42, 0.15, 1),
+    "xsr.xmq_p1": (0.6, 0.15, 1),
+    "xsr.xmq_p2": (0.42, 0.15, 1),
+    "xsr.xmq_n1": (0.6, 0.15, 1),
+    "xsr.xmq_n2": (0.6, 0.15, 1),
+    "xsr.xmqb_p1": (0.6, 0.15, 1),
+    "xsr.xmqb_p2": (0.42, 0.15, 1),
+    "xsr.xmqb_n1": (0.6, 0.15, 1),
+    "xsr.xmqb_n2": (0.6, 0.15, 1),
+    "xmclk1_p": (0.5, 0.15, 1),
+    "xmclk1_n": (0.42, 0.15, 1),
+    "xmclk2_p": (1.0, 0.15, 1),
+    "xmclk2_n": (0.5, 0.15, 1),
+}
+CTAIL = (7.0, 7.0)  # cap_mim_m3_1 W, L
+LVT = {"xpreamp.xmin", "xlatch.xmin_p", "xlatch.xmin_n", "xlatch.xmcp_p", "xlatch.xmcp_n",
+       "xlatch.xmcn_p", "xlatch.xmcn_n"}
+
+# Layers
+NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
+LI, MCON, M1, VIA1, M2, VIA2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44)
+M3, VIA3, M4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
+NSDM, PSDM, LVTN = (93, 44), (94, 20), (125, 44)
+LABEL = {M1: (68, 5), M2: (69, 5)}
+
+# Grid: one pin column every PITCH, one routing track every TRACK
+PITCH = 0.46
+TRACK = 0.46
+VIA_END = 0.16      # metal past a via1 centre along a wire
+PAD_GATE = 0.33     # poly contact centre beyond the diffusion edge, 0.235 clear of p+ diffusion
+PAD_ZONE = 0.505    # outer edge of a gate's metal1 pad beyond the diffusion edge
+MARGIN = 0.43       # from a row's last metal to a channel's first track centre
+RAIL_GAP = 0.40     # diffusion to supply tap
+RAIL = 0.41         # tap strip height
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("glosar_comparator")
+shapes = {}
+
+
+def box(layer, x0, y0, x1, y1):
+    """Add a rectangle in um."""
+    if layer not in shapes:
+        shapes[layer] = db.Region()
+    shapes[layer].insert(db.Box(round(min(x0, x1) * 1000), round(min(y0, y1) * 1000),
+                                round(max(x0, x1) * 1000), round(max(y0, y1) * 1000)))
+
+
+def square(layer, x, y, size):
+    x, y = round(x * 200) / 200, round(y * 200) / 200
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+
+def label(layer, x, y, text):
+    top.shapes(layout.layer(*LABEL[layer])).insert(db.Text(text, db.Trans(round(x * 1000), round(y * 1000))))
+
+
+def via1_stack(x, y):
+    """Licon-free stack from li1 to metal2 at one point."""
+    square(MCON, x, y, 0.17)
+    box(M1, x - 0.145, y - 0.175, x + 0.145, y + 0.175)
+    square(VIA1, x, y, 0.15)
+
+
+def contacts(x, y0, y1):
+    """Centres of a column of 0.17 contacts between y0 and y1, at 0.34 pitch."""
+    count = max(1, int((y1 - y0 - 0.17) / 0.34 + 1e-9) + 1)
+    first = (y0 + y1) / 2 - (count - 1) * 0.17
+    return [first + i * 0.34 for i in range(count)]
+
+
+# Pins: (net, x, y_via, direction +1 up or -1 down), collected per channel
+pins = []
+wires = []          # (net, x, y0, y1) metal2 columns
+row_extent = []     # x extents of every row
+
+
+def strip(row, k0, nets, gates, far=()):
+    """Draw one diffusion strip: nets alternate diffusion, gate, diffusion; gates name each device."""
+    widths = {SIZES[g][0] for g in gates}
+    assert len(widths) == 1, f"one width per strip: {gates}"
+    width = widths.pop()
+    side = row["side"]
+    edge = row["edge"]
+    far_edge = edge - side * width
+    x0 = k0 * PITCH - 0.145
+    x1 = (k0 + len(nets) - 1) * PITCH + 0.145
+    box(DIFF, x0, edge, x1, far_edge)
+    implant = NSDM if row["type"] == "n" else PSDM
+    box(implant, x0 - 0.125, edge + side * 0.125, x1 + 0.125, far_edge - side * 0.125)
+    row_extent.append((x0, x1))
+
+    # Gates with their poly contacts on the pad side
+    for index, gate in enumerate(gates):
+        column = k0 + 2 * index + 1
+        net = nets[2 * index + 1]
+        x = column * PITCH
+        length = SIZES[gate][1]
+        assert length <= 2 * (PITCH - 0.085 - 0.055), "gate too long for the pin pitch"
+        pad_y = edge + side * PAD_GATE
+        box(POLY, x - length / 2, far_edge - side * 0.13, x + length / 2, pad_y)
+        pad_width = max(length, 0.27)
+        box(POLY, x - pad_width / 2, pad_y - 0.165, x + pad_width / 2, pad_y + 0.165)
+        square(LICON, x, pad_y, 0.17)
+        square(NPC, x, pad_y, 0.37)
+        box(LI, x - 0.085, pad_y - 0.175, x + 0.085, pad_y + 0.175)
+        via1_stack(x, pad_y)
+        pins.append((net, x, pad_y, side, row["name"]))
+        if gate in LVT:
+            box(LVTN, x0 - 0.18, edge + side * 0.18, x1 + 0.18, far_edge - side * 0.18)
+
+    # Source and drain columns
+    for index in range(0, len(nets), 2):
+        net = nets[index]
+        if net is None:
+            continue
+        x = (k0 + index) * PITCH
+        centres = contacts(x, min(edge, far_edge) + 0.06, max(edge, far_edge) - 0.06)
+        for y in centres:
+            square(LICON, x, y, 0.17)
+        low, high = centres[0] - 0.165, centres[-1] + 0.165
+        if net == row["supply"]:
+            rail = row["rail"]
+            low, high = min(low, rail), max(high, rail)
+            box(LI, x - 0.085, low, x + 0.085, high)
+            continue
+        box(LI, x - 0.085, low, x + 0.085, high)
+        if index in far:
+            y = centres[0] if side > 0 else centres[-1]
+            pins.append((net, x, y, -side, row["name"]))
+        else:
+            y = centres[-1] if side > 0 else centres[0]
+            pins.append((net, x, y, side, row["name"]))
+        via1_stack(x, y)
+
+
+def rail_strip(row, x0, x1):
+    """Supply tap under a row, with li1, metal1 and via1 to both straps."""
+    y = row["rail"]
+    box(TAP, x0, y - RAIL / 2, x1, y + RAIL / 2)
+    implant = PSDM if row["type"] == "n" else NSDM
+    box(implant, x0 - 0.125, y - RAIL / 2 - 0.125, x1 + 0.125, y + RAIL / 2 + 0.125)
+    if row["type"] == "p":
+        box(NWELL, x0 - 0.18, row["edge"] + row["side"] * 0.18, x1 + 0.18, y - row["side"] * (RAIL / 2 + 0.18))
+    box(LI, x0 + 0.035, y - 0.17, x1 - 0.035, y + 0.17)
+    k = int(x0 / PITCH) + 1
+    while k * PITCH + 0.205 < x1:
+        square(LICON, k * PITCH, y, 0.17)
+        square(MCON, k * PITCH, y, 0.17)
+        k += 1
+    rails.append((row["supply"], y))
+
+
+rails = []
+
+
+# Rows and channels, from the bottom
+W_PAIR = SIZES["xpreamp.xmin"][0]
+
+CHANNELS = {
+    "c0": ["vss", "inp", "inn"],
+    "c1": ["inp", "inn", "cs", "vss", "dip", "din"],
+    "c2": ["cs", "dip", "din", "tail"],
+    "c3": ["clkb_l", "clkb_p", "outp", "dip", "din", "outn", "s_n", "r_n", "clkd", "clkc", "np", "nn"],
+    "c4": ["clkc", "s_n", "r_n", "clk", "clkn", "q", "qb"],
+}
+NETS = {"q": "cmp", "qb": "cmpb", "clkb_p": "xpreamp_clkb", "clkb_l": "xlatch_clkb"}
+track_y = {}
+
+
+def channel(name, bottom):
+    """Place a channel's tracks from its bottom edge and return its top edge."""
+    for index, net in enumerate(CHANNELS[name]):
+        track_y[(name, net)] = bottom + MARGIN + index * TRACK
+    return bottom + 2 * MARGIN + (len(CHANNELS[name]) - 1) * TRACK
+
+
+def widest(row_strips):
+    return max(SIZES[gates[0]][0] for _, _, gates, *_ in row_strips)
+
+
+# Input pair: ABBA over BAAB
+PAIR_LOW = ["dip", "inp", "cs", "inn", "din", "inn", "cs", "inp", "dip"]
+PAIR_HIGH = ["din", "inn", "cs", "inp", "dip", "inp", "cs", "inn", "din"]
+PAIR_GATES = ["xpreamp.xmin"] * 4
+PAIR_K = -4
+RING_K = 12.5
+
+# Each row ends in a dummy on its own diffusion, 0.28 um away, with gate, source and drain on vss.
+# A dummy sharing the end drain could not have all three ends on one net, and LVS drops only those.
+DUMMY = ["vss", "vss", "vss"]
+DUMMY_K = (PAIR_K - 2 - 0.57 / PITCH, -PAIR_K + 0.57 / PITCH)
+
+# Tail, latch and clock n-row, pads up: the latch near the middle keeps outp and outn short
+ROW2 = [
+    (-3, ["cs", "clkd", None, "s_n", None, "r_n", "tail"],
+     ["xpreamp.xmtail_clk", "xpreamp.xmtail_runp", "xpreamp.xmtail_runn"], (0, 6)),
+    (-7, ["vss", "outn", "outp"], ["xlatch.xmcn_p"]),
+    (5, ["outn", "outp", "vss"], ["xlatch.xmcn_n"]),
+    (-13, ["outp", "clkb_l", None, "dip", "vss"], ["xlatch.xmrst_p", "xlatch.xmrstdip_p"]),
+    (9, ["vss", "din", None, "clkb_l", "outn"], ["xlatch.xmrstdip_n", "xlatch.xmrst_n"]),
+    (-17, ["s_n", "outp", "vss"], ["xpreamp.xmrunp_n"]),
+    (15, ["vss", "outn", "r_n"], ["xpreamp.xmrunn_n"]),
+    (-21, ["vss", "clkb_p", "clkd"], ["xpreamp.xmclkd_n"]),
+    (19, ["vss", "clkb_p", "tail"], ["xpreamp.xmtail_rst"], (2,)),
+    (-25, ["clkb_l", "clkc", "vss"], ["xlatch.xmclk_n"]),
+    (23, ["vss", "clkc", "clkb_p"], ["xpreamp.xmclk_n"]),
+]
+
+# Latch, precharge and clock p-row, pads down
+ROW3 = [
+    (-5, ["np", "outn", "outp"], ["xlatch.xmcp_p"]),
+    (3, ["outn", "outp", "nn"], ["xlatch.xmcp_n"]),
+    (-9, ["vdd", "dip", "np"], ["xlatch.xmin_p"]),
+    (7, ["nn", "din", "vdd"], ["xlatch.xmin_n"]),
+    (-13, ["vdd", "clkd", "dip"], ["xpreamp.xmpre_p"]),
+    (11, ["din", "clkd", "vdd"], ["xpreamp.xmpre_n"]),
+    (-17, ["s_n", "outp", "vdd"], ["xpreamp.xmrunp_p"]),
+    (15, ["vdd", "outn", "r_n"], ["xpreamp.xmrunn_p"]),
+    (-21, ["vdd", "clkb_p", "clkd"], ["xpreamp.xmclkd_p"]),
+    (19, ["vdd", "clkc", "clkb_p"], ["xpreamp.xmclk_p"]),
+    (-25, ["clkb_l", "clkc", "vdd"], ["xlatch.xmclk_p"]),
+]
+
+# Set-reset latch and clock buffer n-row, pads up
+ROW4 = [
+    (-7, ["vss", "qb", None, "s_n", "q"], ["xsr.xmq_n2", "xsr.xmq_n1"]),
+    (3, ["qb", "r_n", None, "q", "vss"], ["xsr.xmqb_n1", "xsr.xmqb_n2"]),
+    (-11, ["vss", "clk", "clkn"], ["xmclk1_n"]),
+    (9, ["clkc", "clkn", "vss"], ["xmclk2_n"]),
+]
+
+# Set-reset latch and clock buffer p-row, pads down
+ROW5 = [
+    (-5, ["vdd", "s_n", "q"], ["xsr.xmq_p1"]),
+    (-9, ["vdd", "qb", "q"], ["xsr.xmq_p2"]),
+    (3, ["qb", "r_n", "vdd"], ["xsr.xmqb_p1"]),
+    (7, ["qb", "q", "vdd"], ["xsr.xmqb_p2"]),
+    (-13, ["vdd", "clk", "clkn"], ["xmclk1_p"]),
+    (11, ["clkc", "clkn", "vdd"], ["xmclk2_p"]),
+]
+
+# Feedthroughs on metal2: net, column, from (channel or edge), to (channel or edge)
+FEEDS = [
+    ("inp", -9, "bottom", "c1"),
+    ("inn", 9, "bottom", "c1"),
+    ("dip", -9, "c1", "c2"),
+    ("din", 9, "c1", "c2"),
+    ("dip", -8, "c2", "c3"),
+    ("din", 8, "c2", "c3"),
+    ("cs", -11, "c1", "c2"),
+    ("cs", 11, "c1", "c2"),
+    ("clkc", -1, "c3", "c4"),
+    ("s_n", 0, "c3", "c4"),
+    ("r_n", 2, "c3", "c4"),
+    ("clk", 1, "c4", "top"),
+]
+TAIL_K = 16
+
+
+def draw_row(row, row_strips):
+    for item in row_strips:
+        k0, nets, gates = item[0], item[1], item[2]
+        far = item[3] if len(item) > 3 else ()
+        strip(row, k0, nets, gates, far)
+
+
+def main(argv):
+    output = Path(argv[0]) if argv else Path("build/gds/glosar_comparator.gds")
+    cap_w, cap_l = CTAIL
+
+    # Guard ring bottom, channel c0, lower pair row
+    ring_bottom = 0.6
+    top_c0 = channel("c0", ring_bottom + 0.24)
+    row0 = {"name": "r0", "type": "n", "side": -1, "edge": top_c0 + PAD_ZONE, "supply": None}
+    strip(row0, PAIR_K, PAIR_LOW, PAIR_GATES, far=tuple(range(0, 9, 2)))
+    for k in DUMMY_K:
+        strip(row0, k, DUMMY, ["xpreamp.xmin"])
+    pair_low_top = row0["edge"] + W_PAIR
+
+    # Channel c1, upper pair row, guard ring top
+    top_c1 = channel("c1", pair_low_top - 0.1)
+    row1 = {"name": "r1", "type": "n", "side": -1, "edge": top_c1 + PAD_ZONE, "supply": None}
+    strip(row1, PAIR_K, PAIR_HIGH, PAIR_GATES, far=tuple(range(0, 9, 2)))
+    for k in DUMMY_K:
+        strip(row1, k, DUMMY, ["xpreamp.xmin"])
+    ring_top = row1["edge"] + W_PAIR + RAIL_GAP + RAIL / 2
+    ring_x = RING_K * PITCH
+    for x0, y0, x1, y1 in ((-ring_x, ring_bottom, ring_x, ring_bottom), (-ring_x, ring_top, ring_x, ring_top),
+                           (-ring_x, ring_bottom, -ring_x, ring_top), (ring_x, ring_bottom, ring_x, ring_top)):
+        box(TAP, x0 - RAIL / 2, y0 - RAIL / 2, x1 + RAIL / 2, y1 + RAIL / 2)
+        box(PSDM, x0 - RAIL / 2 - 0.125, y0 - RAIL / 2 - 0.125, x1 + RAIL / 2 + 0.125, y1 + RAIL / 2 + 0.125)
+        box(LI, x0 - 0.17, y0 - 0.17, x1 + 0.17, y1 + 0.17)
+        box(M1, x0 - 0.24, y0 - 0.24, x1 + 0.24, y1 + 0.24)
+    for y in (ring_bottom, ring_top):
+        for k in range(-int(RING_K), int(RING_K) + 1):
+            square(LICON, k * PITCH, y, 0.17)
+            square(MCON, k * PITCH, y, 0.17)
+    for x in (-ring_x, ring_x):
+        for i in range(1, int((ring_top - ring_bottom) / PITCH)):
+            y = ring_bottom + i * PITCH
+            square(LICON, x, y, 0.17)
+            square(MCON, x, y, 0.17)
+    rails.append(("vss", ring_bottom))
+    rails.append(("vss", ring_top))
+
+    # Channel c2, tail and latch n-row
+    top_c2 = channel("c2", ring_top + 0.24)
+    row2 = {"name": "r2", "type": "n", "side": 1, "supply": "vss", "rail": top_c2 + 0.24}
+    row2["edge"] = row2["rail"] + RAIL / 2 + RAIL_GAP + widest(ROW2)
+    draw_row(row2, ROW2)
+    x_low = min(x for x, _ in row_extent)
+    x_high = max(x for _, x in row_extent)
+    rail_strip(row2, x_low, x_high)
+
+    # Channel c3, clock, precharge and latch p-row
+    top_c3 = channel("c3", row2["edge"] + PAD_ZONE)
+    row3 = {"name": "r3", "type": "p", "side": -1, "supply": "vdd", "edge": top_c3 + PAD_ZONE}
+    row3["rail"] = row3["edge"] + widest(ROW3) + RAIL_GAP + RAIL / 2
+    draw_row(row3, ROW3)
+    rail_strip(row3, x_low, x_high)
+
+    # Set-reset latch and clock buffer
+    row4 = {"name": "r4", "type": "n", "side": 1, "supply": "vss", "rail": row3["rail"] + 1.2}
+    row4["edge"] = row4["rail"] + RAIL / 2 + RAIL_GAP + widest(ROW4)
+    start = len(row_extent)
+    draw_row(row4, ROW4)
+    top_c4 = channel("c4", row4["edge"] + PAD_ZONE)
+    row5 = {"name": "r5", "type": "p", "side": -1, "supply": "vdd", "edge": top_c4 + PAD_ZONE}
+    row5["rail"] = row5["edge"] + widest(ROW5) + RAIL_GAP + RAIL / 2
+    draw_row(row5, ROW5)
+    x4_low = min(x for x, _ in row_extent[start:])
+    x4_high = max(x for _, x in row_extent[start:])
+    rail_strip(row4, x4_low, x4_high)
+    rail_strip(row5, x4_low, x4_high)
+    cell_top = row5["rail"] + 0.8
+
+    # Tail capacitor right of the ring: metal3 bottom plate on vss, capm top plate on tail
+    cap_x0 = ring_x + 1.0
+    cap_y0 = ring_bottom
+    box(CAPM, cap_x0, cap_y0, cap_x0 + cap_w, cap_y0 + cap_l)
+    box(M3, cap_x0 - 0.2, cap_y0 - 0.2, cap_x0 + cap_w + 0.2, cap_y0 + cap_l + 0.2)
+    box(M4, cap_x0 + 0.195, cap_y0 + 0.195, cap_x0 + cap_w - 0.195, cap_y0 + cap_l - 0.195)
+    nx = int((cap_w - 0.52 - 0.2) / 0.4) + 1
+    ny = int((cap_l - 0.52 - 0.2) / 0.4) + 1
+    for i in range(nx):
+        for j in range(ny):
+            x = cap_x0 + cap_w / 2 + (i - (nx - 1) / 2) * 0.4
+            y = cap_y0 + cap_l / 2 + (j - (ny - 1) / 2) * 0.4
+            square(VIA3, x, y, 0.2)
+    assert cap_y0 + cap_l + 0.2 + 0.6 < track_y[("c2", "tail")], "Ctail reaches channel c2"
+
+    # Supply straps, clear of everything drawn
+    x_edge = max(x_high, cap_x0 + cap_w + 0.2, x4_high) + 0.5
+    straps = {"vss": x_edge + 0.3, "vdd": x_edge + 1.3}
+    for net, x in straps.items():
+        for sign in (-1, 1):
+            box(M2, sign * x - 0.3, 0, sign * x + 0.3, cell_top)
+        label(M2, -x, cell_top - 0.3, net)
+    for net, y in rails:
+        reach = straps[net] + 0.3
+        box(M1, -reach, y - 0.24, reach, y + 0.24)
+        for sign in (-1, 1):
+            for dx in (-0.16, 0.16):
+                square(VIA1, sign * straps[net] + dx, y, 0.15)
+
+    # Ctail bottom plate to the vss strap, top plate up to its track
+    x = straps["vss"]
+    box(M3, cap_x0 + cap_w, cap_y0 - 0.2, x + 0.3, cap_y0 + cap_l + 0.2)
+    for j in range(int((cap_l - 0.4) / 0.8)):
+        square(VIA2, x, cap_y0 + 0.4 + j * 0.8, 0.2)
+    xt = TAIL_K * PITCH
+    yt = track_y[("c2", "tail")]
+    box(M4, xt - 0.25, cap_y0 + cap_l - 0.5, xt + 0.25, yt + 0.25)
+    square(VIA3, xt, yt, 0.2)
+    square(M3, xt, yt, 0.5)
+    square(VIA2, xt, yt, 0.2)
+    square(M2, xt, yt, 0.37)
+    square(VIA1, xt, yt, 0.15)
+    pins.append(("tail", xt, yt, 0, "cap"))
+
+    # Metal2 from each pin to its channel track
+    channel_below = {"r0": "c0", "r1": "c1", "r2": "c2", "r3": "c3", "r4": None, "r5": "c4"}
+    channel_above = {"r0": "c1", "r1": "c2", "r2": "c3", "r3": None, "r4": "c4", "r5": None}
+    spans = {}
+    for net, x, y, direction, row_name in pins:
+        if row_name == "cap":
+            name = "c2"
+        else:
+            name = channel_above[row_name] if direction > 0 else channel_below[row_name]
+        assert (name, net) in track_y, f"{net} has no track in {name}"
+        yt = track_y[(name, net)]
+        wires.append((net, x, y, yt))
+        spans.setdefault((name, net), []).append(x)
+    edges = {"bottom": 0.0, "top": cell_top}
+    for net, k, start, end in FEEDS:
+        x = k * PITCH
+        ends = []
+        for place in (start, end):
+            if place in edges:
+                ends.append(edges[place])
+            else:
+                ends.append(track_y[(place, net)])
+                spans.setdefault((place, net), []).append(x)
+        # Tap every channel passed on the way that carries the net
+        for (name, other), y in track_y.items():
+            if other == net and min(ends) < y < max(ends):
+                spans.setdefault((name, net), []).append(x)
+        wires.append((net, x, ends[0], ends[1]))
+        if start in edges or end in edges:
+            label(M2, x, ends[0] if start in edges else ends[1], net)
+    for net, x, y0, y1 in wires:
+        low, high = min(y0, y1), max(y0, y1)
+        box(M2, x - 0.13, low - VIA_END, x + 0.13, high + VIA_END)
+
+    # Metal1 tracks, with via1 at each pin
+    for (name, net), xs in spans.items():
+        y = track_y[(name, net)]
+        low, high = min(xs), max(xs)
+        if net == "vss" and name in ("c0", "c1"):
+            low, high = -ring_x, ring_x
+        box(M1, low - VIA_END, y - 0.13, high + VIA_END, y + 0.13)
+        for x in xs:
+            square(VIA1, x, y, 0.15)
+        if net in ("q", "qb"):
+            label(M1, (low + high) / 2, y, NETS[net])
+    check_wires()
+
+    # Merge each layer, closing gaps under the spacing rules of implants and wells
+    closing = {NWELL: 0.64, NSDM: 0.19, PSDM: 0.19, LVTN: 0.19, NPC: 0.14}
+    for layer, region in shapes.items():
+        merged = region.merged()
+        if layer in closing:
+            grow = round(closing[layer] * 1000)
+            merged = merged.sized(grow).sized(-grow)
+        top.shapes(layout.layer(*layer)).insert(merged)
+
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    bbox = top.dbbox()
+    print(f"wrote {output}: {bbox.width():.2f} x {bbox.height():.2f} um, {len(pins)} pins")
+
+
+def check_wires():
+    """Stop on metal2 columns of two nets closer than the spacing rule."""
+    spans = [(net, x, min(y0, y1) - VIA_END, max(y0, y1) + VIA_END) for net, x, y0, y1 in wires]
+    for i, (net0, x0, low0, high0) in enumerate(spans):
+        for net1, x1, low1, high1 in spans[i + 1:]:
+            near = abs(x0 - x1) < 0.26 + 0.14 - 1e-6
+            if net0 != net1 and near and low1 < high0 + 0.14 - 1e-6 and low0 < high1 + 0.14 - 1e-6:
+                sys.exit(f"metal2 of {net0} at x = {x0:.3f} and {net1} at x = {x1:.3f} are too close")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

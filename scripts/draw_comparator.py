@@ -61,8 +61,9 @@ LABEL = {M1: (68, 5), M2: (69, 5)}
 
 # Grid: one pin column every PITCH, one routing track every TRACK
 PITCH = 0.46
-TRACK = 0.46
-VIA_END = 0.16      # metal past a via1 centre along a wire
+TRACK = 0.40
+WIRE = 0.14         # metal1 track and metal2 column width between vias
+VIA_END = 0.13      # half the 0.26 side of a via1 landing
 PAD_GATE = 0.33     # poly contact centre beyond the diffusion edge, 0.235 clear of p+ diffusion
 PAD_ZONE = 0.505    # outer edge of a gate's metal1 pad beyond the diffusion edge
 MARGIN = 0.43       # from a row's last metal to a channel's first track centre
@@ -112,8 +113,12 @@ wires = []          # (net, x, y0, y1) metal2 columns
 row_extent = []     # x extents of every row
 
 
-def strip(row, k0, nets, gates, far=()):
-    """Draw one diffusion strip: nets alternate diffusion, gate, diffusion; gates name each device."""
+def strip(row, k0, nets, gates, far=(), jog=None):
+    """Draw one diffusion strip: nets alternate diffusion, gate, diffusion; gates name each device.
+
+    far lists the diffusion columns that leave away from the gate contacts, and jog moves a
+    column's via sideways by whole columns, onto a free gate column."""
+    jog = jog or {}
     widths = {SIZES[g][0] for g in gates}
     assert len(widths) == 1, f"one width per strip: {gates}"
     width = widths.pop()
@@ -162,13 +167,13 @@ def strip(row, k0, nets, gates, far=()):
             box(LI, x - 0.085, low, x + 0.085, high)
             continue
         box(LI, x - 0.085, low, x + 0.085, high)
-        if index in far:
-            y = centres[0] if side > 0 else centres[-1]
-            pins.append((net, x, y, -side, row["name"]))
-        else:
-            y = centres[-1] if side > 0 else centres[0]
-            pins.append((net, x, y, side, row["name"]))
-        via1_stack(x, y)
+        direction = -side if index in far else side
+        y = centres[-1] if direction > 0 else centres[0]
+        shift = jog.get(index, 0) * PITCH
+        square(MCON, x, y, 0.17)
+        box(M1, min(x, x + shift) - 0.145, y - 0.175, max(x, x + shift) + 0.145, y + 0.175)
+        square(VIA1, x + shift, y, 0.15)
+        pins.append((net, x + shift, y, direction, row["name"]))
 
 
 def rail_strip(row, x0, x1):
@@ -194,29 +199,59 @@ rails = []
 # Rows and channels, from the bottom
 W_PAIR = SIZES["xpreamp.xmin"][0]
 
+# Channel tracks from the bottom; "a|b" puts a on the left half and its mirror b on the right
 CHANNELS = {
     "c0": ["vss", "inp", "inn"],
-    "c1": ["inp", "inn", "cs", "vss", "dip", "din"],
-    "c2": ["cs", "dip", "din", "tail"],
-    "c3": ["clkb_l", "clkb_p", "outp", "dip", "din", "outn", "s_n", "r_n", "clkd", "clkc", "np", "nn"],
-    "c4": ["clkc", "s_n", "r_n", "clk", "clkn", "q", "qb"],
+    "c1": ["dip", "cs", "din"],
+    "c2": ["inp", "inn", "vss"],
+    "c3": ["cs", "tail"],
+    "c4": ["clkb_l", "clkb_p", "clkd", "s_n|r_n", "dip|din", "vdd:a", "outp", "outn", "vdd:b", "np|nn"],
+    "c5": ["s_n", "r_n", "clkb_l", "clkd", "clkb_p", "clkc", "clkn", "clk", "q", "qb"],
 }
-NETS = {"q": "cmp", "qb": "cmpb", "clkb_p": "xpreamp_clkb", "clkb_l": "xlatch_clkb"}
+RING_CHANNELS = ("c0", "c2")
+
+# Shared nets drawn at least this many columns either side of the axis, so both halves see the same wire.
+# outp and outn lie between two vdd shields: a clock beside only one of them kicked it at every edge.
+SYMMETRIC = {"cs": 10, "tail": 10, "clkd": 13, "vdd:a": 19, "vdd:b": 19, "clkb_p": 21, "clkb_l": 13}
+
+# outp and outn cross the axis on two tracks. Each of their columns is drawn to the farther of the
+# two, so both nets get the same metal whichever track they land on.
+CROSS = {("c4", "outp"): "outn", ("c4", "outn"): "outp"}
+
+NETS = {"q": "cmp", "qb": "cmpb"}
+MIRROR = {"dip": "din", "outp": "outn", "np": "nn", "s_n": "r_n", "inp": "inn", "q": "qb"}
+MIRROR.update({value: key for key, value in list(MIRROR.items())})
 track_y = {}
 
 
 def channel(name, bottom):
     """Place a channel's tracks from its bottom edge and return its top edge."""
-    for index, net in enumerate(CHANNELS[name]):
-        track_y[(name, net)] = bottom + MARGIN + index * TRACK
+    for index, entry in enumerate(CHANNELS[name]):
+        for net in entry.split("|"):
+            track_y[(name, net)] = bottom + MARGIN + index * TRACK
     return bottom + 2 * MARGIN + (len(CHANNELS[name]) - 1) * TRACK
+
+
+def mirrored(items):
+    """Left-half strips and their mirror images on the right, with p and n swapped."""
+    result = []
+    for k0, nets, gates, *rest in items:
+        far = rest[0] if rest else ()
+        count = len(nets)
+        right_nets = [MIRROR.get(net, net) for net in reversed(nets)]
+        right_gates = [gate.replace("runp", "runn") if "runp" in gate else gate[:-2] + "_n"
+                       for gate in reversed(gates)]
+        result.append((k0, nets, gates, far))
+        result.append((-(k0 + count - 1), right_nets, right_gates, tuple(count - 1 - i for i in far)))
+    return result
 
 
 def widest(row_strips):
     return max(SIZES[gates[0]][0] for _, _, gates, *_ in row_strips)
 
 
-# Input pair: ABBA over BAAB
+# Input pair: ABBA over BAAB. The pair is the same turned half a turn with p and n swapped,
+# so each row's middle drain climbs one column aside, to the left in one row and to the right in the other.
 PAIR_LOW = ["dip", "inp", "cs", "inn", "din", "inn", "cs", "inp", "dip"]
 PAIR_HIGH = ["din", "inn", "cs", "inp", "dip", "inp", "cs", "inn", "din"]
 PAIR_GATES = ["xpreamp.xmin"] * 4
@@ -228,71 +263,68 @@ RING_K = 12.5
 DUMMY = ["vss", "vss", "vss"]
 DUMMY_K = (PAIR_K - 2 - 0.57 / PITCH, -PAIR_K + 0.57 / PITCH)
 
-# Tail, latch and clock n-row, pads up: the latch near the middle keeps outp and outn short
-ROW2 = [
-    (-3, ["cs", "clkd", None, "s_n", None, "r_n", "tail"],
+# Tail and latch n-row, pads up
+ROW2 = mirrored([
+    (-8, ["vss", "outn", "outp"], ["xlatch.xmcn_p"]),
+    (-14, ["outp", "clkb_l", None, "dip", "vss"], ["xlatch.xmrst_p", "xlatch.xmrstdip_p"]),
+    (-18, ["s_n", "outp", "vss"], ["xpreamp.xmrunp_n"]),
+]) + [
+    (-4, ["cs", "clkd", None, "s_n", None, "r_n", "tail"],
      ["xpreamp.xmtail_clk", "xpreamp.xmtail_runp", "xpreamp.xmtail_runn"], (0, 6)),
-    (-7, ["vss", "outn", "outp"], ["xlatch.xmcn_p"]),
-    (5, ["outn", "outp", "vss"], ["xlatch.xmcn_n"]),
-    (-13, ["outp", "clkb_l", None, "dip", "vss"], ["xlatch.xmrst_p", "xlatch.xmrstdip_p"]),
-    (9, ["vss", "din", None, "clkb_l", "outn"], ["xlatch.xmrstdip_n", "xlatch.xmrst_n"]),
-    (-17, ["s_n", "outp", "vss"], ["xpreamp.xmrunp_n"]),
-    (15, ["vss", "outn", "r_n"], ["xpreamp.xmrunn_n"]),
-    (-21, ["vss", "clkb_p", "clkd"], ["xpreamp.xmclkd_n"]),
-    (19, ["vss", "clkb_p", "tail"], ["xpreamp.xmtail_rst"], (2,)),
-    (-25, ["clkb_l", "clkc", "vss"], ["xlatch.xmclk_n"]),
-    (23, ["vss", "clkc", "clkb_p"], ["xpreamp.xmclk_n"]),
+    (20, ["vss", "clkb_p", "tail"], ["xpreamp.xmtail_rst"], (2,)),
 ]
 
-# Latch, precharge and clock p-row, pads down
-ROW3 = [
-    (-5, ["np", "outn", "outp"], ["xlatch.xmcp_p"]),
-    (3, ["outn", "outp", "nn"], ["xlatch.xmcp_n"]),
-    (-9, ["vdd", "dip", "np"], ["xlatch.xmin_p"]),
-    (7, ["nn", "din", "vdd"], ["xlatch.xmin_n"]),
-    (-13, ["vdd", "clkd", "dip"], ["xpreamp.xmpre_p"]),
-    (11, ["din", "clkd", "vdd"], ["xpreamp.xmpre_n"]),
-    (-17, ["s_n", "outp", "vdd"], ["xpreamp.xmrunp_p"]),
-    (15, ["vdd", "outn", "r_n"], ["xpreamp.xmrunn_p"]),
-    (-21, ["vdd", "clkb_p", "clkd"], ["xpreamp.xmclkd_p"]),
-    (19, ["vdd", "clkc", "clkb_p"], ["xpreamp.xmclk_p"]),
-    (-25, ["clkb_l", "clkc", "vdd"], ["xlatch.xmclk_p"]),
-]
+# Latch and precharge p-row, pads down. The latch keeps two columns clear of the feedthroughs
+# in the middle, whose nets are not mirror images.
+ROW3 = mirrored([
+    (-6, ["np", "outn", "outp"], ["xlatch.xmcp_p"]),
+    (-10, ["vdd", "dip", "np"], ["xlatch.xmin_p"]),
+    (-14, ["vdd", "clkd", "dip"], ["xpreamp.xmpre_p"]),
+    (-18, ["s_n", "outp", "vdd"], ["xpreamp.xmrunp_p"]),
+])
 
-# Set-reset latch and clock buffer n-row, pads up
+# Set-reset latch and clock chain n-row, pads up
 ROW4 = [
     (-7, ["vss", "qb", None, "s_n", "q"], ["xsr.xmq_n2", "xsr.xmq_n1"]),
     (3, ["qb", "r_n", None, "q", "vss"], ["xsr.xmqb_n1", "xsr.xmqb_n2"]),
     (-11, ["vss", "clk", "clkn"], ["xmclk1_n"]),
-    (9, ["clkc", "clkn", "vss"], ["xmclk2_n"]),
+    (-15, ["clkc", "clkn", "vss"], ["xmclk2_n"]),
+    (9, ["vss", "clkc", "clkb_l"], ["xlatch.xmclk_n"]),
+    (13, ["vss", "clkc", "clkb_p"], ["xpreamp.xmclk_n"]),
+    (17, ["vss", "clkb_p", "clkd"], ["xpreamp.xmclkd_n"]),
 ]
 
-# Set-reset latch and clock buffer p-row, pads down
+# Set-reset latch and clock chain p-row, pads down
 ROW5 = [
     (-5, ["vdd", "s_n", "q"], ["xsr.xmq_p1"]),
     (-9, ["vdd", "qb", "q"], ["xsr.xmq_p2"]),
     (3, ["qb", "r_n", "vdd"], ["xsr.xmqb_p1"]),
     (7, ["qb", "q", "vdd"], ["xsr.xmqb_p2"]),
     (-13, ["vdd", "clk", "clkn"], ["xmclk1_p"]),
-    (11, ["clkc", "clkn", "vdd"], ["xmclk2_p"]),
+    (-17, ["clkc", "clkn", "vdd"], ["xmclk2_p"]),
+    (11, ["vdd", "clkc", "clkb_l"], ["xlatch.xmclk_p"]),
+    (15, ["vdd", "clkc", "clkb_p"], ["xpreamp.xmclk_p"]),
+    (19, ["vdd", "clkb_p", "clkd"], ["xpreamp.xmclkd_p"]),
 ]
 
-# Feedthroughs on metal2: net, column, from (channel or edge), to (channel or edge)
+# Feedthroughs on metal2: net, column, from (channel or edge), to (channel or edge), and the net
+# whose track the column starts level with. din starts level with dip, so the two climb alike.
 FEEDS = [
-    ("inp", -9, "bottom", "c1"),
-    ("inn", 9, "bottom", "c1"),
-    ("dip", -9, "c1", "c2"),
-    ("din", 9, "c1", "c2"),
-    ("dip", -8, "c2", "c3"),
-    ("din", 8, "c2", "c3"),
-    ("cs", -11, "c1", "c2"),
-    ("cs", 11, "c1", "c2"),
-    ("clkc", -1, "c3", "c4"),
-    ("s_n", 0, "c3", "c4"),
-    ("r_n", 2, "c3", "c4"),
-    ("clk", 1, "c4", "top"),
+    ("inp", -11, "bottom", "c2", None),
+    ("inn", 11, "bottom", "c2", None),
+    ("dip", -9, "c1", "c4", None),
+    ("din", 9, "c1", "c4", "dip"),
+    ("cs", -10, "c1", "c3", None),
+    ("cs", 10, "c1", "c3", None),
+    ("clkb_l", -2, "c5", "c4", None),
+    ("s_n", -1, "c4", "c5", None),
+    ("clkd", 0, "c5", "c4", None),
+    ("r_n", 1, "c4", "c5", None),
+    ("clkb_p", 2, "c5", "c4", None),
+    ("vdd:a", -19, "c4", "r3", None),
+    ("vdd:a", 19, "c4", "r3", None),
+    ("clk", 1, "c5", "top", None),
 ]
-TAIL_K = 16
 
 
 def draw_row(row, row_strips):
@@ -306,22 +338,22 @@ def main(argv):
     output = Path(argv[0]) if argv else Path("build/gds/glosar_comparator.gds")
     cap_w, cap_l = CTAIL
 
-    # Guard ring bottom, channel c0, lower pair row
+    # Guard ring bottom, channel c0, lower pair row with its gates down
     ring_bottom = 0.6
     top_c0 = channel("c0", ring_bottom + 0.24)
     row0 = {"name": "r0", "type": "n", "side": -1, "edge": top_c0 + PAD_ZONE, "supply": None}
-    strip(row0, PAIR_K, PAIR_LOW, PAIR_GATES, far=tuple(range(0, 9, 2)))
+    strip(row0, PAIR_K, PAIR_LOW, PAIR_GATES, far=tuple(range(0, 9, 2)), jog={4: 1})
     for k in DUMMY_K:
         strip(row0, k, DUMMY, ["xpreamp.xmin"])
-    pair_low_top = row0["edge"] + W_PAIR
 
-    # Channel c1, upper pair row, guard ring top
-    top_c1 = channel("c1", pair_low_top - 0.1)
-    row1 = {"name": "r1", "type": "n", "side": -1, "edge": top_c1 + PAD_ZONE, "supply": None}
-    strip(row1, PAIR_K, PAIR_HIGH, PAIR_GATES, far=tuple(range(0, 9, 2)))
+    # Channel c1, upper pair row with its gates up, channel c2, guard ring top
+    top_c1 = channel("c1", row0["edge"] + W_PAIR + 0.30 - MARGIN)
+    row1 = {"name": "r1", "type": "n", "side": 1, "edge": top_c1 - MARGIN + 0.30 + W_PAIR, "supply": None}
+    strip(row1, PAIR_K, PAIR_HIGH, PAIR_GATES, far=tuple(range(0, 9, 2)), jog={4: -1})
     for k in DUMMY_K:
         strip(row1, k, DUMMY, ["xpreamp.xmin"])
-    ring_top = row1["edge"] + W_PAIR + RAIL_GAP + RAIL / 2
+    top_c2 = channel("c2", row1["edge"] + PAD_ZONE)
+    ring_top = top_c2 + 0.24
     ring_x = RING_K * PITCH
     for x0, y0, x1, y1 in ((-ring_x, ring_bottom, ring_x, ring_bottom), (-ring_x, ring_top, ring_x, ring_top),
                            (-ring_x, ring_bottom, -ring_x, ring_top), (ring_x, ring_bottom, ring_x, ring_top)):
@@ -341,18 +373,18 @@ def main(argv):
     rails.append(("vss", ring_bottom))
     rails.append(("vss", ring_top))
 
-    # Channel c2, tail and latch n-row
-    top_c2 = channel("c2", ring_top + 0.24)
-    row2 = {"name": "r2", "type": "n", "side": 1, "supply": "vss", "rail": top_c2 + 0.24}
+    # Channel c3, tail and latch n-row
+    top_c3 = channel("c3", ring_top + 0.24)
+    row2 = {"name": "r2", "type": "n", "side": 1, "supply": "vss", "rail": top_c3 + 0.24}
     row2["edge"] = row2["rail"] + RAIL / 2 + RAIL_GAP + widest(ROW2)
     draw_row(row2, ROW2)
     x_low = min(x for x, _ in row_extent)
     x_high = max(x for _, x in row_extent)
     rail_strip(row2, x_low, x_high)
 
-    # Channel c3, clock, precharge and latch p-row
-    top_c3 = channel("c3", row2["edge"] + PAD_ZONE)
-    row3 = {"name": "r3", "type": "p", "side": -1, "supply": "vdd", "edge": top_c3 + PAD_ZONE}
+    # Channel c4, clock, precharge and latch p-row
+    top_c4 = channel("c4", row2["edge"] + PAD_ZONE)
+    row3 = {"name": "r3", "type": "p", "side": -1, "supply": "vdd", "edge": top_c4 + PAD_ZONE}
     row3["rail"] = row3["edge"] + widest(ROW3) + RAIL_GAP + RAIL / 2
     draw_row(row3, ROW3)
     rail_strip(row3, x_low, x_high)
@@ -362,8 +394,8 @@ def main(argv):
     row4["edge"] = row4["rail"] + RAIL / 2 + RAIL_GAP + widest(ROW4)
     start = len(row_extent)
     draw_row(row4, ROW4)
-    top_c4 = channel("c4", row4["edge"] + PAD_ZONE)
-    row5 = {"name": "r5", "type": "p", "side": -1, "supply": "vdd", "edge": top_c4 + PAD_ZONE}
+    top_c5 = channel("c5", row4["edge"] + PAD_ZONE)
+    row5 = {"name": "r5", "type": "p", "side": -1, "supply": "vdd", "edge": top_c5 + PAD_ZONE}
     row5["rail"] = row5["edge"] + widest(ROW5) + RAIL_GAP + RAIL / 2
     draw_row(row5, ROW5)
     x4_low = min(x for x, _ in row_extent[start:])
@@ -373,7 +405,7 @@ def main(argv):
     cell_top = row5["rail"] + 0.8
 
     # Tail capacitor right of the ring: metal3 bottom plate on vss, capm top plate on tail
-    cap_x0 = ring_x + 1.0
+    cap_x0 = ring_x + 2.0
     cap_y0 = ring_bottom
     box(CAPM, cap_x0, cap_y0, cap_x0 + cap_w, cap_y0 + cap_l)
     box(M3, cap_x0 - 0.2, cap_y0 - 0.2, cap_x0 + cap_w + 0.2, cap_y0 + cap_l + 0.2)
@@ -385,7 +417,7 @@ def main(argv):
             x = cap_x0 + cap_w / 2 + (i - (nx - 1) / 2) * 0.4
             y = cap_y0 + cap_l / 2 + (j - (ny - 1) / 2) * 0.4
             square(VIA3, x, y, 0.2)
-    assert cap_y0 + cap_l + 0.2 + 0.6 < track_y[("c2", "tail")], "Ctail reaches channel c2"
+    assert cap_y0 + cap_l + 0.2 + 0.6 < track_y[("c3", "tail")], "Ctail reaches channel c3"
 
     # Supply straps, clear of everything drawn
     x_edge = max(x_high, cap_x0 + cap_w + 0.2, x4_high) + 0.5
@@ -406,8 +438,8 @@ def main(argv):
     box(M3, cap_x0 + cap_w, cap_y0 - 0.2, x + 0.3, cap_y0 + cap_l + 0.2)
     for j in range(int((cap_l - 0.4) / 0.8)):
         square(VIA2, x, cap_y0 + 0.4 + j * 0.8, 0.2)
-    xt = TAIL_K * PITCH
-    yt = track_y[("c2", "tail")]
+    xt = cap_x0 + cap_w - 0.75
+    yt = track_y[("c3", "tail")]
     box(M4, xt - 0.25, cap_y0 + cap_l - 0.5, xt + 0.25, yt + 0.25)
     square(VIA3, xt, yt, 0.2)
     square(M3, xt, yt, 0.5)
@@ -417,20 +449,23 @@ def main(argv):
     pins.append(("tail", xt, yt, 0, "cap"))
 
     # Metal2 from each pin to its channel track
-    channel_below = {"r0": "c0", "r1": "c1", "r2": "c2", "r3": "c3", "r4": None, "r5": "c4"}
-    channel_above = {"r0": "c1", "r1": "c2", "r2": "c3", "r3": None, "r4": "c4", "r5": None}
+    channel_below = {"r0": "c0", "r1": "c1", "r2": "c3", "r3": "c4", "r4": None, "r5": "c5"}
+    channel_above = {"r0": "c1", "r1": "c2", "r2": "c4", "r3": None, "r4": "c5", "r5": None}
     spans = {}
     for net, x, y, direction, row_name in pins:
         if row_name == "cap":
-            name = "c2"
+            name = "c3"
         else:
             name = channel_above[row_name] if direction > 0 else channel_below[row_name]
         assert (name, net) in track_y, f"{net} has no track in {name}"
-        yt = track_y[(name, net)]
-        wires.append((net, x, y, yt))
+        end = track_y[(name, net)]
+        if (name, net) in CROSS:
+            other = track_y[(name, CROSS[(name, net)])]
+            end = max(end, other) if direction > 0 else min(end, other)
+        wires.append((net, x, y, end, (y, track_y[(name, net)])))
         spans.setdefault((name, net), []).append(x)
-    edges = {"bottom": 0.0, "top": cell_top}
-    for net, k, start, end in FEEDS:
+    edges = {"bottom": 0.0, "top": cell_top, "r3": row3["rail"]}
+    for net, k, start, end, level in FEEDS:
         x = k * PITCH
         ends = []
         for place in (start, end):
@@ -439,28 +474,44 @@ def main(argv):
             else:
                 ends.append(track_y[(place, net)])
                 spans.setdefault((place, net), []).append(x)
+        vias = [y for place, y in zip((start, end), ends) if place not in ("bottom", "top")]
+
         # Tap every channel passed on the way that carries the net
         for (name, other), y in track_y.items():
-            if other == net and min(ends) < y < max(ends):
-                spans.setdefault((name, net), []).append(x)
-        wires.append((net, x, ends[0], ends[1]))
+            if other.split(":")[0] == net.split(":")[0] and min(ends) < y < max(ends):
+                spans.setdefault((name, other), []).append(x)
+                vias.append(y)
+        if level:
+            ends[0] = track_y[(start, level)]
+        wires.append((net, x, ends[0], ends[1], vias))
+        if "r3" in (start, end):
+            square(VIA1, x, row3["rail"], 0.15)
         if start in edges or end in edges:
             label(M2, x, ends[0] if start in edges else ends[1], net)
-    for net, x, y0, y1 in wires:
-        low, high = min(y0, y1), max(y0, y1)
-        box(M2, x - 0.13, low - VIA_END, x + 0.13, high + VIA_END)
+    for net, x, y0, y1, vias in wires:
+        box(M2, x - WIRE / 2, min(y0, y1) - WIRE / 2, x + WIRE / 2, max(y0, y1) + WIRE / 2)
+        for y in vias:
+            box(M2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
 
     # Metal1 tracks, with via1 at each pin
+    extents = {}
     for (name, net), xs in spans.items():
-        y = track_y[(name, net)]
-        low, high = min(xs), max(xs)
-        if net == "vss" and name in ("c0", "c1"):
+        low, high = min(xs) - VIA_END, max(xs) + VIA_END
+        if net in SYMMETRIC:
+            low = min(low, -SYMMETRIC[net] * PITCH - VIA_END)
+            high = max(high, SYMMETRIC[net] * PITCH + VIA_END)
+        if net == "vss" and name in RING_CHANNELS:
             low, high = -ring_x, ring_x
-        box(M1, low - VIA_END, y - 0.13, high + VIA_END, y + 0.13)
+        y = track_y[(name, net)]
+        box(M1, low, y - WIRE / 2, high, y + WIRE / 2)
         for x in xs:
             square(VIA1, x, y, 0.15)
-        if net in ("q", "qb"):
+            box(M1, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
+        if net in NETS:
             label(M1, (low + high) / 2, y, NETS[net])
+        for (start, stop, other) in extents.get((name, y), []):
+            assert stop + 0.14 <= low or high + 0.14 <= start, f"{net} and {other} share a track in {name}"
+        extents.setdefault((name, y), []).append((low, high, net))
     check_wires()
 
     # Merge each layer, closing gaps under the spacing rules of implants and wells
@@ -480,10 +531,10 @@ def main(argv):
 
 def check_wires():
     """Stop on metal2 columns of two nets closer than the spacing rule."""
-    spans = [(net, x, min(y0, y1) - VIA_END, max(y0, y1) + VIA_END) for net, x, y0, y1 in wires]
+    spans = [(net, x, min(y0, y1) - VIA_END, max(y0, y1) + VIA_END) for net, x, y0, y1, _ in wires]
     for i, (net0, x0, low0, high0) in enumerate(spans):
         for net1, x1, low1, high1 in spans[i + 1:]:
-            near = abs(x0 - x1) < 0.26 + 0.14 - 1e-6
+            near = abs(x0 - x1) < 0.32 + 0.14 - 1e-6
             if net0 != net1 and near and low1 < high0 + 0.14 - 1e-6 and low0 < high1 + 0.14 - 1e-6:
                 sys.exit(f"metal2 of {net0} at x = {x0:.3f} and {net1} at x = {x1:.3f} are too close")
 

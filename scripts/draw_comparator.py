@@ -66,7 +66,7 @@ WIRE = 0.14         # metal1 track and metal2 column width between vias
 VIA_END = 0.13      # half the 0.26 side of a via1 landing
 PAD_GATE = 0.33     # poly contact centre beyond the diffusion edge, 0.235 clear of p+ diffusion
 PAD_ZONE = 0.505    # outer edge of a gate's metal1 pad beyond the diffusion edge
-MARGIN = 0.43       # from a row's last metal to a channel's first track centre
+MARGIN = 0.30       # from a row's last metal to a channel's first track centre
 RAIL_GAP = 0.40     # diffusion to supply tap
 RAIL = 0.41         # tap strip height
 
@@ -119,18 +119,20 @@ def strip(row, k0, nets, gates, far=(), jog=None):
     far lists the diffusion columns that leave away from the gate contacts, and jog moves a
     column's via sideways by whole columns, onto a free gate column."""
     jog = jog or {}
-    widths = {SIZES[g][0] for g in gates}
-    assert len(widths) == 1, f"one width per strip: {gates}"
-    width = widths.pop()
     side = row["side"]
     edge = row["edge"]
-    far_edge = edge - side * width
     x0 = k0 * PITCH - 0.145
     x1 = (k0 + len(nets) - 1) * PITCH + 0.145
-    box(DIFF, x0, edge, x1, far_edge)
-    implant = NSDM if row["type"] == "n" else PSDM
-    box(implant, x0 - 0.125, edge + side * 0.125, x1 + 0.125, far_edge - side * 0.125)
     row_extent.append((x0, x1))
+
+    # Diffusion under each gate, as wide as that device, aligned on the gate contact side
+    implant = NSDM if row["type"] == "n" else PSDM
+    for index, gate in enumerate(gates):
+        low = (k0 + 2 * index) * PITCH - 0.145
+        high = (k0 + 2 * index + 2) * PITCH + 0.145
+        far_edge = edge - side * SIZES[gate][0]
+        box(DIFF, low, edge, high, far_edge)
+        box(implant, low - 0.125, edge + side * 0.125, high + 0.125, far_edge - side * 0.125)
 
     # Gates with their poly contacts on the pad side
     for index, gate in enumerate(gates):
@@ -138,6 +140,7 @@ def strip(row, k0, nets, gates, far=(), jog=None):
         net = nets[2 * index + 1]
         x = column * PITCH
         length = SIZES[gate][1]
+        far_edge = edge - side * SIZES[gate][0]
         assert length <= 2 * (PITCH - 0.085 - 0.055), "gate too long for the pin pitch"
         pad_y = edge + side * PAD_GATE
         box(POLY, x - length / 2, far_edge - side * 0.13, x + length / 2, pad_y)
@@ -149,7 +152,7 @@ def strip(row, k0, nets, gates, far=(), jog=None):
         via1_stack(x, pad_y)
         pins.append((net, x, pad_y, side, row["name"]))
         if gate in LVT:
-            box(LVTN, x0 - 0.18, edge + side * 0.18, x1 + 0.18, far_edge - side * 0.18)
+            box(LVTN, x - PITCH - 0.325, edge + side * 0.18, x + PITCH + 0.325, far_edge - side * 0.18)
 
     # Source and drain columns
     for index in range(0, len(nets), 2):
@@ -157,6 +160,8 @@ def strip(row, k0, nets, gates, far=(), jog=None):
         if net is None:
             continue
         x = (k0 + index) * PITCH
+        width = max(SIZES[gates[g]][0] for g in (index // 2 - 1, index // 2) if 0 <= g < len(gates))
+        far_edge = edge - side * width
         centres = contacts(x, min(edge, far_edge) + 0.06, max(edge, far_edge) - 0.06)
         for y in centres:
             square(LICON, x, y, 0.17)
@@ -212,7 +217,7 @@ RING_CHANNELS = ("c0", "c2")
 
 # Shared nets drawn at least this many columns either side of the axis, so both halves see the same wire.
 # outp and outn lie between two vdd shields: a clock beside only one of them kicked it at every edge.
-SYMMETRIC = {"cs": 10, "tail": 10, "clkd": 13, "vdd:a": 19, "vdd:b": 19, "clkb_p": 21, "clkb_l": 13}
+SYMMETRIC = {"cs": 10, "tail": 10, "clkd": 13, "vdd:a": 19, "vdd:b": 19, "clkb_l": 13}
 
 # outp and outn cross the axis on two tracks. Each of their columns is drawn to the farther of the
 # two, so both nets get the same metal whichever track they land on.
@@ -263,15 +268,14 @@ RING_K = 12.5
 DUMMY = ["vss", "vss", "vss"]
 DUMMY_K = (PAIR_K - 2 - 0.57 / PITCH, -PAIR_K + 0.57 / PITCH)
 
-# Tail and latch n-row, pads up
+# Tail and latch n-row, pads up. The reset switch shares the tail switches' diffusion at tail.
 ROW2 = mirrored([
     (-8, ["vss", "outn", "outp"], ["xlatch.xmcn_p"]),
     (-14, ["outp", "clkb_l", None, "dip", "vss"], ["xlatch.xmrst_p", "xlatch.xmrstdip_p"]),
     (-18, ["s_n", "outp", "vss"], ["xpreamp.xmrunp_n"]),
 ]) + [
-    (-4, ["cs", "clkd", None, "s_n", None, "r_n", "tail"],
-     ["xpreamp.xmtail_clk", "xpreamp.xmtail_runp", "xpreamp.xmtail_runn"], (0, 6)),
-    (20, ["vss", "clkb_p", "tail"], ["xpreamp.xmtail_rst"], (2,)),
+    (-4, ["cs", "clkd", None, "s_n", None, "r_n", "tail", "clkb_p", "vss"],
+     ["xpreamp.xmtail_clk", "xpreamp.xmtail_runp", "xpreamp.xmtail_runn", "xpreamp.xmtail_rst"], (0, 6)),
 ]
 
 # Latch and precharge p-row, pads down. The latch keeps two columns clear of the feedthroughs
@@ -283,28 +287,29 @@ ROW3 = mirrored([
     (-18, ["s_n", "outp", "vdd"], ["xpreamp.xmrunp_p"]),
 ])
 
-# Set-reset latch and clock chain n-row, pads up
+# Set-reset latch and clock chain n-row, pads up. The inverters that drive the clocks of the
+# pre-amplifier and latch sit next to the feedthroughs in the middle.
 ROW4 = [
-    (-7, ["vss", "qb", None, "s_n", "q"], ["xsr.xmq_n2", "xsr.xmq_n1"]),
-    (3, ["qb", "r_n", None, "q", "vss"], ["xsr.xmqb_n1", "xsr.xmqb_n2"]),
-    (-11, ["vss", "clk", "clkn"], ["xmclk1_n"]),
-    (-15, ["clkc", "clkn", "vss"], ["xmclk2_n"]),
-    (9, ["vss", "clkc", "clkb_l"], ["xlatch.xmclk_n"]),
-    (13, ["vss", "clkc", "clkb_p"], ["xpreamp.xmclk_n"]),
-    (17, ["vss", "clkb_p", "clkd"], ["xpreamp.xmclkd_n"]),
+    (-5, ["vss", "clkc", "clkb_l"], ["xlatch.xmclk_n"]),
+    (3, ["clkd", "clkb_p", "vss"], ["xpreamp.xmclkd_n"]),
+    (7, ["clkb_p", "clkc", "vss"], ["xpreamp.xmclk_n"]),
+    (-11, ["vss", "qb", None, "s_n", "q"], ["xsr.xmq_n2", "xsr.xmq_n1"]),
+    (11, ["qb", "r_n", None, "q", "vss"], ["xsr.xmqb_n1", "xsr.xmqb_n2"]),
+    (-15, ["vss", "clk", "clkn"], ["xmclk1_n"]),
+    (-19, ["clkc", "clkn", "vss"], ["xmclk2_n"]),
 ]
 
 # Set-reset latch and clock chain p-row, pads down
 ROW5 = [
-    (-5, ["vdd", "s_n", "q"], ["xsr.xmq_p1"]),
-    (-9, ["vdd", "qb", "q"], ["xsr.xmq_p2"]),
-    (3, ["qb", "r_n", "vdd"], ["xsr.xmqb_p1"]),
-    (7, ["qb", "q", "vdd"], ["xsr.xmqb_p2"]),
-    (-13, ["vdd", "clk", "clkn"], ["xmclk1_p"]),
-    (-17, ["clkc", "clkn", "vdd"], ["xmclk2_p"]),
-    (11, ["vdd", "clkc", "clkb_l"], ["xlatch.xmclk_p"]),
-    (15, ["vdd", "clkc", "clkb_p"], ["xpreamp.xmclk_p"]),
-    (19, ["vdd", "clkb_p", "clkd"], ["xpreamp.xmclkd_p"]),
+    (-5, ["vdd", "clkc", "clkb_l"], ["xlatch.xmclk_p"]),
+    (3, ["clkd", "clkb_p", "vdd"], ["xpreamp.xmclkd_p"]),
+    (7, ["clkb_p", "clkc", "vdd"], ["xpreamp.xmclk_p"]),
+    (-9, ["vdd", "s_n", "q"], ["xsr.xmq_p1"]),
+    (-13, ["vdd", "qb", "q"], ["xsr.xmq_p2"]),
+    (11, ["qb", "r_n", "vdd"], ["xsr.xmqb_p1"]),
+    (15, ["qb", "q", "vdd"], ["xsr.xmqb_p2"]),
+    (-17, ["vdd", "clk", "clkn"], ["xmclk1_p"]),
+    (-21, ["clkc", "clkn", "vdd"], ["xmclk2_p"]),
 ]
 
 # Feedthroughs on metal2: net, column, from (channel or edge), to (channel or edge), and the net
@@ -323,7 +328,7 @@ FEEDS = [
     ("clkb_p", 2, "c5", "c4", None),
     ("vdd:a", -19, "c4", "r3", None),
     ("vdd:a", 19, "c4", "r3", None),
-    ("clk", 1, "c5", "top", None),
+    ("clk", -14, "c5", "top", None),
 ]
 
 
@@ -405,7 +410,7 @@ def main(argv):
     cell_top = row5["rail"] + 0.8
 
     # Tail capacitor right of the ring: metal3 bottom plate on vss, capm top plate on tail
-    cap_x0 = ring_x + 2.0
+    cap_x0 = ring_x + 1.0
     cap_y0 = ring_bottom
     box(CAPM, cap_x0, cap_y0, cap_x0 + cap_w, cap_y0 + cap_l)
     box(M3, cap_x0 - 0.2, cap_y0 - 0.2, cap_x0 + cap_w + 0.2, cap_y0 + cap_l + 0.2)
@@ -438,7 +443,7 @@ def main(argv):
     box(M3, cap_x0 + cap_w, cap_y0 - 0.2, x + 0.3, cap_y0 + cap_l + 0.2)
     for j in range(int((cap_l - 0.4) / 0.8)):
         square(VIA2, x, cap_y0 + 0.4 + j * 0.8, 0.2)
-    xt = cap_x0 + cap_w - 0.75
+    xt = cap_x0 + 0.75
     yt = track_y[("c3", "tail")]
     box(M4, xt - 0.25, cap_y0 + cap_l - 0.5, xt + 0.25, yt + 0.25)
     square(VIA3, xt, yt, 0.2)

@@ -52,6 +52,10 @@ CTAIL = (7.0, 7.0)  # cap_mim_m3_1 W, L
 LVT = {"xpreamp.xmin", "xlatch.xmin_p", "xlatch.xmin_n", "xlatch.xmcp_p", "xlatch.xmcp_n",
        "xlatch.xmcn_p", "xlatch.xmcn_n"}
 
+# Only the quad has more than one finger, and its pattern is fixed at four a side.
+assert SIZES["xpreamp.xmin"][2] == 4, "the quad is drawn with four fingers a side"
+assert all(size[2] == 1 for name, size in SIZES.items() if name != "xpreamp.xmin"), "one finger per device"
+
 # Layers
 NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
 LI, MCON, M1, VIA1, M2, VIA2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44)
@@ -109,7 +113,7 @@ def contacts(x, y0, y1):
 
 # Pins: (net, x, y_via, direction +1 up or -1 down), collected per channel
 pins = []
-wires = []          # (net, x, y0, y1) metal2 columns
+wires = []          # (net, x, y0, y1, via heights) metal2 columns
 row_extent = []     # x extents of every row
 
 
@@ -125,7 +129,7 @@ def strip(row, k0, nets, gates, far=(), jog=None):
     x1 = (k0 + len(nets) - 1) * PITCH + 0.145
     row_extent.append((x0, x1))
 
-    # Diffusion under each gate, as wide as that device, aligned on the gate contact side
+    # Draw the diffusion under each gate, as wide as that device, aligned on the gate contact side
     implant = NSDM if row["type"] == "n" else PSDM
     for index, gate in enumerate(gates):
         low = (k0 + 2 * index) * PITCH - 0.145
@@ -134,7 +138,7 @@ def strip(row, k0, nets, gates, far=(), jog=None):
         box(DIFF, low, edge, high, far_edge)
         box(implant, low - 0.125, edge + side * 0.125, high + 0.125, far_edge - side * 0.125)
 
-    # Gates with their poly contacts on the pad side
+    # Draw the gates with their poly contacts on the pad side
     for index, gate in enumerate(gates):
         column = k0 + 2 * index + 1
         net = nets[2 * index + 1]
@@ -154,7 +158,7 @@ def strip(row, k0, nets, gates, far=(), jog=None):
         if gate in LVT:
             box(LVTN, x - PITCH - 0.325, edge + side * 0.18, x + PITCH + 0.325, far_edge - side * 0.18)
 
-    # Source and drain columns
+    # Contact the source and drain columns
     for index in range(0, len(nets), 2):
         net = nets[index]
         if net is None:
@@ -217,7 +221,7 @@ RING_CHANNELS = ("c0", "c2")
 
 # Shared nets drawn at least this many columns either side of the axis, so both halves see the same wire.
 # outp and outn lie between two vdd shields: a clock beside only one of them kicked it at every edge.
-SYMMETRIC = {"cs": 10, "tail": 10, "clkd": 13, "vdd:a": 19, "vdd:b": 19, "clkb_l": 13}
+SYMMETRIC = {"cs": 12, "tail": 10, "clkd": 13, "vdd:a": 19, "vdd:b": 19, "clkb_l": 13}
 
 # outp and outn cross the axis on two tracks. Each of their columns is drawn to the farther of the
 # two, so both nets get the same metal whichever track they land on.
@@ -261,7 +265,7 @@ PAIR_LOW = ["dip", "inp", "cs", "inn", "din", "inn", "cs", "inp", "dip"]
 PAIR_HIGH = ["din", "inn", "cs", "inp", "dip", "inp", "cs", "inn", "din"]
 PAIR_GATES = ["xpreamp.xmin"] * 4
 PAIR_K = -4
-RING_K = 12.5
+RING_K = 13.5
 
 # Each row ends in a dummy on its own diffusion, 0.28 um away, with gate, source and drain on vss.
 # A dummy sharing the end drain could not have all three ends on one net, and LVS drops only those.
@@ -319,8 +323,8 @@ FEEDS = [
     ("inn", 11, "bottom", "c2", None),
     ("dip", -9, "c1", "c4", None),
     ("din", 9, "c1", "c4", "dip"),
-    ("cs", -10, "c1", "c3", None),
-    ("cs", 10, "c1", "c3", None),
+    ("cs", -12, "c1", "c3", None),
+    ("cs", 12, "c1", "c3", None),
     ("clkb_l", -2, "c5", "c4", None),
     ("s_n", -1, "c4", "c5", None),
     ("clkd", 0, "c5", "c4", None),
@@ -343,7 +347,8 @@ def main(argv):
     output = Path(argv[0]) if argv else Path("build/gds/glosar_comparator.gds")
     cap_w, cap_l = CTAIL
 
-    # Guard ring bottom, channel c0, lower pair row with its gates down
+    # Draw the foot of the guard ring, channel c0 and the lower pair row, gates down
+    print("drawing the input pair")
     ring_bottom = 0.6
     top_c0 = channel("c0", ring_bottom + 0.24)
     row0 = {"name": "r0", "type": "n", "side": -1, "edge": top_c0 + PAD_ZONE, "supply": None}
@@ -351,7 +356,7 @@ def main(argv):
     for k in DUMMY_K:
         strip(row0, k, DUMMY, ["xpreamp.xmin"])
 
-    # Channel c1, upper pair row with its gates up, channel c2, guard ring top
+    # Draw channel c1, the upper pair row with its gates up, channel c2 and the ring
     top_c1 = channel("c1", row0["edge"] + W_PAIR + 0.30 - MARGIN)
     row1 = {"name": "r1", "type": "n", "side": 1, "edge": top_c1 - MARGIN + 0.30 + W_PAIR, "supply": None}
     strip(row1, PAIR_K, PAIR_HIGH, PAIR_GATES, far=tuple(range(0, 9, 2)), jog={4: -1})
@@ -378,7 +383,8 @@ def main(argv):
     rails.append(("vss", ring_bottom))
     rails.append(("vss", ring_top))
 
-    # Channel c3, tail and latch n-row
+    # Draw channel c3 and the tail and latch n-row
+    print("drawing the latch and clock rows")
     top_c3 = channel("c3", ring_top + 0.24)
     row2 = {"name": "r2", "type": "n", "side": 1, "supply": "vss", "rail": top_c3 + 0.24}
     row2["edge"] = row2["rail"] + RAIL / 2 + RAIL_GAP + widest(ROW2)
@@ -387,14 +393,14 @@ def main(argv):
     x_high = max(x for _, x in row_extent)
     rail_strip(row2, x_low, x_high)
 
-    # Channel c4, clock, precharge and latch p-row
+    # Draw channel c4 and the latch and precharge p-row
     top_c4 = channel("c4", row2["edge"] + PAD_ZONE)
     row3 = {"name": "r3", "type": "p", "side": -1, "supply": "vdd", "edge": top_c4 + PAD_ZONE}
     row3["rail"] = row3["edge"] + widest(ROW3) + RAIL_GAP + RAIL / 2
     draw_row(row3, ROW3)
     rail_strip(row3, x_low, x_high)
 
-    # Set-reset latch and clock buffer
+    # Draw the set-reset latch and clock chain rows around channel c5
     row4 = {"name": "r4", "type": "n", "side": 1, "supply": "vss", "rail": row3["rail"] + 1.2}
     row4["edge"] = row4["rail"] + RAIL / 2 + RAIL_GAP + widest(ROW4)
     start = len(row_extent)
@@ -409,7 +415,7 @@ def main(argv):
     rail_strip(row5, x4_low, x4_high)
     cell_top = row5["rail"] + 0.8
 
-    # Tail capacitor right of the ring: metal3 bottom plate on vss, capm top plate on tail
+    # Place Ctail right of the ring, its metal3 bottom plate on vss and its capm top plate on tail
     cap_x0 = ring_x + 1.0
     cap_y0 = ring_bottom
     box(CAPM, cap_x0, cap_y0, cap_x0 + cap_w, cap_y0 + cap_l)
@@ -424,7 +430,7 @@ def main(argv):
             square(VIA3, x, y, 0.2)
     assert cap_y0 + cap_l + 0.2 + 0.6 < track_y[("c3", "tail")], "Ctail reaches channel c3"
 
-    # Supply straps, clear of everything drawn
+    # Run the supply straps clear of everything drawn
     x_edge = max(x_high, cap_x0 + cap_w + 0.2, x4_high) + 0.5
     straps = {"vss": x_edge + 0.3, "vdd": x_edge + 1.3}
     for net, x in straps.items():
@@ -438,7 +444,7 @@ def main(argv):
             for dx in (-0.16, 0.16):
                 square(VIA1, sign * straps[net] + dx, y, 0.15)
 
-    # Ctail bottom plate to the vss strap, top plate up to its track
+    # Join Ctail's bottom plate to the vss strap and its top plate to its track
     x = straps["vss"]
     box(M3, cap_x0 + cap_w, cap_y0 - 0.2, x + 0.3, cap_y0 + cap_l + 0.2)
     for j in range(int((cap_l - 0.4) / 0.8)):
@@ -453,7 +459,8 @@ def main(argv):
     square(VIA1, xt, yt, 0.15)
     pins.append(("tail", xt, yt, 0, "cap"))
 
-    # Metal2 from each pin to its channel track
+    # Draw metal2 from each pin to its channel track
+    print("wiring the channels")
     channel_below = {"r0": "c0", "r1": "c1", "r2": "c3", "r3": "c4", "r4": None, "r5": "c5"}
     channel_above = {"r0": "c1", "r1": "c2", "r2": "c4", "r3": None, "r4": "c5", "r5": None}
     spans = {}
@@ -498,7 +505,7 @@ def main(argv):
         for y in vias:
             box(M2, x - 0.16, y - 0.13, x + 0.16, y + 0.13)
 
-    # Metal1 tracks, with via1 at each pin
+    # Draw the metal1 tracks, with via1 at each pin
     extents = {}
     for (name, net), xs in spans.items():
         low, high = min(xs) - VIA_END, max(xs) + VIA_END

@@ -436,7 +436,7 @@ def main(argv):
     for net, x in straps.items():
         for sign in (-1, 1):
             box(M2, sign * x - 0.3, 0, sign * x + 0.3, cell_top)
-        label(M2, -x, cell_top - 0.3, net)
+        label(M2, x if net == "vdd" else -x, cell_top - 0.3, net)
     for net, y in rails:
         reach = straps[net] + 0.3
         box(M1, -reach, y - 0.24, reach, y + 0.24)
@@ -498,8 +498,8 @@ def main(argv):
         wires.append((net, x, ends[0], ends[1], vias))
         if "r3" in (start, end):
             square(VIA1, x, row3["rail"], 0.15)
-        if start in edges or end in edges:
-            label(M2, x, ends[0] if start in edges else ends[1], net)
+        if start in ("bottom", "top") or end in ("bottom", "top"):
+            label(M2, x, ends[0] if start in ("bottom", "top") else ends[1], net)
     for net, x, y0, y1, vias in wires:
         box(M2, x - WIRE / 2, min(y0, y1) - WIRE / 2, x + WIRE / 2, max(y0, y1) + WIRE / 2)
         for y in vias:

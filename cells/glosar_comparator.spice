@@ -1,12 +1,6 @@
 * glosar comparator
 
-.subckt glosar_preamp inp inn dip din clk outp outn runp runn vdd vss
-
-* Buffer clk
-xmclk_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: drives one small inverter
-xmclk_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
-xmclkd_p clkd clkb vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1u: precharge and clk tail gates, 5 fF
-xmclkd_n clkd clkb vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: balances the 1u pfet
+.subckt glosar_preamp inp inn dip din clk clkn outp outn runp runn vdd vss
 
 * Invert the latch outputs for the tail and the set-reset latch
 * The stop switches take the latch outputs through one inverter each, so integration stops
@@ -17,46 +11,42 @@ xmrunn_p runn outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.14
 xmrunn_n runn outn vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ as xmrunp_n
 
 * Precharge dip and din
-xmpre_p dip clkd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: 62 ns of reset, small drain on dip
-xmpre_n din clkd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmpre_p
+xmpre_p dip clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: 62 ns of reset, small drain on dip
+xmpre_n din clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmpre_p
 
 * Input pair, four fingers a side
 * The fingers form the ABBA over BAAB quad of the layout.
-xmin_p1 dip inp cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ 4x 3u/0.45u: pair offset 3.4 mV sigma
-xmin_n1 din inn cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as xmin_p1
-xmin_n2 din inn cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as xmin_p1
-xmin_p2 dip inp cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as xmin_p1
-xmin_n3 din inn cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as xmin_p1
-xmin_p3 dip inp cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as xmin_p1
-xmin_p4 dip inp cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as xmin_p1
-xmin_n4 din inn cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.87 pd=6.58 ps=6.58  $ as xmin_p1
+xmin_p1 dip inp cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.435 pd=6.58 ps=3.29  $ 4x 3u/0.45u: pair offset 3.4 mV sigma
+xmin_n1 din inn cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.435 pd=6.58 ps=3.29  $ as xmin_p1
+xmin_n2 din inn cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.435 pd=6.58 ps=3.29  $ as xmin_p1
+xmin_p2 dip inp cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.435 pd=6.58 ps=3.29  $ as xmin_p1
+xmin_n3 din inn cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.435 pd=6.58 ps=3.29  $ as xmin_p1
+xmin_p3 dip inp cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.435 pd=6.58 ps=3.29  $ as xmin_p1
+xmin_p4 dip inp cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.435 pd=6.58 ps=3.29  $ as xmin_p1
+xmin_n4 din inn cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.435 pd=6.58 ps=3.29  $ as xmin_p1
 
 * Reset Ctail
 * The common source is left floating while clk is low. Grounding it with dip at vdd would pass
 * the pair's full current for the whole reset phase.
-xmtail_rst tail clkb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: empties Ctail well within reset
+xmtail_rst tail clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: empties Ctail well within reset
 
 * Tail switch, opened by clk low or by either latch output
-xmtail_clk cs clkd tailclk vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2u: three in series stay below 2 kOhm
-xmtail_runp tailclk runp tailrun vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xmtail_clk
-xmtail_runn tailrun runn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xmtail_clk
+xmtail_clk cs clk tailclk vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 2u: three in series stay below 2 kOhm
+xmtail_runp tailclk runp tailrun vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as xmtail_clk
+xmtail_runn tailrun runn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as xmtail_clk
 
 * Tail capacitor
-xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=7 l=7  $ 7u x 7u: 102 fF, drop at ss_cold
+xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ 8.5u x 8.5u: 150 fF, drop at ss, cold, cap low
 
 * Wire estimates
 
 .ends glosar_preamp
 
-.subckt glosar_latch dip din outp outn clk vdd vss
-
-* Invert clk
-xmclk_p clkb clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: drives two minimum reset gates
-xmclk_n clkb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
+.subckt glosar_latch dip din outp outn clkn vdd vss
 
 * Input devices fed by falling dip and din
-xmin_p np dip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2u/0.5u lvt: latch offset at ff_hot, fires 0.5 V below vdd at ss_cold
-xmin_n nn din vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xmin_p
+xmin_p np dip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2u/0.5u lvt: latch offset at ff_hot, fires 0.5 V below vdd at ss_cold
+xmin_n nn din vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xmin_p
 
 * Cross-coupled pair
 xmcp_p outp outn np vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1u/0.35u lvt: a second full threshold in the stack was too slow
@@ -68,8 +58,8 @@ xmcn_n outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 ad=0.145 as=0.
 * Each reset path also passes through a device gated by its own side's dip or din. An output is
 * cleared only once its input device has been turned off by the precharge, because clearing the
 * winning side while its input device still conducts cost about 15 fC from vdd.
-xmrst_p outp clkb rstp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: small output load
-xmrst_n outn clkb rstn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: as xmrst_p
+xmrst_p outp clkn rstp vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: small output load
+xmrst_n outn clkn rstn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: as xmrst_p
 xmrstdip_p rstp dip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: 0.7 fF on dip
 xmrstdip_n rstn din vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: as xmrstdip_p
 
@@ -98,15 +88,16 @@ xmqb_n2 qbmid q vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 p
 .subckt glosar_comparator inp inn cmp cmpb clk vdd vss
 
 * Buffer the clock
-xmclk1_p clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: light load on the logic
+* clkn resets the latch and Ctail, and clkc then releases the precharge and closes the tail switch.
+xmclk1_p clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: latch and Ctail reset gates
 xmclk1_n clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
-xmclk2_p clkc clkn vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1u: two small clock inverters and 3 fF of wire
-xmclk2_n clkc clkn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: balances the 1u pfet
+xmclk2_p clkc clkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ 1u: precharge and clocked tail switch
+xmclk2_n clkc clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 0.5u: balances the 1u pfet
 
 * Pre-amplifier and latch
 * The preamp's stop inverters also provide s_n and r_n.
-xpreamp inp inn dip din clkc outp outn s_n r_n vdd vss glosar_preamp
-xlatch dip din outp outn clkc vdd vss glosar_latch
+xpreamp inp inn dip din clkc clkn outp outn s_n r_n vdd vss glosar_preamp
+xlatch dip din outp outn clkn vdd vss glosar_latch
 
 * Hold the decision
 xsr s_n r_n cmp cmpb vdd vss glosar_srlatch

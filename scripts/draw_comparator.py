@@ -56,7 +56,7 @@ NSDM, PSDM, LVTN = (93, 44), (94, 20), (125, 44)
 LABEL = {M1: (68, 5), M2: (69, 5)}
 
 # Grid
-PITCH = 0.46        # diffusion column to gate column
+PITCH = 0.42        # diffusion column to gate column
 TRACK = 0.40        # metal1 track pitch in a channel
 PAD = 0.33          # poly contact centre beyond the diffusion edge, 0.245 clear of p+ diffusion
 RAIL = 0.41         # tap strip height
@@ -121,21 +121,21 @@ ROWS = {
         (-4, ["cs", "clkc", "tailclk", "s_n", "tailrun", "r_n", "tail", "clkn", "vss"],
          ["xpreamp.xmtail_clk", "xpreamp.xmtail_runp", "xpreamp.xmtail_runn", "xpreamp.xmtail_rst"]),
     ]),
+    # Latch rows: stop inverters outermost, clock buffer on the right
     "latch_n": ("n", 1, 0.0, [
-        (-8, ["s_n", "outp", "vss", "dip", "rstp", "clkn", "outp", "outn", "vss", "outp", "outn", "clkn", "rstn",
-              "din", "vss", "outn", "r_n"],
-         ["xpreamp.xmrunp_n", "xlatch.xmrstdip_p", "xlatch.xmrst_p", "xlatch.xmcn_p", "xlatch.xmcn_n",
-          "xlatch.xmrst_n", "xlatch.xmrstdip_n", "xpreamp.xmrunn_n"]),
-        (10, ["clkc", "clkn", "vss", "clk", "clkn"], ["xmclk2_n", "xmclk1_n"]),
+        (-12, ["vss", "outp", "s_n"], ["xpreamp.xmrunp_n"]),
+        (-6, ["vss", "dip", "rstp", "clkn", "outp", "outn", "vss", "outp", "outn", "clkn", "rstn", "din", "vss"],
+         ["xlatch.xmrstdip_p", "xlatch.xmrst_p", "xlatch.xmcn_p", "xlatch.xmcn_n", "xlatch.xmrst_n",
+          "xlatch.xmrstdip_n"]),
+        (10, ["r_n", "outn", "vss", "clkn", "clkc"], ["xpreamp.xmrunn_n", "xmclk2_n"]),
+        (16, ["clkn", "clk", "vss"], ["xmclk1_n"]),
     ]),
     "latch_p": ("p", -1, 0.0, [
-        (-12, ["dip", "clkc", "vdd"], ["xpreamp.xmpre_p"]),
-        (-8, ["s_n", "outp", "vdd", "dip", "np", "outn", "outp"],
-         ["xpreamp.xmrunp_p", "xlatch.xmin_p", "xlatch.xmcp_p"]),
-        (2, ["outn", "outp", "nn", "din", "vdd", "outn", "r_n"],
-         ["xlatch.xmcp_n", "xlatch.xmin_n", "xpreamp.xmrunn_p"]),
-        (10, ["vdd", "clkc", "din"], ["xpreamp.xmpre_n"]),
-        (14, ["clkn", "clk", "vdd", "clkn", "clkc"], ["xmclk1_p", "xmclk2_p"]),
+        (-12, ["vdd", "outp", "s_n"], ["xpreamp.xmrunp_p"]),
+        (-8, ["dip", "clkc", "vdd", "dip", "np", "outn", "outp"], ["xpreamp.xmpre_p", "xlatch.xmin_p", "xlatch.xmcp_p"]),
+        (2, ["outn", "outp", "nn", "din", "vdd", "clkc", "din"], ["xlatch.xmcp_n", "xlatch.xmin_n", "xpreamp.xmpre_n"]),
+        (10, ["r_n", "outn", "vdd", "clkn", "clkc"], ["xpreamp.xmrunn_p", "xmclk2_p"]),
+        (16, ["clkn", "clk", "vdd"], ["xmclk1_p"]),
     ]),
     "sr_p": ("p", 1, 0.0, [
         (-4, ["vdd", "s_n", "q", "qb", "vdd", "q", "qb", "r_n", "vdd"],
@@ -169,17 +169,17 @@ CHANNELS = {
         [("s_n", [("tail", -1)], None), ("r_n", [("tail", 1)], None)],
     ],
     "latch": [
-        [("clkn", [("latch_n", -3), ("latch_n", 3), ("latch_n", 11), ("latch_n", 14), ("latch_p", 14),
-                   ("latch_p", 17)], (-8, 17))],
-        [("clkc", [("latch_p", -11), ("latch_p", 11), ("latch_n", 10), ("latch_p", 18)], (-12, 18))],
-        [("dip", [("latch_p", -12), ("latch_n", -5), ("latch_p", -5)], None),
-         ("din", [("latch_p", 12), ("latch_n", 5), ("latch_p", 5)], None)],
-        [("outp", [("latch_n", -7), ("latch_p", -7), ("latch_n", -2), ("latch_p", -2), ("latch_n", 1),
-                   ("latch_p", 3)], None)],
-        [("outn", [("latch_n", 7), ("latch_p", 7), ("latch_n", 2), ("latch_p", 2), ("latch_n", -1),
+        [("clkn", [("latch_n", -3), ("latch_n", 3), ("latch_n", 13), ("latch_p", 13), ("latch_n", 16),
+                   ("latch_p", 16)], None)],
+        [("clkc", [("latch_p", -7), ("latch_p", 7), ("latch_n", 14), ("latch_p", 14)], (-8, 14))],
+        [("dip", [("latch_p", -8), ("latch_n", -5), ("latch_p", -5)], None),
+         ("din", [("latch_p", 8), ("latch_n", 5), ("latch_p", 5)], None)],
+        [("outp", [("latch_n", -11), ("latch_p", -11), ("latch_n", -2), ("latch_p", -2), ("latch_n", 1),
+                   ("latch_p", 3)], None),
+         ("r_n", [("latch_n", 10), ("latch_p", 10)], None)],
+        [("outn", [("latch_n", 11), ("latch_p", 11), ("latch_n", 2), ("latch_p", 2), ("latch_n", -1),
                    ("latch_p", -3)], None),
-         ("s_n", [("latch_n", -8), ("latch_p", -8)], None), ("r_n", [("latch_n", 8), ("latch_p", 8)], None)],
-        [("vdd", [("latch_p", -6), ("latch_p", 6)], None), ("clk", [("latch_n", 13), ("latch_p", 15)], None)],
+         ("s_n", [("latch_n", -10), ("latch_p", -10)], None), ("clk", [("latch_n", 17), ("latch_p", 17)], None)],
     ],
     "sr": [
         [("s_n", [("sr_p", -3), ("sr_n", -3)], None), ("r_n", [("sr_p", 3), ("sr_n", 3)], None)],
@@ -201,8 +201,8 @@ RISERS = [
     ("dip", -5, [("pair_mid", 2), ("latch", 2)], ("pair_mid", 0)),
     ("din", 5, [("pair_mid", 0), ("latch", 2)], None),
     ("cs", -4, [("pair_mid", 1), ("far", "tail", -4)], None),
-    ("s_n", -8, [("tail_gates", 1), ("latch", 4), ("sr", 0)], None),
-    ("r_n", 8, [("tail_gates", 1), ("latch", 4), ("sr", 0)], None),
+    ("s_n", -10, [("tail_gates", 1), ("latch", 4), ("sr", 0)], None),
+    ("r_n", 10, [("tail_gates", 1), ("latch", 3), ("sr", 0)], None),
     ("clkc", -3, [("pad", "tail", -3), ("latch", 1)], None),
     ("clkn", 3, [("pad", "tail", 3), ("latch", 0)], None),
 ]
@@ -345,7 +345,8 @@ def main(argv):
             draw_strip(name, k0, DUMMY, ["dummy"])
 
     # Tie each dummy's gate and both ends to the ring on li1
-    ring_x = (DUMMY_COLUMN + 2) * PITCH + PITCH / 2 + 0.145 + 0.27 + RAIL / 2
+    # Keep the ring clear of the dummies, and its metal1 clear of the s_n and r_n risers
+    ring_x = max((DUMMY_COLUMN + 2) * PITCH + PITCH / 2 + 0.145 + 0.27 + RAIL / 2, 10 * PITCH + 0.16 + 0.14 + 0.17)
     for name in ("pair_low", "pair_high"):
         for k0 in (-DUMMY_COLUMN - 2, DUMMY_COLUMN):
             ends = [terminals[(name, k0)], terminals[(name, k0 + 2)]]
@@ -439,6 +440,12 @@ def main(argv):
                 if span:
                     low, high = min(low, span[0] * PITCH - 0.145), max(high, span[1] * PITCH + 0.145)
                 box(M1, low, y - 0.07, high, y + 0.07, net)
+
+                # Fill between pads closer than the spacing rule, which would leave a notch
+                xs.sort()
+                for left, right in zip(xs, xs[1:]):
+                    if right - left < 0.29 + 0.14:
+                        box(M1, left, y - 0.115, right, y + 0.115, net)
                 track_x[net] = (low + high) / 2
 
     # Draw the metal2 risers with via1 at each place they join
@@ -473,7 +480,7 @@ def main(argv):
     box(M2, strap_vdd - 0.2, rows["latch_p"]["rail"], strap_vdd + 0.2, cell_top, "vdd")
     via1(strap_vdd, rows["latch_p"]["rail"], "vdd")
     label(M2, strap_vdd, cell_top - 0.2, "vdd")
-    clk = terminals[("latch_p", 15)]
+    clk = terminals[("latch_p", 17)]
     box(M2, clk["x"] - 0.07, clk["pad"], clk["x"] + 0.07, cell_top, "clk")
     mcon(clk["x"], clk["pad"], "clk")
     via1(clk["x"], clk["pad"], "clk")

@@ -87,14 +87,20 @@ def label(layer, x, y, text):
     top.shapes(layout.layer(*LABEL[layer])).insert(db.Text(text, db.Trans(round(x * 1000), round(y * 1000))))
 
 
-def mcon(x, y, net):
+def mcon(x, y, net, upright=False):
     square(MCON, x, y, 0.17)
-    box(M1, x - 0.145, y - 0.115, x + 0.145, y + 0.115, net)
+    if upright:
+        box(M1, x - 0.115, y - 0.145, x + 0.115, y + 0.145, net)
+    else:
+        box(M1, x - 0.145, y - 0.115, x + 0.145, y + 0.115, net)
 
 
-def via1(x, y, net):
+def via1(x, y, net, upright=False):
     square(VIA1, x, y, 0.15)
-    box(M1, x - 0.16, y - 0.13, x + 0.16, y + 0.13, net)
+    if upright:
+        box(M1, x - 0.13, y - 0.16, x + 0.13, y + 0.16, net)
+    else:
+        box(M1, x - 0.16, y - 0.13, x + 0.16, y + 0.13, net)
     box(M2, x - 0.13, y - 0.16, x + 0.13, y + 0.16, net)
 
 
@@ -121,21 +127,19 @@ ROWS = {
         (-4, ["cs", "clkc", "tailclk", "s_n", "tailrun", "r_n", "tail", "clkn", "vss"],
          ["xpreamp.xmtail_clk", "xpreamp.xmtail_runp", "xpreamp.xmtail_runn", "xpreamp.xmtail_rst"]),
     ]),
-    # Latch rows: stop inverters outermost, clock buffer on the right
+    # Latch rows: stop inverters, then the clock buffer's inverters outermost, the first on the right
     "latch_n": ("n", 1, 0.0, [
-        (-12, ["vss", "outp", "s_n"], ["xpreamp.xmrunp_n"]),
+        (-14, ["clkc", "clkn", "vss", "outp", "s_n"], ["xmclk2_n", "xpreamp.xmrunp_n"]),
         (-6, ["vss", "dip", "rstp", "clkn", "outp", "outn", "vss", "outp", "outn", "clkn", "rstn", "din", "vss"],
          ["xlatch.xmrstdip_p", "xlatch.xmrst_p", "xlatch.xmcn_p", "xlatch.xmcn_n", "xlatch.xmrst_n",
           "xlatch.xmrstdip_n"]),
-        (10, ["r_n", "outn", "vss", "clkn", "clkc"], ["xpreamp.xmrunn_n", "xmclk2_n"]),
-        (16, ["clkn", "clk", "vss"], ["xmclk1_n"]),
+        (10, ["r_n", "outn", "vss", "clk", "clkn"], ["xpreamp.xmrunn_n", "xmclk1_n"]),
     ]),
     "latch_p": ("p", -1, 0.0, [
-        (-12, ["vdd", "outp", "s_n"], ["xpreamp.xmrunp_p"]),
+        (-14, ["clkc", "clkn", "vdd", "outp", "s_n"], ["xmclk2_p", "xpreamp.xmrunp_p"]),
         (-8, ["dip", "clkc", "vdd", "dip", "np", "outn", "outp"], ["xpreamp.xmpre_p", "xlatch.xmin_p", "xlatch.xmcp_p"]),
         (2, ["outn", "outp", "nn", "din", "vdd", "clkc", "din"], ["xlatch.xmcp_n", "xlatch.xmin_n", "xpreamp.xmpre_n"]),
-        (10, ["r_n", "outn", "vdd", "clkn", "clkc"], ["xpreamp.xmrunn_p", "xmclk2_p"]),
-        (16, ["clkn", "clk", "vdd"], ["xmclk1_p"]),
+        (10, ["r_n", "outn", "vdd", "clk", "clkn"], ["xpreamp.xmrunn_p", "xmclk1_p"]),
     ]),
     "sr_p": ("p", 1, 0.0, [
         (-4, ["vdd", "s_n", "q", "qb", "vdd", "q", "qb", "r_n", "vdd"],
@@ -169,17 +173,16 @@ CHANNELS = {
         [("s_n", [("tail", -1)], None), ("r_n", [("tail", 1)], None)],
     ],
     "latch": [
-        [("clkn", [("latch_n", -3), ("latch_n", 3), ("latch_n", 13), ("latch_p", 13), ("latch_n", 16),
-                   ("latch_p", 16)], None)],
-        [("clkc", [("latch_p", -7), ("latch_p", 7), ("latch_n", 14), ("latch_p", 14)], (-8, 14))],
+        [("clkn", [("latch_n", -3), ("latch_n", 3), ("latch_n", -13), ("latch_p", -13), ("latch_n", 14),
+                   ("latch_p", 14)], None)],
+        [("clkc", [("latch_p", -7), ("latch_p", 7), ("latch_n", -14), ("latch_p", -14)], (-14, 11))],
         [("dip", [("latch_p", -8), ("latch_n", -5), ("latch_p", -5)], None),
          ("din", [("latch_p", 8), ("latch_n", 5), ("latch_p", 5)], None)],
-        [("outp", [("latch_n", -11), ("latch_p", -11), ("latch_n", -2), ("latch_p", -2), ("latch_n", 1),
-                   ("latch_p", 3)], None),
-         ("r_n", [("latch_n", 10), ("latch_p", 10)], None)],
-        [("outn", [("latch_n", 11), ("latch_p", 11), ("latch_n", 2), ("latch_p", 2), ("latch_n", -1),
-                   ("latch_p", -3)], None),
-         ("s_n", [("latch_n", -10), ("latch_p", -10)], None), ("clk", [("latch_n", 17), ("latch_p", 17)], None)],
+        [("outp", [("latch_n", -11), ("latch_p", -11), ("latch_n", -2), ("latch_p", -2)], None),
+         ("outn", [("latch_n", 11), ("latch_p", 11), ("latch_n", 2), ("latch_p", 2), ("latch_n", -1)], None)],
+        [("outn", [("latch_p", -3), ("latch_n", -1)], None), ("outp", [("latch_p", 3), ("latch_n", 1)], None),
+         ("s_n", [("latch_n", -10), ("latch_p", -10)], None), ("r_n", [("latch_n", 10), ("latch_p", 10)], None),
+         ("clk", [("latch_n", 13), ("latch_p", 13)], None)],
     ],
     "sr": [
         [("s_n", [("sr_p", -3), ("sr_n", -3)], None), ("r_n", [("sr_p", 3), ("sr_n", 3)], None)],
@@ -189,20 +192,24 @@ CHANNELS = {
     ],
 }
 
+# Levels whose contact pads stand upright, to fit the crossing of outp and outn
+UPRIGHT = {("latch", 3)}
+
 # Rows and channels from the bottom
 STACK = ["input_low", "pair_low", "pair_mid", "pair_high", "input_high", "tail", "tail_gates",
          "latch_n", "latch", "latch_p", "sr_p", "sr", "sr_n"]
 
 # Metal2 risers: net, column, the places it joins with via1 (a channel level, a row's far contact or
 # gate pad, or the cell's bottom edge), and a level it only reaches, so matched nets get the same metal.
+# cs climbs on the axis and turns to its tail switch on metal2, so dip and din see the same cs wire.
 RISERS = [
-    ("inp", -6.5, [("edge",), ("input_low", 0), ("input_high", 0)], ("input_high", 1)),
-    ("inn", 6.5, [("edge",), ("input_low", 1), ("input_high", 1)], None),
-    ("dip", -5, [("pair_mid", 2), ("latch", 2)], ("pair_mid", 0)),
-    ("din", 5, [("pair_mid", 0), ("latch", 2)], None),
-    ("cs", -4, [("pair_mid", 1), ("far", "tail", -4)], None),
+    ("inp", -5, [("edge",), ("input_low", 0), ("input_high", 0)], ("input_high", 1)),
+    ("inn", 5, [("edge",), ("input_low", 1), ("input_high", 1)], None),
+    ("dip", -7, [("pair_mid", 2), ("latch", 2)], ("pair_mid", 0)),
+    ("din", 7, [("pair_mid", 0), ("latch", 2)], None),
+    ("cs", 0, [("pair_mid", 1), ("far", "tail", -4)], None),
     ("s_n", -10, [("tail_gates", 1), ("latch", 4), ("sr", 0)], None),
-    ("r_n", 10, [("tail_gates", 1), ("latch", 3), ("sr", 0)], None),
+    ("r_n", 10, [("tail_gates", 1), ("latch", 4), ("sr", 0)], None),
     ("clkc", -3, [("pad", "tail", -3), ("latch", 1)], None),
     ("clkn", 3, [("pad", "tail", 3), ("latch", 0)], None),
 ]
@@ -433,10 +440,10 @@ def main(argv):
                     assert end["net"] == net, f"{key} is {end['net']}, not {net}"
                     start = end["high"] if y > end["high"] else end["low"]
                     box(LI, end["x"] - 0.085, start, end["x"] + 0.085, y + (0.085 if y > start else -0.085), net)
-                    mcon(end["x"], y, net)
+                    mcon(end["x"], y, net, upright=(name, level) in UPRIGHT)
                     xs.append(end["x"])
                 xs += vias.get(((name, level), net), [])
-                low, high = min(xs) - 0.145, max(xs) + 0.145
+                low, high = min(xs), max(xs)
                 if span:
                     low, high = min(low, span[0] * PITCH - 0.145), max(high, span[1] * PITCH + 0.145)
                 box(M1, low, y - 0.07, high, y + 0.07, net)
@@ -447,6 +454,14 @@ def main(argv):
                     if right - left < 0.29 + 0.14:
                         box(M1, left, y - 0.115, right, y + 0.115, net)
                 track_x[net] = (low + high) / 2
+
+    # Cross outp over outn: outp changes level on metal2, outn on the li1 of its gate at column -1.
+    # Each keeps one half on each level, so both see the same neighbours.
+    low, high = level_y[("latch", 3)], level_y[("latch", 4)]
+    via1(-2 * PITCH, low, "outp", upright=True)
+    via1(PITCH, high, "outp")
+    box(M2, -2 * PITCH - 0.07, low, -2 * PITCH + 0.07, high + 0.07, "outp")
+    box(M2, -2 * PITCH - 0.07, high - 0.07, PITCH, high + 0.07, "outp")
 
     # Draw the metal2 risers with via1 at each place they join
     for net, column, places, reach in RISERS:
@@ -459,12 +474,14 @@ def main(argv):
                 continue
             if place_[0] in CHANNELS:
                 y = level_y[place_]
+                via1(x, y, net)
             else:
                 end = terminals[place_[1:]]
-                assert end["net"] == net and abs(end["x"] - x) < 1e-6, f"{net} riser misses {place_}"
+                assert end["net"] == net, f"{net} riser misses {place_}"
                 y = end["far"] if place_[0] == "far" else end["pad"]
-                mcon(x, y, net)
-            via1(x, y, net)
+                mcon(end["x"], y, net)
+                via1(end["x"], y, net)
+                box(M2, min(x, end["x"]) - 0.07, y - 0.07, max(x, end["x"]) + 0.07, y + 0.07, net)
             ends.append(y)
         if reach:
             ends.append(level_y[reach])
@@ -480,7 +497,7 @@ def main(argv):
     box(M2, strap_vdd - 0.2, rows["latch_p"]["rail"], strap_vdd + 0.2, cell_top, "vdd")
     via1(strap_vdd, rows["latch_p"]["rail"], "vdd")
     label(M2, strap_vdd, cell_top - 0.2, "vdd")
-    clk = terminals[("latch_p", 17)]
+    clk = terminals[("latch_p", 13)]
     box(M2, clk["x"] - 0.07, clk["pad"], clk["x"] + 0.07, cell_top, "clk")
     mcon(clk["x"], clk["pad"], "clk")
     via1(clk["x"], clk["pad"], "clk")

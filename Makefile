@@ -14,7 +14,7 @@ CROSSING_BLOCKS := comparator sampler_dac offset
 CROSSING_SAMPLES := 6
 CROSSING_CORES := 3
 
-.PHONY: all cells converter endpoints crossings plots test pytest signoff-run clean
+.PHONY: all cells converter endpoints crossings plots test pytest signoff-run clean layout layout-plot
 
 all: cells build/glosar_sar_cosim.vvp synth converter
 
@@ -99,3 +99,12 @@ signoff-run:
 
 clean:
 	rm -rf build
+
+# Comparator core layout and its picture
+PYTHON_EXE ?= $(PYTHON)
+
+layout:
+	$(PYTHON_EXE) scripts/draw_comparator.py build/gds/glosar_comparator.gds
+
+layout-plot: layout
+	$(PYTHON_EXE) scripts/plot_layout.py build/gds/glosar_comparator.gds doc/comparator_layout.png

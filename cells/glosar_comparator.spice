@@ -31,27 +31,19 @@ xmin_n4 din inn cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.435 p
 xmtail_rst tail clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: empties Ctail well within reset
 
 * Tail switch, opened by clk low or by either latch output
-xmtail_clk cs clk tailclk vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 2u: three in series stay below 2 kOhm
+xmtail_clk cs clk tailclk vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 1.5u: 1u was 0.4 ns slower at cap low
 xmtail_runp tailclk runp tailrun vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as xmtail_clk
 xmtail_runn tailrun runn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as xmtail_clk
 
 * Tail capacitor
-xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ 8.5u x 8.5u: 150 fF, drop at ss, cold, cap low
-
-* Wire estimates
-cw_dip dip vss 3f  $ wire estimate: pair drains up to the latch, 25 um
-cw_din din vss 3f  $ wire estimate: as cw_dip
-cw_cs cs vss 2f  $ wire estimate: sources of the quad
-cw_tail tail vss 1.5f  $ wire estimate: tail switches to Ctail
-cw_runp runp vss 1f  $ wire estimate: stop switch
-cw_runn runn vss 1f  $ wire estimate: as cw_runp
+xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ 8.5u x 8.5u: 2.7 ns at ss, cold, cap low
 
 .ends glosar_preamp
 
 .subckt glosar_latch dip din outp outn clkn vdd vss
 
 * Input devices fed by falling dip and din
-xmin_p np dip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2u/0.5u lvt: latch offset at ff_hot, fires 0.5 V below vdd at ss_cold
+xmin_p np dip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2u/0.35u lvt: 0.35u trades 0.8 ns at ss_cold for 0.6 mV of offset
 xmin_n nn din vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xmin_p
 
 * Cross-coupled pair
@@ -69,10 +61,6 @@ xmrst_n outn clkn rstn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 xmrstdip_p rstp dip vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: 0.7 fF on dip
 xmrstdip_n rstn din vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: as xmrstdip_p
 
-* Wire estimates
-cw_outp outp vss 2.5f  $ wire estimate: latch down to the stop inverter
-cw_outn outn vss 2.5f  $ wire estimate: as cw_outp
-
 .ends glosar_latch
 
 .subckt glosar_srlatch s_n r_n q qb vdd vss
@@ -89,10 +77,6 @@ xmqb_p2 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=
 xmqb_n1 qb r_n qbmid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xmq_n1
 xmqb_n2 qbmid q vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xmq_n1
 
-* Wire estimates
-cw_q q vss 1f  $ wire estimate
-cw_qb qb vss 1f  $ wire estimate
-
 .ends glosar_srlatch
 
 .subckt glosar_comparator inp inn cmp cmpb clk vdd vss
@@ -101,8 +85,8 @@ cw_qb qb vss 1f  $ wire estimate
 * clkn resets the latch and Ctail, and clkc then releases the precharge and closes the tail switch.
 xmclk1_p clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: latch and Ctail reset gates
 xmclk1_n clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
-xmclk2_p clkc clkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ 1u: precharge and clocked tail switch
-xmclk2_n clkc clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 0.5u: balances the 1u pfet
+xmclk2_p clkc clkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ 0.6u: precharge and clocked tail switch
+xmclk2_n clkc clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
 
 * Pre-amplifier and latch
 * The preamp's stop inverters also provide s_n and r_n.
@@ -111,11 +95,5 @@ xlatch dip din outp outn clkn vdd vss glosar_latch
 
 * Hold the decision
 xsr s_n r_n cmp cmpb vdd vss glosar_srlatch
-
-* Wire estimates
-cw_clkc clkc vss 3f  $ wire estimate: buffer to the precharge, 25 um
-cw_clkn clkn vss 5f  $ wire estimate: across the cell to the latch reset, 45 um
-cw_s_n s_n vss 3f  $ wire estimate: across the cell to the set-reset latch
-cw_r_n r_n vss 3f  $ wire estimate: as cw_s_n
 
 .ends glosar_comparator

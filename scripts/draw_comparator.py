@@ -1,0 +1,536 @@
+#!/usr/bin/env python3
+"""Comparator core layout."""
+
+import sys
+from pathlib import Path
+
+import klayout.db as db
+
+# Device sizes: W (um), L (um), fingers
+SIZES = {
+    "xpreamp.xmin": (3.0, 0.45, 4),
+    "xpreamp.xmtail_clk": (1.5, 0.15, 1),
+    "xpreamp.xmtail_runp": (1.5, 0.15, 1),
+    "xpreamp.xmtail_runn": (1.5, 0.15, 1),
+    "xpreamp.xmtail_rst": (0.42, 0.15, 1),
+    "xpreamp.xmrunp_p": (0.5, 0.15, 1),
+    "xpreamp.xmrunp_n": (0.7, 0.15, 1),
+    "xpreamp.xmrunn_p": (0.5, 0.15, 1),
+    "xpreamp.xmrunn_n": (0.7, 0.15, 1),
+    "xpreamp.xmpre_p": (0.42, 0.15, 1),
+    "xpreamp.xmpre_n": (0.42, 0.15, 1),
+    "xlatch.xmin_p": (2.0, 0.35, 1),
+    "xlatch.xmin_n": (2.0, 0.35, 1),
+    "xlatch.xmcp_p": (1.0, 0.35, 1),
+    "xlatch.xmcp_n": (1.0, 0.35, 1),
+    "xlatch.xmcn_p": (0.5, 0.15, 1),
+    "xlatch.xmcn_n": (0.5, 0.15, 1),
+    "xlatch.xmrst_p": (0.42, 0.15, 1),
+    "xlatch.xmrst_n": (0.42, 0.15, 1),
+    "xlatch.xmrstdip_p": (0.42, 0.15, 1),
+    "xlatch.xmrstdip_n": (0.42, 0.15, 1),
+    "xsr.xmq_p1": (0.6, 0.15, 1),
+    "xsr.xmq_p2": (0.42, 0.15, 1),
+    "xsr.xmq_n1": (0.6, 0.15, 1),
+    "xsr.xmq_n2": (0.6, 0.15, 1),
+    "xsr.xmqb_p1": (0.6, 0.15, 1),
+    "xsr.xmqb_p2": (0.42, 0.15, 1),
+    "xsr.xmqb_n1": (0.6, 0.15, 1),
+    "xsr.xmqb_n2": (0.6, 0.15, 1),
+    "xmclk1_p": (0.5, 0.15, 1),
+    "xmclk1_n": (0.42, 0.15, 1),
+    "xmclk2_p": (0.6, 0.15, 1),
+    "xmclk2_n": (0.42, 0.15, 1),
+    "dummy": (3.0, 0.45, 1),
+}
+CTAIL = (8.5, 8.5)  # cap_mim_m3_1 W, L
+LVT = {"xpreamp.xmin", "dummy", "xlatch.xmin_p", "xlatch.xmin_n", "xlatch.xmcp_p", "xlatch.xmcp_n",
+       "xlatch.xmcn_p", "xlatch.xmcn_n"}
+assert SIZES["xpreamp.xmin"][2] == 4, "the quad is drawn with four fingers a side"
+
+# Layers
+NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)
+LI, MCON, M1, VIA1, M2, VIA2 = (67, 20), (67, 44), (68, 20), (68, 44), (69, 20), (69, 44)
+M3, VIA3, M4, CAPM = (70, 20), (70, 44), (71, 20), (89, 44)
+NSDM, PSDM, LVTN = (93, 44), (94, 20), (125, 44)
+LABEL = {M1: (68, 5), M2: (69, 5)}
+
+# Grid
+PITCH = 0.42        # diffusion column to gate column
+TRACK = 0.40        # metal1 track pitch in a channel
+PAD = 0.33          # poly contact centre beyond the diffusion edge, 0.245 clear of p+ diffusion
+RAIL = 0.41         # tap strip height
+RAIL_GAP = 0.40     # tap to diffusion
+
+layout = db.Layout()
+layout.dbu = 0.001
+top = layout.create_cell("glosar_comparator")
+shapes = {}
+owners = {LI: [], M1: [], M2: []}
+
+
+def box(layer, x0, y0, x1, y1, net=None):
+    """Add a rectangle in um, remembering the net of routing shapes."""
+    x0, x1, y0, y1 = min(x0, x1), max(x0, x1), min(y0, y1), max(y0, y1)
+    shapes.setdefault(layer, db.Region()).insert(
+        db.Box(round(x0 * 1000), round(y0 * 1000), round(x1 * 1000), round(y1 * 1000)))
+    if net and layer in owners:
+        owners[layer].append((net, x0, y0, x1, y1))
+
+
+def square(layer, x, y, size, net=None):
+    x, y = round(x * 200) / 200, round(y * 200) / 200
+    box(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2, net)
+
+
+def label(layer, x, y, text):
+    top.shapes(layout.layer(*LABEL[layer])).insert(db.Text(text, db.Trans(round(x * 1000), round(y * 1000))))
+
+
+def mcon(x, y, net, upright=False):
+    square(MCON, x, y, 0.17)
+    if upright:
+        box(M1, x - 0.115, y - 0.145, x + 0.115, y + 0.145, net)
+    else:
+        box(M1, x - 0.145, y - 0.115, x + 0.145, y + 0.115, net)
+
+
+def via1(x, y, net, upright=False):
+    square(VIA1, x, y, 0.15)
+    if upright:
+        box(M1, x - 0.13, y - 0.16, x + 0.13, y + 0.16, net)
+    else:
+        box(M1, x - 0.16, y - 0.13, x + 0.16, y + 0.13, net)
+    box(M2, x - 0.13, y - 0.16, x + 0.13, y + 0.16, net)
+
+
+def contacts(y0, y1):
+    """Centres of a column of contacts between y0 and y1, at 0.34 pitch."""
+    count = max(1, int((y1 - y0 - 0.17) / 0.34 + 1e-9) + 1)
+    first = (y0 + y1) / 2 - (count - 1) * 0.17
+    return [first + i * 0.34 for i in range(count)]
+
+
+# Rows: gates face the channel on the pad side (side +1 up, -1 down); columns alternate diffusion and gate.
+# Each strip is (first column, nets, devices); None leaves a diffusion column without contacts.
+PAIR_LOW = ["dip", "inp", "cs", "inn", "din", "inn", "cs", "inp", "dip"]
+PAIR_HIGH = ["din", "inn", "cs", "inp", "dip", "inp", "cs", "inn", "din"]
+PAIR = ["xpreamp.xmin"] * 4
+DUMMY = ["vss", "vss", "vss"]
+DUMMY_COLUMN = 4 + 0.57 / PITCH     # own diffusion, 0.28 um clear of the pair
+
+ROWS = {
+    # The quad rows sit half a column either side of the axis, so each row is the other turned half a turn.
+    "pair_low": ("n", -1, -PITCH / 2, [(-4, PAIR_LOW, PAIR)]),
+    "pair_high": ("n", 1, PITCH / 2, [(-4, PAIR_HIGH, PAIR)]),
+    "tail": ("n", 1, 0.0, [
+        (-4, ["cs", "clkc", "tailclk", "s_n", "tailrun", "r_n", "tail", "clkn", "vss"],
+         ["xpreamp.xmtail_clk", "xpreamp.xmtail_runp", "xpreamp.xmtail_runn", "xpreamp.xmtail_rst"]),
+    ]),
+    # Latch rows: stop inverters, then the clock buffer's inverters outermost, the first on the right
+    "latch_n": ("n", 1, 0.0, [
+        (-14, ["clkc", "clkn", "vss", "outp", "s_n"], ["xmclk2_n", "xpreamp.xmrunp_n"]),
+        (-6, ["vss", "dip", "rstp", "clkn", "outp", "outn", "vss", "outp", "outn", "clkn", "rstn", "din", "vss"],
+         ["xlatch.xmrstdip_p", "xlatch.xmrst_p", "xlatch.xmcn_p", "xlatch.xmcn_n", "xlatch.xmrst_n",
+          "xlatch.xmrstdip_n"]),
+        (10, ["r_n", "outn", "vss", "clk", "clkn"], ["xpreamp.xmrunn_n", "xmclk1_n"]),
+    ]),
+    "latch_p": ("p", -1, 0.0, [
+        (-14, ["clkc", "clkn", "vdd", "outp", "s_n"], ["xmclk2_p", "xpreamp.xmrunp_p"]),
+        (-8, ["dip", "clkc", "vdd", "dip", "np", "outn", "outp"], ["xpreamp.xmpre_p", "xlatch.xmin_p", "xlatch.xmcp_p"]),
+        (2, ["outn", "outp", "nn", "din", "vdd", "clkc", "din"], ["xlatch.xmcp_n", "xlatch.xmin_n", "xpreamp.xmpre_n"]),
+        (10, ["r_n", "outn", "vdd", "clk", "clkn"], ["xpreamp.xmrunn_p", "xmclk1_p"]),
+    ]),
+    "sr_p": ("p", 1, 0.0, [
+        (-4, ["vdd", "s_n", "q", "qb", "vdd", "q", "qb", "r_n", "vdd"],
+         ["xsr.xmq_p1", "xsr.xmq_p2", "xsr.xmqb_p2", "xsr.xmqb_p1"]),
+    ]),
+    "sr_n": ("n", -1, 0.0, [
+        (-4, ["q", "s_n", "qmid", "qb", "vss", "q", "qbmid", "r_n", "qb"],
+         ["xsr.xmq_n1", "xsr.xmq_n2", "xsr.xmqb_n2", "xsr.xmqb_n1"]),
+    ]),
+}
+SUPPLY = {"tail": "vss", "latch_n": "vss", "latch_p": "vdd", "sr_p": "vdd", "sr_n": "vss"}
+
+# Channels: for each metal1 level from the bottom, the nets, the columns they join as (row, column),
+# and for matched nets the span in columns that both halves share. Each column reaches its level on li1.
+CHANNELS = {
+    "input_low": [
+        [("inp", [("pair_low", -3), ("pair_low", 3)], None)],
+        [("inn", [("pair_low", -1), ("pair_low", 1)], None)],
+    ],
+    "pair_mid": [
+        [("din", [("pair_low", 0), ("pair_high", -4), ("pair_high", 4)], None)],
+        [("cs", [("pair_low", -2), ("pair_low", 2), ("pair_high", -2), ("pair_high", 2)], None)],
+        [("dip", [("pair_low", -4), ("pair_low", 4), ("pair_high", 0)], None)],
+    ],
+    "input_high": [
+        [("inp", [("pair_high", -1), ("pair_high", 1)], None)],
+        [("inn", [("pair_high", -3), ("pair_high", 3)], None)],
+    ],
+    "tail_gates": [
+        [],
+        [("s_n", [("tail", -1)], None), ("r_n", [("tail", 1)], None)],
+    ],
+    "latch": [
+        [("clkn", [("latch_n", -3), ("latch_n", 3), ("latch_n", -13), ("latch_p", -13), ("latch_n", 14),
+                   ("latch_p", 14)], None)],
+        [("clkc", [("latch_p", -7), ("latch_p", 7), ("latch_n", -14), ("latch_p", -14)], (-14, 11))],
+        [("dip", [("latch_p", -8), ("latch_n", -5), ("latch_p", -5)], None),
+         ("din", [("latch_p", 8), ("latch_n", 5), ("latch_p", 5)], None)],
+        [("outp", [("latch_n", -11), ("latch_p", -11), ("latch_n", -2), ("latch_p", -2)], None),
+         ("outn", [("latch_n", 11), ("latch_p", 11), ("latch_n", 2), ("latch_p", 2), ("latch_n", -1)], None)],
+        [("outn", [("latch_p", -3), ("latch_n", -1)], None), ("outp", [("latch_p", 3), ("latch_n", 1)], None),
+         ("s_n", [("latch_n", -10), ("latch_p", -10)], None), ("r_n", [("latch_n", 10), ("latch_p", 10)], None),
+         ("clk", [("latch_n", 13), ("latch_p", 13)], None)],
+    ],
+    "sr": [
+        [("s_n", [("sr_p", -3), ("sr_n", -3)], None), ("r_n", [("sr_p", 3), ("sr_n", 3)], None)],
+        [("q", [("sr_p", -2), ("sr_n", -4), ("sr_p", 1), ("sr_n", 1)], None)],
+        [("qb", [("sr_p", 2), ("sr_n", 4), ("sr_p", -1), ("sr_n", -1)], None)],
+        [],
+    ],
+}
+
+# Levels whose contact pads stand upright, to fit the crossing of outp and outn
+UPRIGHT = {("latch", 3)}
+
+# Rows and channels from the bottom
+STACK = ["input_low", "pair_low", "pair_mid", "pair_high", "input_high", "tail", "tail_gates",
+         "latch_n", "latch", "latch_p", "sr_p", "sr", "sr_n"]
+
+# Metal2 risers: net, column, the places it joins with via1 (a channel level, a row's far contact or
+# gate pad, or the cell's bottom edge), and a level it only reaches, so matched nets get the same metal.
+# cs climbs on the axis and turns to its tail switch on metal2, so dip and din see the same cs wire.
+RISERS = [
+    ("inp", -5, [("edge",), ("input_low", 0), ("input_high", 0)], ("input_high", 1)),
+    ("inn", 5, [("edge",), ("input_low", 1), ("input_high", 1)], None),
+    ("dip", -7, [("pair_mid", 2), ("latch", 2)], ("pair_mid", 0)),
+    ("din", 7, [("pair_mid", 0), ("latch", 2)], None),
+    ("cs", 0, [("pair_mid", 1), ("far", "tail", -4)], None),
+    ("s_n", -10, [("tail_gates", 1), ("latch", 4), ("sr", 0)], None),
+    ("r_n", 10, [("tail_gates", 1), ("latch", 4), ("sr", 0)], None),
+    ("clkc", -3, [("pad", "tail", -3), ("latch", 1)], None),
+    ("clkn", 3, [("pad", "tail", 3), ("latch", 0)], None),
+]
+
+NETS = {"q": "cmp", "qb": "cmpb"}
+
+terminals = {}
+rows = {}
+level_y = {}
+
+
+def draw_strip(name, k0, nets, gates):
+    """Draw one diffusion strip of a row and record its terminals."""
+    kind, side, offset = rows[name]["kind"], rows[name]["side"], rows[name]["offset"]
+    edge = rows[name]["edge"]
+    implant = NSDM if kind == "n" else PSDM
+
+    # Draw the diffusion under each gate, as wide as that device, aligned on the pad side
+    for index, gate in enumerate(gates):
+        low = (k0 + 2 * index) * PITCH + offset - 0.145
+        high = (k0 + 2 * index + 2) * PITCH + offset + 0.145
+        far_edge = edge - side * SIZES[gate][0]
+        box(DIFF, low, edge, high, far_edge)
+        box(implant, low - 0.125, edge + side * 0.125, high + 0.125, far_edge - side * 0.125)
+
+    # Draw the gates with their poly contacts on the pad side
+    for index, gate in enumerate(gates):
+        column = k0 + 2 * index + 1
+        net = nets[2 * index + 1]
+        x = column * PITCH + offset
+        width, length, _ = SIZES[gate]
+        far_edge = edge - side * width
+        pad_y = edge + side * PAD
+        box(POLY, x - length / 2, far_edge - side * 0.13, x + length / 2, pad_y)
+        pad_width = max(length, 0.27)
+        box(POLY, x - pad_width / 2, pad_y - 0.165, x + pad_width / 2, pad_y + 0.165)
+        square(LICON, x, pad_y, 0.17)
+        square(NPC, x, pad_y, 0.37)
+        box(LI, x - 0.165, pad_y - 0.085, x + 0.165, pad_y + 0.085, net)
+        if gate in LVT:
+            box(LVTN, x - length / 2 - 0.18, edge + side * 0.18, x + length / 2 + 0.18, far_edge - side * 0.18)
+        terminals[(name, column)] = {"net": net, "x": x, "low": pad_y, "high": pad_y, "pad": pad_y}
+
+    # Contact the diffusion columns, and tie supply columns to the rail
+    for index in range(0, len(nets), 2):
+        net = nets[index]
+        if net is None:
+            continue
+        x = (k0 + index) * PITCH + offset
+        width = max(SIZES[gates[g]][0] for g in (index // 2 - 1, index // 2) if 0 <= g < len(gates))
+        far_edge = edge - side * width
+        centres = contacts(min(edge, far_edge) + 0.06, max(edge, far_edge) - 0.06)
+        for y in centres:
+            square(LICON, x, y, 0.17)
+        low, high = centres[0] - 0.165, centres[-1] + 0.165
+        if net == SUPPLY.get(name):
+            rail = rows[name]["rail"]
+            low, high = min(low, rail), max(high, rail)
+        box(LI, x - 0.085, low, x + 0.085, high, net)
+        terminals[(name, k0 + index)] = {"net": net, "x": x, "low": centres[0], "high": centres[-1],
+                                         "far": centres[0] if side > 0 else centres[-1]}
+
+
+def rail(name, x0, x1):
+    """Supply tap beside a row, with li1 and metal1."""
+    row = rows[name]
+    y = row["rail"]
+    box(TAP, x0, y - RAIL / 2, x1, y + RAIL / 2)
+    implant = PSDM if row["kind"] == "n" else NSDM
+    box(implant, x0 - 0.125, y - RAIL / 2 - 0.125, x1 + 0.125, y + RAIL / 2 + 0.125)
+    if row["kind"] == "p":
+        box(NWELL, x0 - 0.18, row["edge"] + row["side"] * 0.18, x1 + 0.18, y - row["side"] * (RAIL / 2 + 0.18))
+    box(LI, x0 + 0.035, y - 0.17, x1 - 0.035, y + 0.17, SUPPLY[name])
+    box(M1, x0, y - 0.24, x1, y + 0.24, SUPPLY[name])
+    k = int(x0 / PITCH) + 1 if x0 > 0 else -int(-x0 / PITCH) + 1
+    while k * PITCH + 0.205 < x1:
+        square(LICON, k * PITCH, y, 0.17)
+        square(MCON, k * PITCH, y, 0.17)
+        k += 1
+
+
+def row_span(name):
+    offset = rows[name]["offset"]
+    return (min(k0 for k0, *_ in ROWS[name][3]) * PITCH + offset - 0.145,
+            max(k0 + len(nets) - 1 for k0, nets, _ in ROWS[name][3]) * PITCH + offset + 0.145)
+
+
+def widest(name):
+    return max(SIZES[gate][0] for _, _, gates in ROWS[name][3] for gate in gates)
+
+
+def place(ring_bottom):
+    """Give every row its edges and every channel level its height, from the bottom."""
+    y = ring_bottom + 0.6
+    for name in STACK:
+        if name in CHANNELS:
+            count = len(CHANNELS[name])
+            for level in range(count):
+                level_y[(name, level)] = y + level * TRACK
+            y += (count - 1) * TRACK
+            continue
+        kind, side, offset, _ = ROWS[name]
+        row = rows[name] = {"kind": kind, "side": side, "offset": offset}
+        width = widest(name)
+        if name == "latch_n":
+            row["rail"] = rows["tail"]["rail"] = y + 0.6
+        if side > 0:
+            # The pad-side edge is on top; the channel below ends at the far edge
+            bottom = y + (0.35 if name != "latch_n" else 0.6 + RAIL / 2 + RAIL_GAP)
+            if name == "sr_p":
+                row["rail"] = rows["latch_p"]["rail"]
+                bottom = row["rail"] + RAIL / 2 + RAIL_GAP
+            row["edge"] = bottom + width
+            y = row["edge"] + PAD
+        else:
+            row["edge"] = y + PAD
+            y = row["edge"] + width + 0.35
+            if name in SUPPLY:
+                row["rail"] = row["edge"] + width + RAIL_GAP + RAIL / 2
+                y = row["rail"]
+    return y
+
+
+def main(argv):
+    output = Path(argv[0]) if argv else Path("build/gds/glosar_comparator.gds")
+
+    # Place the rows and channels
+    ring_bottom = 0.6
+    place(ring_bottom)
+    ring_top = rows["latch_n"]["rail"]
+    cell_top = rows["sr_n"]["rail"] + 0.6
+
+    # Draw the rows
+    print("drawing the rows")
+    for name in ROWS:
+        for k0, nets, gates in ROWS[name][3]:
+            draw_strip(name, k0, nets, gates)
+    for name in ("pair_low", "pair_high"):
+        for k0 in (-DUMMY_COLUMN - 2, DUMMY_COLUMN):
+            draw_strip(name, k0, DUMMY, ["dummy"])
+
+    # Tie each dummy's gate and both ends to the ring on li1
+    # Keep the ring clear of the dummies, and its metal1 clear of the s_n and r_n risers
+    ring_x = max((DUMMY_COLUMN + 2) * PITCH + PITCH / 2 + 0.145 + 0.27 + RAIL / 2, 10 * PITCH + 0.16 + 0.14 + 0.17)
+    for name in ("pair_low", "pair_high"):
+        for k0 in (-DUMMY_COLUMN - 2, DUMMY_COLUMN):
+            ends = [terminals[(name, k0)], terminals[(name, k0 + 2)]]
+            pad_y = terminals[(name, k0 + 1)]["pad"]
+            for end in ends:
+                box(LI, end["x"] - 0.085, min(end["low"], pad_y - 0.085), end["x"] + 0.085,
+                    max(end["high"], pad_y + 0.085), "vss")
+            inner = ends[1]["x"] + 0.085 if k0 < 0 else ends[0]["x"] - 0.085
+            box(LI, inner, pad_y - 0.085, -ring_x if k0 < 0 else ring_x, pad_y + 0.085, "vss")
+
+    # Draw the supply rails
+    x_low = min(row_span(name)[0] for name in ("latch_n", "latch_p"))
+    x_high = max(row_span(name)[1] for name in ("latch_n", "latch_p"))
+    rail("latch_n", x_low - 1.0, x_high + 0.3)
+    rail("latch_p", x_low, x_high)
+    sr_low, sr_high = row_span("sr_p")
+    rail("sr_n", x_low - 1.0, sr_high + 0.3)
+    rail("sr_p", x_low, x_high)
+
+    # Draw the guard ring round the pair and the tail switches
+    print("drawing the guard ring and Ctail")
+    for x0, y0, x1, y1 in ((-ring_x, ring_bottom, ring_x, ring_bottom), (-ring_x, ring_top, ring_x, ring_top),
+                           (-ring_x, ring_bottom, -ring_x, ring_top), (ring_x, ring_bottom, ring_x, ring_top)):
+        box(TAP, x0 - RAIL / 2, y0 - RAIL / 2, x1 + RAIL / 2, y1 + RAIL / 2)
+        box(PSDM, x0 - RAIL / 2 - 0.125, y0 - RAIL / 2 - 0.125, x1 + RAIL / 2 + 0.125, y1 + RAIL / 2 + 0.125)
+        box(LI, x0 - 0.17, y0 - 0.17, x1 + 0.17, y1 + 0.17, "vss")
+        box(M1, x0 - 0.17, y0 - 0.17, x1 + 0.17, y1 + 0.17, "vss")
+    for k in range(-int(ring_x / PITCH), int(ring_x / PITCH) + 1):
+        square(LICON, k * PITCH, ring_bottom, 0.17)
+        square(MCON, k * PITCH, ring_bottom, 0.17)
+    for x in (-ring_x, ring_x):
+        for i in range(1, int((ring_top - ring_bottom) / PITCH)):
+            square(LICON, x, ring_bottom + i * PITCH, 0.17)
+            square(MCON, x, ring_bottom + i * PITCH, 0.17)
+
+    # Place Ctail right of the ring, its metal3 bottom plate on vss and its capm top plate on tail
+    cap_w, cap_l = CTAIL
+    cap_x0, cap_y0 = ring_x + 0.8, ring_bottom
+    box(CAPM, cap_x0, cap_y0, cap_x0 + cap_w, cap_y0 + cap_l)
+    box(M3, ring_x - 0.3, cap_y0 - 0.2, cap_x0 + cap_w + 0.2, cap_y0 + cap_l + 0.2)
+
+    # Contact the top plate in one corner only, because Magic counts metal4 over the plate as wiring to vss
+    for j in range(3):
+        square(VIA3, cap_x0 + 0.6, cap_y0 + cap_l - 0.6 - j * 0.4, 0.2)
+
+    # Tie the bottom plate down to the ring
+    for j in range(int(cap_l / 0.8)):
+        y = cap_y0 + 0.4 + j * 0.8
+        square(VIA2, ring_x, y, 0.2)
+        square(M2, ring_x, y, 0.37)
+        square(VIA1, ring_x, y, 0.15)
+
+    # Bring tail up from its diffusion to metal4 and across to the top plate
+    end = terminals[("tail", 2)]
+    xt, yt = end["x"], end["far"]
+    square(MCON, xt, yt, 0.17)
+    box(M1, xt - 0.16, yt - 0.145, xt + 0.16, yt + 0.145, "tail")
+    square(VIA1, xt, yt, 0.15)
+    box(M2, xt - 0.185, yt - 0.185, xt + 0.185, yt + 0.185, "tail")
+    square(VIA2, xt, yt, 0.2)
+    square(M3, xt, yt, 0.5)
+    square(VIA3, xt, yt, 0.2)
+    box(M4, xt - 0.25, yt - 0.25, cap_x0 + 0.85, yt + 0.25)
+    box(M4, cap_x0 + 0.35, cap_y0 + cap_l - 1.65, cap_x0 + 0.85, yt + 0.25)
+    assert yt - 0.25 > cap_y0 + cap_l + 0.5, "the tail stack reaches the bottom plate"
+
+    # Collect the via1 of every riser on its level
+    vias = {}
+    for net, column, places, _ in RISERS:
+        for place_ in places:
+            if place_[0] in CHANNELS:
+                vias.setdefault((place_, net), []).append(column * PITCH)
+
+    # Draw each channel level: li1 from each column to the level, and metal1 along it
+    print("wiring the channels")
+    track_x = {}
+    for name, levels in CHANNELS.items():
+        for level, entries in enumerate(levels):
+            y = level_y[(name, level)]
+            for net, columns, span in entries:
+                xs = []
+                for key in columns:
+                    end = terminals[key]
+                    assert end["net"] == net, f"{key} is {end['net']}, not {net}"
+                    start = end["high"] if y > end["high"] else end["low"]
+                    box(LI, end["x"] - 0.085, start, end["x"] + 0.085, y + (0.085 if y > start else -0.085), net)
+                    mcon(end["x"], y, net, upright=(name, level) in UPRIGHT)
+                    xs.append(end["x"])
+                xs += vias.get(((name, level), net), [])
+                low, high = min(xs), max(xs)
+                if span:
+                    low, high = min(low, span[0] * PITCH - 0.145), max(high, span[1] * PITCH + 0.145)
+                box(M1, low, y - 0.07, high, y + 0.07, net)
+
+                # Fill between pads closer than the spacing rule, which would leave a notch
+                xs.sort()
+                for left, right in zip(xs, xs[1:]):
+                    if right - left < 0.29 + 0.14:
+                        box(M1, left, y - 0.115, right, y + 0.115, net)
+                track_x[net] = (low + high) / 2
+
+    # Cross outp over outn: outp changes level on metal2, outn on the li1 of its gate at column -1.
+    # Each keeps one half on each level, so both see the same neighbours.
+    low, high = level_y[("latch", 3)], level_y[("latch", 4)]
+    via1(-2 * PITCH, low, "outp", upright=True)
+    via1(PITCH, high, "outp")
+    box(M2, -2 * PITCH - 0.07, low, -2 * PITCH + 0.07, high + 0.07, "outp")
+    box(M2, -2 * PITCH - 0.07, high - 0.07, PITCH, high + 0.07, "outp")
+
+    # Draw the metal2 risers with via1 at each place they join
+    for net, column, places, reach in RISERS:
+        x = column * PITCH
+        ends = []
+        for place_ in places:
+            if place_[0] == "edge":
+                ends.append(0.0)
+                label(M2, x, 0.15, net)
+                continue
+            if place_[0] in CHANNELS:
+                y = level_y[place_]
+                via1(x, y, net)
+            else:
+                end = terminals[place_[1:]]
+                assert end["net"] == net, f"{net} riser misses {place_}"
+                y = end["far"] if place_[0] == "far" else end["pad"]
+                mcon(end["x"], y, net)
+                via1(end["x"], y, net)
+                box(M2, min(x, end["x"]) - 0.07, y - 0.07, max(x, end["x"]) + 0.07, y + 0.07, net)
+            ends.append(y)
+        if reach:
+            ends.append(level_y[reach])
+        box(M2, x - 0.07, min(ends), x + 0.07, max(ends), net)
+
+    # Run the supply straps and label the ports at the top
+    strap_vss = x_low - 0.7
+    box(M2, strap_vss - 0.2, ring_top, strap_vss + 0.2, cell_top, "vss")
+    for y in (ring_top, rows["sr_n"]["rail"]):
+        via1(strap_vss, y, "vss")
+    label(M2, strap_vss, cell_top - 0.2, "vss")
+    strap_vdd = sr_high + 0.8
+    box(M2, strap_vdd - 0.2, rows["latch_p"]["rail"], strap_vdd + 0.2, cell_top, "vdd")
+    via1(strap_vdd, rows["latch_p"]["rail"], "vdd")
+    label(M2, strap_vdd, cell_top - 0.2, "vdd")
+    clk = terminals[("latch_p", 13)]
+    box(M2, clk["x"] - 0.07, clk["pad"], clk["x"] + 0.07, cell_top, "clk")
+    mcon(clk["x"], clk["pad"], "clk")
+    via1(clk["x"], clk["pad"], "clk")
+    label(M2, clk["x"], cell_top - 0.2, "clk")
+    for level, (net, text) in enumerate(NETS.items(), 1):
+        label(M1, track_x[net], level_y[("sr", level)], text)
+    check_shorts()
+
+    # Merge each layer, closing gaps under the spacing rules of implants and wells
+    closing = {NWELL: 0.64, NSDM: 0.19, PSDM: 0.19, LVTN: 0.19, NPC: 0.14}
+    for layer, region in shapes.items():
+        merged = region.merged()
+        if layer in closing:
+            grow = round(closing[layer] * 1000)
+            merged = merged.sized(grow).sized(-grow)
+        top.shapes(layout.layer(*layer)).insert(merged)
+
+    output.parent.mkdir(parents=True, exist_ok=True)
+    layout.write(str(output))
+    bbox = top.dbbox()
+    print(f"wrote {output}: {bbox.width():.2f} x {bbox.height():.2f} um")
+
+
+def check_shorts():
+    """Stop on routing shapes of two nets closer than the spacing rule."""
+    for layer, space in ((LI, 0.17), (M1, 0.14), (M2, 0.14)):
+        items = owners[layer]
+        for i, (net0, ax0, ay0, ax1, ay1) in enumerate(items):
+            for net1, bx0, by0, bx1, by1 in items[i + 1:]:
+                if net0 != net1 and bx0 < ax1 + space - 1e-6 and ax0 < bx1 + space - 1e-6 \
+                        and by0 < ay1 + space - 1e-6 and ay0 < by1 + space - 1e-6:
+                    sys.exit(f"layer {layer}: {net0} at ({ax0:.2f}, {ay0:.2f}) and {net1} at ({bx0:.2f}, {by0:.2f})")
+
+
+if __name__ == "__main__":
+    main(sys.argv[1:])

@@ -62,7 +62,14 @@ abridgeout [trk_d cmpclk_d drive_d dvalid_d dout9_d dout8_d dout7_d dout6_d dout
 * Differential source level
 blevel level 0 v = v(sourcep) - v(sourcen)
 
-.save v(code) v(level) v(dvalid)
+* Comparator common mode, weighted by a 1 ns window that closes as clkb falls in cycles 5 to 14,
+* when the comparator starts to evaluate. Sampling before the edge keeps the kickback out.
+vframe frame 0 pulse(0 1 2.7u 1n 1n 1.2u 2u)
+vwindow window 0 pulse(0 1 123.9n 10p 10p 1n 125n)
+bsample sample 0 v = v(frame)*v(window)
+bcommon common 0 v = v(sample)*(v(xadc.topp)+v(xadc.topn))/2
+
+.save v(code) v(level) v(dvalid) v(sample) v(common)
 .tran 1n 22.05u
 
 * Levels at each sampling instant, codes in the middle of cycle 15
@@ -86,6 +93,11 @@ blevel level 0 v = v(sourcep) - v(sourcen)
 .meas tran end_code_1 find v(code) at=20.0u
 .meas tran end_level_2 find v(level) at=20.5625u
 .meas tran end_code_2 find v(code) at=22.0u
+
+* Comparator common mode, mean over the 100 evaluations
+.meas tran common_integral integ v(common) from=2.6u to=22.05u
+.meas tran sample_integral integ v(sample) from=2.6u to=22.05u
+.meas tran vcm_cmp_v param='common_integral/sample_integral'
 
 * dvalid must be high at each read
 .meas tran valid_1 find v(dvalid) at=4.0u

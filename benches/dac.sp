@@ -43,6 +43,7 @@ btemperature temperature 0 v=temper
 .meas tran cdac_pf param='unit_charge/vref_pin*512/511*1e12'
 
 * top-plate total from a 100 mV step with every bottom plate held
+* The padding units never switch, so cpar counts them with the switch, wires and comparator stand-in.
 .meas tran step_charge integ i(vtop) from=690n to=1.15u
 .meas tran ctotal_pf param='-step_charge/0.1*1e12'
 .meas tran cpar_ff param='(ctotal_pf-cdac_pf)*1000'

@@ -19,6 +19,12 @@ DRIVER_PWIDTH_128 = 2.52
 # halves whose bottom plates also sample the input
 SAMPLED = ("h5", "h6")
 
+# Grounded padding units on the top plate, never switched. The reach is vref*511/(464 + Cpar + PAD_UNITS)
+# with Cpar in units, and the converter's fitted LSB puts Cpar at 16 to 25 units with the comparator,
+# a reach of 1.25 to 1.28 V. 15 units centre the reach in 1.205 to 1.25 V at every corner.
+# Tune it again whenever the comparator's input capacitance changes.
+PAD_UNITS = 15
+
 # Estimated wire loads in fF, before layout
 TOP_WIRE = 50
 BOTTOM_WIRE_PER_UNIT = 0.4
@@ -137,6 +143,13 @@ def netlist():
 
     lines += [
         "",
+        f"* padding, {PAD_UNITS} units never switched: sets the reach between 1.205 and 1.25 V",
+    ]
+    for unit in range(PAD_UNITS):
+        lines.append(f"xpad_{unit} top vss {MIM} w={UNIT_SIDE:g} l={UNIT_SIDE:g}")
+
+    lines += [
+        "",
         "* top-plate routing, estimate",
         f"cwire_top top vss {TOP_WIRE}f",
         "",
@@ -151,7 +164,7 @@ def main():
     text = netlist()
     with open(path, "w") as handle:
         handle.write(text)
-    print(f"wrote {text.count(MIM)} unit capacitors, {text.count(chr(10) + 'm')} transistors")
+    print(f"wrote {text.count(MIM)} unit capacitors ({PAD_UNITS} padding), {text.count(chr(10) + 'm')} transistors")
 
 
 if __name__ == "__main__":

@@ -62,8 +62,8 @@ abridgeout [trk_d cmpclk_d drive_d dvalid_d dout9_d dout8_d dout7_d dout6_d dout
 * Differential source level
 blevel level 0 v = v(sourcep) - v(sourcen)
 
-* Comparator common mode, weighted by a 1 ns window that closes as clkb falls in cycles 5 to 14,
-* when the comparator starts to evaluate. Sampling before the edge keeps the kickback out.
+* Comparator common mode, in the last nanosecond before clkb falls in cycles 5 to 14
+* Sample it before the edge, because the kickback moves the top plates once the comparator evaluates.
 vframe frame 0 pulse(0 1 2.7u 1n 1n 1.2u 2u)
 vwindow window 0 pulse(0 1 123.9n 10p 10p 1n 125n)
 bsample sample 0 v = v(frame)*v(window)

@@ -16,23 +16,25 @@ glosar is a 10-bit, 500 kS/s differential SAR ADC on SKY130 for the telemetry ch
 
 ## Results
 
-Every figure below is from the schematic, since no block is drawn yet. Each comes from the `signoff run signoff/glosar.toml` that `.ci/run` made on a fresh clone, with the circuits, testbenches and logic as they stand here (19 min 37 s on 8 cores). Rows on `signoff/pending` are listed as open.
+Every figure below is from the schematic, since no block is drawn yet. Each comes from one `signoff run signoff/glosar.toml -j 3` with the circuits, testbenches and logic as they stand here (49 min on 3 cores). Rows on `signoff/pending` are listed as open.
 
 | Row | Limit | Figure | Corner |
 | --- | --- | --- | --- |
-| comp_offset_sigma | at most 5 mV | 4.84 mV (sigma of 20 samples) | ff_hot, dvcm +0.1 |
-| comp_offset_sigma_stretch | at most 3 mV (stretch) | 4.84 mV, missed | ff_hot, dvcm +0.1 |
-| comp_decision_time | at most 3 ns | 2.19 ns | ss_cold, dvcm −0.1 |
-| comp_energy | at most 250 fJ | 239 fJ | tt, dvcm +0.1 |
+| comp_offset_sigma | at most 5 mV | 3.48 mV (sigma of 20 samples) | ff_hot, dvcm +0.1 |
+| comp_offset_sigma_stretch | at most 3 mV (stretch) | 3.48 mV, missed | ff_hot, dvcm +0.1 |
+| comp_decision_time | at most 3 ns | 3.63 ns, missed | ss_cold, dvcm −0.1 |
+| comp_energy | at most 250 fJ | 243 fJ | tt, dvcm +0.1 |
 | comp_hold (own row) | decision held | held | every corner and dvcm |
 | sampler_startup | boost ratio at least 0.9 | 1.001 | tt |
-| sampler_droop (own row) | at most 1.17 mV | 0.37 mV | ff_hot |
-| dac_parasitic (own row) | at most 45 Cu | 25.3 Cu | ff_hot |
-| dac_settling (own row) | at most 0.25 LSB | 0.0014 LSB | ff_hot |
-| converter_typical | at most 2 LSB | 0.31 LSB | tt |
-| converter_corners | at most 4 LSB | 0.46 LSB | ff_hot |
+| sampler_droop (own row) | at most 1.17 mV | 0.36 mV | ff_hot |
+| dac_parasitic (own row) | at most 45 Cu | 40.3 Cu, padding included | ff_hot |
+| dac_settling (own row) | at most 0.25 LSB | 0.0013 LSB | ff_hot |
+| converter_typical | at most 2 LSB | 0.43 LSB | tt |
+| converter_corners | at most 4 LSB | 0.43 LSB | tt |
 | converter_monotonic | 0 steps | 0 | every corner |
-| converter_reach (own row) | ±1.19 V not on a rail | 986 to 994 and 29 to 37 | every corner |
+| converter_reach (own row) | ±1.19 V not on a rail | 1002 to 1012 and 12 to 21 | every corner |
+| converter_lsb (own row) | 2.344 to 2.44 mV | 2.377 to 2.423 mV | ff_hot, ss_cold |
+| comparator_cm (own row) | 0.91 to 0.97 V | 0.928 to 0.936 V | ff_hot, ss_cold |
 | total_current | at most 100 µA | 11.4 µA | tt |
 | total_current_stretch | at most 50 µA (stretch) | 11.4 µA | tt |
 | model_agreement | at most 1 LSB | open, no model yet | |
@@ -44,23 +46,24 @@ The converter bench's codes in that run, with each code's error after the least-
 
 | Level (V) | tt | ss_cold | ff_hot |
 | --- | --- | --- | --- |
-| −1.05 | 90 (+0.17) | 93 (+0.25) | 85 (−0.25) |
-| −0.75 | 210 (−0.31) | 212 (−0.39) | 207 (−0.07) |
-| −0.45 | 331 (+0.21) | 332 (−0.04) | 329 (+0.11) |
-| −0.15 | 451 (−0.26) | 452 (+0.32) | 451 (+0.29) |
-| +0.15 | 572 (+0.26) | 571 (−0.32) | 573 (+0.46) |
-| +0.45 | 692 (−0.21) | 691 (+0.04) | 694 (−0.36) |
-| +0.75 | 813 (+0.31) | 811 (+0.39) | 816 (−0.18) |
-| +1.05 | 933 (−0.17) | 930 (−0.25) | 938 (0.00) |
-| +1.19 | 989 | 986 | 994 |
-| −1.19 | 34 | 37 | 29 |
-| Fitted LSB (mV) | 2.490 | 2.508 | 2.463 |
+| −1.05 | 75 (0.00) | 78 (−0.17) | 70 (+0.17) |
+| −0.75 | 200 (+0.29) | 202 (+0.02) | 196 (−0.02) |
+| −0.45 | 324 (−0.43) | 326 (+0.21) | 322 (−0.21) |
+| −0.15 | 449 (−0.14) | 450 (+0.40) | 448 (−0.40) |
+| +0.15 | 574 (+0.14) | 573 (−0.40) | 575 (+0.40) |
+| +0.45 | 699 (+0.43) | 697 (−0.21) | 701 (+0.21) |
+| +0.75 | 823 (−0.29) | 821 (−0.02) | 827 (+0.02) |
+| +1.05 | 948 (0.00) | 945 (+0.17) | 953 (−0.17) |
+| +1.19 | 1006 | 1002 | 1012 |
+| −1.19 | 17 | 21 | 12 |
+| Fitted LSB (mV) | 2.406 | 2.423 | 2.377 |
+| Comparator common mode (V) | 0.933 | 0.936 | 0.928 |
 
 ![Converter codes and their errors after the fit at tt, ss_cold and ff_hot](doc/converter.png)
 
 The plot is drawn by `make plots` (`scripts/plot_converter.py`, which needs matplotlib) from the converter runs of the same `signoff run`.
 
-The fitted LSB is above the nominal 2.34 mV because the top-plate parasitic (15 to 25 units) is well under the 45 units that the reach of 1.2 V allows, so the reach is about 1.27 V.
+The top-plate parasitic alone (15 to 25 units) would leave the reach near 1.27 V and the code about 5% wider than 2.34 mV. Fifteen grounded padding units on each top plate bring the reach to 1.22 to 1.24 V at every corner, and `doc/sampler_dac.md` says how their number is set. The comparator common mode is the top plates' mean level as each evaluation starts.
 
 The specification holds the comparator rows on the extracted layout. The comparator is not drawn yet, so these rows are judged on the schematic and the drawn core stands on `signoff/pending`.
 

@@ -1,6 +1,7 @@
 # glosar build and checks
 
 PYTHON ?= python3
+PYTHON_EXE ?= $(PYTHON)
 SIGNOFF ?= signoff
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 CONVERTER_RUN := build/signoff/glosar.sim.converter/spec/converter
@@ -16,7 +17,7 @@ CROSSING_CORES := 3
 
 .PHONY: all cells converter endpoints crossings plots test pytest signoff-run clean layout layout-plot
 
-all: cells build/glosar_sar_cosim.vvp synth converter
+all: cells layout build/glosar_sar_cosim.vvp synth converter
 
 include mk/logic.mk
 
@@ -28,12 +29,12 @@ cells: cells/glosar_cdac.spice
 
 # Transistor converter on its eight levels at tt
 # signoff sim exits 1 while model_agreement has no model to read, so the codes are read from the run itself.
-converter: build/glosar_sar_cosim.vvp
+converter: build/glosar_sar_cosim.vvp layout
 	-$(SIGNOFF) sim signoff/glosar.toml converter --corner tt
 	$(PYTHON) -m glosar.converter_figures $(CONVERTER_RUN)/tt/run.log
 
 # End points at +-1.19 V, recorded whatever they show
-endpoints: build/glosar_sar_cosim.vvp
+endpoints: build/glosar_sar_cosim.vvp layout
 	@mkdir -p runs
 	-$(SIGNOFF) sim signoff/glosar.toml converter --corner $(subst $(space),$(comma),$(ENDPOINT_CORNERS))
 	$(PYTHON) -m glosar.endpoints $(CONVERTER_RUN) $(ENDPOINT_CORNERS) > runs/endpoints.txt
@@ -84,24 +85,32 @@ build/crossings/%.txt: $$($$(notdir $$*)_inputs) $(CROSSINGS_CONFIG) signoff/glo
 plots:
 	$(PYTHON) scripts/plot_converter.py build/signoff/glosar/spec/converter doc/converter.png
 
-test: cells build/glosar_sar_cosim.vvp synth pytest signoff-run
+test: cells layout build/glosar_sar_cosim.vvp synth pytest signoff-run
 	@echo "== signoff/pending"
 	@cat signoff/pending
 
 pytest:
 	$(PYTHON) -m pytest -q tests
 
-signoff-run:
+# Run every configuration side by side, then print each log in turn
+signoff-run: layout
+	@mkdir -p build/logs
 	@for config in $(CONFIGS); do \
-	  echo "== signoff run $$config"; \
-	  $(SIGNOFF) run $$config || exit 1; \
-	done
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config (log in build/logs/$$name.txt)"; \
+	  { $(SIGNOFF) run $$config > build/logs/$$name.txt 2>&1; echo $$? > build/logs/$$name.status; } & \
+	done; wait; \
+	status=0; \
+	for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  echo "== signoff run $$config"; cat build/logs/$$name.txt; \
+	  test "$$(cat build/logs/$$name.status)" = 0 || status=1; \
+	done; exit $$status
 
 clean:
 	rm -rf build
 
 # Comparator core layout and its picture
-PYTHON_EXE ?= $(PYTHON)
 
 layout:
 	$(PYTHON_EXE) scripts/draw_comparator.py build/gds/glosar_comparator.gds

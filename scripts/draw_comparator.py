@@ -44,6 +44,7 @@ SIZES = {
     "dummy": (3.0, 0.45, 1),
 }
 CTAIL = (8.5, 8.5)  # cap_mim_m3_1 W, L
+CAP_BOTTOM = 0.6
 LVT = {"xpreamp.xmin", "dummy", "xlatch.xmin_p", "xlatch.xmin_n", "xlatch.xmcp_p", "xlatch.xmcp_n",
        "xlatch.xmcn_p", "xlatch.xmcn_n"}
 assert SIZES["xpreamp.xmin"][2] == 4, "the quad is drawn with four fingers a side"
@@ -117,7 +118,9 @@ PAIR_LOW = ["dip", "inp", "cs", "inn", "din", "inn", "cs", "inp", "dip"]
 PAIR_HIGH = ["din", "inn", "cs", "inp", "dip", "inp", "cs", "inn", "din"]
 PAIR = ["xpreamp.xmin"] * 4
 DUMMY = ["vss", "vss", "vss"]
-DUMMY_COLUMN = 4 + 0.57 / PITCH     # own diffusion, 0.28 um clear of the pair
+# Each dummy's inner column, 0.28 um clear of the farther end of the pair. The dummies of both rows
+# stand at the same places either side of the axis, so the dip and din risers pass over alike.
+DUMMY_X = 4 * PITCH + PITCH / 2 + 0.57
 
 ROWS = {
     # The quad rows sit half a column either side of the axis, so each row is the other turned half a turn.
@@ -127,27 +130,32 @@ ROWS = {
         (-4, ["cs", "clkc", "tailclk", "s_n", "tailrun", "r_n", "tail", "clkn", "vss"],
          ["xpreamp.xmtail_clk", "xpreamp.xmtail_runp", "xpreamp.xmtail_runn", "xpreamp.xmtail_rst"]),
     ]),
-    # Latch rows: stop inverters, then the clock buffer's inverters outermost, the first on the right
+    # Latch rows: the latch between the stop inverters
     "latch_n": ("n", 1, 0.0, [
-        (-14, ["clkc", "clkn", "vss", "outp", "s_n"], ["xmclk2_n", "xpreamp.xmrunp_n"]),
+        (-12, ["vss", "outp", "s_n"], ["xpreamp.xmrunp_n"]),
         (-6, ["vss", "dip", "rstp", "clkn", "outp", "outn", "vss", "outp", "outn", "clkn", "rstn", "din", "vss"],
          ["xlatch.xmrstdip_p", "xlatch.xmrst_p", "xlatch.xmcn_p", "xlatch.xmcn_n", "xlatch.xmrst_n",
           "xlatch.xmrstdip_n"]),
-        (10, ["r_n", "outn", "vss", "clk", "clkn"], ["xpreamp.xmrunn_n", "xmclk1_n"]),
+        (10, ["r_n", "outn", "vss"], ["xpreamp.xmrunn_n"]),
     ]),
     "latch_p": ("p", -1, 0.0, [
-        (-14, ["clkc", "clkn", "vdd", "outp", "s_n"], ["xmclk2_p", "xpreamp.xmrunp_p"]),
+        (-12, ["vdd", "outp", "s_n"], ["xpreamp.xmrunp_p"]),
         (-8, ["dip", "clkc", "vdd", "dip", "np", "outn", "outp"], ["xpreamp.xmpre_p", "xlatch.xmin_p", "xlatch.xmcp_p"]),
         (2, ["outn", "outp", "nn", "din", "vdd", "clkc", "din"], ["xlatch.xmcp_n", "xlatch.xmin_n", "xpreamp.xmpre_n"]),
-        (10, ["r_n", "outn", "vdd", "clk", "clkn"], ["xpreamp.xmrunn_p", "xmclk1_p"]),
+        (10, ["r_n", "outn", "vdd"], ["xpreamp.xmrunn_p"]),
     ]),
+    # Set-reset latch rows, split by the clock buffer on the axis, its first inverter on the left
     "sr_p": ("p", 1, 0.0, [
-        (-4, ["vdd", "s_n", "q", "qb", "vdd", "q", "qb", "r_n", "vdd"],
-         ["xsr.xmq_p1", "xsr.xmq_p2", "xsr.xmqb_p2", "xsr.xmqb_p1"]),
+        (-9, ["vdd", "s_n", "q", "qb", "vdd"], ["xsr.xmq_p1", "xsr.xmq_p2"]),
+        (-3, ["vdd", "clk", "clkn"], ["xmclk1_p"]),
+        (1, ["clkc", "clkn", "vdd"], ["xmclk2_p"]),
+        (5, ["vdd", "q", "qb", "r_n", "vdd"], ["xsr.xmqb_p2", "xsr.xmqb_p1"]),
     ]),
     "sr_n": ("n", -1, 0.0, [
-        (-4, ["q", "s_n", "qmid", "qb", "vss", "q", "qbmid", "r_n", "qb"],
-         ["xsr.xmq_n1", "xsr.xmq_n2", "xsr.xmqb_n2", "xsr.xmqb_n1"]),
+        (-9, ["q", "s_n", "qmid", "qb", "vss"], ["xsr.xmq_n1", "xsr.xmq_n2"]),
+        (-3, ["vss", "clk", "clkn"], ["xmclk1_n"]),
+        (1, ["clkc", "clkn", "vss"], ["xmclk2_n"]),
+        (5, ["vss", "q", "qbmid", "r_n", "qb"], ["xsr.xmqb_n2", "xsr.xmqb_n1"]),
     ]),
 }
 SUPPLY = {"tail": "vss", "latch_n": "vss", "latch_p": "vdd", "sr_p": "vdd", "sr_n": "vss"}
@@ -169,26 +177,26 @@ CHANNELS = {
         [("inn", [("pair_high", -3), ("pair_high", 3)], None)],
     ],
     "tail_gates": [
-        [],
+        [("clkc", [("tail", -3)], None)],
+        [("clkn", [("tail", 3)], (-3, 3))],
         [("s_n", [("tail", -1)], None), ("r_n", [("tail", 1)], None)],
     ],
     "latch": [
-        [("clkn", [("latch_n", -3), ("latch_n", 3), ("latch_n", -13), ("latch_p", -13), ("latch_n", 14),
-                   ("latch_p", 14)], None)],
-        [("clkc", [("latch_p", -7), ("latch_p", 7), ("latch_n", -14), ("latch_p", -14)], (-14, 11))],
+        [("clkn", [("latch_n", -3), ("latch_n", 3)], None)],
         [("dip", [("latch_p", -8), ("latch_n", -5), ("latch_p", -5)], None),
          ("din", [("latch_p", 8), ("latch_n", 5), ("latch_p", 5)], None)],
+        [("clkc", [("latch_p", -7), ("latch_p", 7)], None)],
         [("outp", [("latch_n", -11), ("latch_p", -11), ("latch_n", -2), ("latch_p", -2)], None),
-         ("outn", [("latch_n", 11), ("latch_p", 11), ("latch_n", 2), ("latch_p", 2), ("latch_n", -1)], None)],
+         ("outn", [("latch_n", 11), ("latch_p", 11), ("latch_n", 2), ("latch_p", 2)], None)],
         [("outn", [("latch_p", -3), ("latch_n", -1)], None), ("outp", [("latch_p", 3), ("latch_n", 1)], None),
-         ("s_n", [("latch_n", -10), ("latch_p", -10)], None), ("r_n", [("latch_n", 10), ("latch_p", 10)], None),
-         ("clk", [("latch_n", 13), ("latch_p", 13)], None)],
+         ("s_n", [("latch_n", -10), ("latch_p", -10)], None), ("r_n", [("latch_n", 10), ("latch_p", 10)], None)],
     ],
     "sr": [
-        [("s_n", [("sr_p", -3), ("sr_n", -3)], None), ("r_n", [("sr_p", 3), ("sr_n", 3)], None)],
-        [("q", [("sr_p", -2), ("sr_n", -4), ("sr_p", 1), ("sr_n", 1)], None)],
-        [("qb", [("sr_p", 2), ("sr_n", 4), ("sr_p", -1), ("sr_n", -1)], None)],
-        [],
+        [("s_n", [("sr_p", -8), ("sr_n", -8)], None), ("r_n", [("sr_p", 8), ("sr_n", 8)], None),
+         ("clk", [("sr_p", -2), ("sr_n", -2)], None), ("clkc", [("sr_p", 1), ("sr_n", 1)], None)],
+        [("q", [("sr_p", -7), ("sr_n", -9), ("sr_p", 6), ("sr_n", 6)], None)],
+        [("qb", [("sr_p", 7), ("sr_n", 9), ("sr_p", -6), ("sr_n", -6)], None)],
+        [("clkn", [("sr_p", -1), ("sr_n", -1), ("sr_p", 2), ("sr_n", 2)], None)],
     ],
 }
 
@@ -205,14 +213,20 @@ STACK = ["input_low", "pair_low", "pair_mid", "pair_high", "input_high", "tail",
 RISERS = [
     ("inp", -5, [("edge",), ("input_low", 0), ("input_high", 0)], ("input_high", 1)),
     ("inn", 5, [("edge",), ("input_low", 1), ("input_high", 1)], None),
-    ("dip", -7, [("pair_mid", 2), ("latch", 2)], ("pair_mid", 0)),
-    ("din", 7, [("pair_mid", 0), ("latch", 2)], None),
-    ("cs", 0, [("pair_mid", 1), ("far", "tail", -4)], None),
-    ("s_n", -10, [("tail_gates", 1), ("latch", 4), ("sr", 0)], None),
-    ("r_n", 10, [("tail_gates", 1), ("latch", 4), ("sr", 0)], None),
-    ("clkc", -3, [("pad", "tail", -3), ("latch", 1)], None),
-    ("clkn", 3, [("pad", "tail", 3), ("latch", 0)], None),
+    ("dip", -7, [("pair_mid", 2), ("latch", 1)], ("pair_mid", 0)),
+    ("din", 7, [("pair_mid", 0), ("latch", 1)], None),
+    ("cs", 0, [("pair_mid", 1), ("far", "tail", -4)], ("input_low", 0)),
+    ("s_n", -10, [("tail_gates", 2), ("latch", 4), ("sr", 0)], None),
+    ("r_n", 10, [("tail_gates", 2), ("latch", 4), ("sr", 0)], None),
+    ("clkc", -4, [("tail_gates", 0), ("latch", 2)], None),
+    ("clkc", 4, [("tail_gates", 0), ("latch", 2)], None),
+    ("clkn", 0, [("tail_gates", 1), ("latch", 0)], None),
+    ("clkc", 0, [("latch", 2), ("sr", 0)], None),
 ]
+
+# The buffer feeds clkn to the latch on metal4 down the axis, over clkc on metal2, so that each clock
+# passes dip and din, and the latch outputs, alike. These are the levels it joins.
+FEED = [("latch", 0), ("sr", 3)]
 
 NETS = {"q": "cmp", "qb": "cmpb"}
 
@@ -337,7 +351,7 @@ def main(argv):
     output = Path(argv[0]) if argv else Path("build/gds/glosar_comparator.gds")
 
     # Place the rows and channels
-    ring_bottom = 0.6
+    ring_bottom = CAP_BOTTOM + CTAIL[1] + 0.9
     place(ring_bottom)
     ring_top = rows["latch_n"]["rail"]
     cell_top = rows["sr_n"]["rail"] + 0.6
@@ -347,15 +361,22 @@ def main(argv):
     for name in ROWS:
         for k0, nets, gates in ROWS[name][3]:
             draw_strip(name, k0, nets, gates)
-    for name in ("pair_low", "pair_high"):
-        for k0 in (-DUMMY_COLUMN - 2, DUMMY_COLUMN):
+    dummies = {name: ((-DUMMY_X - rows[name]["offset"]) / PITCH - 2, (DUMMY_X - rows[name]["offset"]) / PITCH)
+               for name in ("pair_low", "pair_high")}
+    for name, columns in dummies.items():
+        for k0 in columns:
             draw_strip(name, k0, DUMMY, ["dummy"])
+
+    # Shield the dip and din risers from the two ends of the tail row, cs and vss, with vss on li1
+    tail_far = rows["tail"]["edge"] - widest("tail")
+    for x in (-5.5 * PITCH, 5.5 * PITCH):
+        box(LI, x - 0.085, tail_far - 0.1, x + 0.085, ring_top, "vss")
 
     # Tie each dummy's gate and both ends to the ring on li1
     # Keep the ring clear of the dummies, and its metal1 clear of the s_n and r_n risers
-    ring_x = max((DUMMY_COLUMN + 2) * PITCH + PITCH / 2 + 0.145 + 0.27 + RAIL / 2, 10 * PITCH + 0.16 + 0.14 + 0.17)
-    for name in ("pair_low", "pair_high"):
-        for k0 in (-DUMMY_COLUMN - 2, DUMMY_COLUMN):
+    ring_x = max(DUMMY_X + 2 * PITCH + 0.145 + 0.27 + RAIL / 2, 10 * PITCH + 0.16 + 0.14 + 0.17)
+    for name, columns in dummies.items():
+        for k0 in columns:
             ends = [terminals[(name, k0)], terminals[(name, k0 + 2)]]
             pad_y = terminals[(name, k0 + 1)]["pad"]
             for end in ends:
@@ -367,11 +388,8 @@ def main(argv):
     # Draw the supply rails
     x_low = min(row_span(name)[0] for name in ("latch_n", "latch_p"))
     x_high = max(row_span(name)[1] for name in ("latch_n", "latch_p"))
-    rail("latch_n", x_low - 1.0, x_high + 0.3)
-    rail("latch_p", x_low, x_high)
-    sr_low, sr_high = row_span("sr_p")
-    rail("sr_n", x_low - 1.0, sr_high + 0.3)
-    rail("sr_p", x_low, x_high)
+    for name in ("latch_n", "latch_p", "sr_n", "sr_p"):
+        rail(name, x_low - 1.0, x_high + 1.0)
 
     # Draw the guard ring round the pair and the tail switches
     print("drawing the guard ring and Ctail")
@@ -389,24 +407,24 @@ def main(argv):
             square(LICON, x, ring_bottom + i * PITCH, 0.17)
             square(MCON, x, ring_bottom + i * PITCH, 0.17)
 
-    # Place Ctail right of the ring, its metal3 bottom plate on vss and its capm top plate on tail
+    # Place Ctail under the ring on the axis, its metal3 bottom plate on vss and its capm top plate on tail
     cap_w, cap_l = CTAIL
-    cap_x0, cap_y0 = ring_x + 0.8, ring_bottom
-    box(CAPM, cap_x0, cap_y0, cap_x0 + cap_w, cap_y0 + cap_l)
-    box(M3, ring_x - 0.3, cap_y0 - 0.2, cap_x0 + cap_w + 0.2, cap_y0 + cap_l + 0.2)
+    cap_y0 = CAP_BOTTOM
+    box(CAPM, -cap_w / 2, cap_y0, cap_w / 2, cap_y0 + cap_l)
+    box(M3, -cap_w / 2 - 0.2, cap_y0 - 0.2, cap_w / 2 + 0.2, ring_bottom + 0.17)
 
-    # Contact the top plate in one corner only, because Magic counts metal4 over the plate as wiring to vss
+    # Tie the bottom plate to the ring, clear of the input risers
+    for x in (-3.5, -0.8, 0.8, 3.5):
+        square(VIA2, x, ring_bottom, 0.2)
+        square(M2, x, ring_bottom, 0.37)
+        square(VIA1, x, ring_bottom, 0.15)
+
+    # Contact the top plate at its top edge only, because Magic counts metal4 over the plate as wiring to vss
     for j in range(3):
-        square(VIA3, cap_x0 + 0.6, cap_y0 + cap_l - 0.6 - j * 0.4, 0.2)
+        square(VIA3, 0.0, cap_y0 + cap_l - 0.6 - j * 0.4, 0.2)
+    box(M4, -0.25, cap_y0 + cap_l - 1.65, 0.25, cap_y0 + cap_l - 0.35)
 
-    # Tie the bottom plate down to the ring
-    for j in range(int(cap_l / 0.8)):
-        y = cap_y0 + 0.4 + j * 0.8
-        square(VIA2, ring_x, y, 0.2)
-        square(M2, ring_x, y, 0.37)
-        square(VIA1, ring_x, y, 0.15)
-
-    # Bring tail up from its diffusion to metal4 and across to the top plate
+    # Bring tail up from its diffusion to metal4, and down the axis to the top plate
     end = terminals[("tail", 2)]
     xt, yt = end["x"], end["far"]
     square(MCON, xt, yt, 0.17)
@@ -416,9 +434,8 @@ def main(argv):
     square(VIA2, xt, yt, 0.2)
     square(M3, xt, yt, 0.5)
     square(VIA3, xt, yt, 0.2)
-    box(M4, xt - 0.25, yt - 0.25, cap_x0 + 0.85, yt + 0.25)
-    box(M4, cap_x0 + 0.35, cap_y0 + cap_l - 1.65, cap_x0 + 0.85, yt + 0.25)
-    assert yt - 0.25 > cap_y0 + cap_l + 0.5, "the tail stack reaches the bottom plate"
+    box(M4, -xt - 0.25, yt - 0.25, xt + 0.25, yt + 0.25)
+    box(M4, -0.15, cap_y0 + cap_l - 0.5, 0.15, yt)
 
     # Collect the via1 of every riser on its level
     vias = {}
@@ -426,6 +443,8 @@ def main(argv):
         for place_ in places:
             if place_[0] in CHANNELS:
                 vias.setdefault((place_, net), []).append(column * PITCH)
+    for level in FEED:
+        vias.setdefault((level, "clkn"), []).append(0.0)
 
     # Draw each channel level: li1 from each column to the level, and metal1 along it
     print("wiring the channels")
@@ -455,13 +474,37 @@ def main(argv):
                         box(M1, left, y - 0.115, right, y + 0.115, net)
                 track_x[net] = (low + high) / 2
 
-    # Cross outp over outn: outp changes level on metal2, outn on the li1 of its gate at column -1.
-    # Each keeps one half on each level, so both see the same neighbours.
-    low, high = level_y[("latch", 3)], level_y[("latch", 4)]
-    via1(-2 * PITCH, low, "outp", upright=True)
-    via1(PITCH, high, "outp")
-    box(M2, -2 * PITCH - 0.07, low, -2 * PITCH + 0.07, high + 0.07, "outp")
-    box(M2, -2 * PITCH - 0.07, high - 0.07, PITCH, high + 0.07, "outp")
+    # Cross outp over outn on metal1 above the drains of the cross-coupled pair, each from its drain to the
+    # li1 of its gate at column 1 or -1. The two turns lie between two vdd lines, each turn as close to
+    # one of them, so neither takes more of what lies above or below. Each gate track on the top level
+    # runs on to the axis, so the clkc track below sees neither turn through the gap.
+    upper = level_y[("latch", 4)]
+    drain = terminals[("latch_p", 2)]
+    shields = (drain["low"], drain["low"] + 1.2)
+    turns = {"outn": shields[0] + 0.4, "outp": shields[0] + 0.8}
+    for net, side in (("outn", 1), ("outp", -1)):
+        box(LI, -side * PITCH - 0.085, upper, -side * PITCH + 0.085, turns["outp"] + 0.085, net)
+        box(LI, 2 * side * PITCH - 0.085, drain["high"], 2 * side * PITCH + 0.085, turns["outp"] + 0.085, net)
+        for x in (-side * PITCH, 2 * side * PITCH):
+            mcon(x, turns[net], net)
+        box(M1, -side * PITCH, turns[net] - 0.07, 2 * side * PITCH, turns[net] + 0.07, net)
+        box(M1, -side * PITCH, upper - 0.07, -side * 0.07, upper + 0.07, net)
+    rail_y = rows["latch_p"]["rail"]
+    box(LI, -0.085, shields[0] - 0.085, 0.085, rail_y, "vdd")
+    for y in shields:
+        mcon(0.0, y, "vdd")
+        box(M1, -1.0, y - 0.07, 1.0, y + 0.07, "vdd")
+
+    # Stack the vias of the clkn feed at both ends, and run it down the axis
+    for level in FEED:
+        y = level_y[level]
+        via1(0.0, y, "clkn")
+        square(VIA2, 0.0, y, 0.2)
+        square(M2, 0.0, y, 0.37)
+        box(M3, -0.32, y - 0.19, 0.32, y + 0.19)
+        square(VIA3, 0.0, y, 0.2)
+        square(M4, 0.0, y, 0.34)
+    box(M4, -0.15, level_y[FEED[0]], 0.15, level_y[FEED[1]])
 
     # Draw the metal2 risers with via1 at each place they join
     for net, column, places, reach in RISERS:
@@ -493,11 +536,11 @@ def main(argv):
     for y in (ring_top, rows["sr_n"]["rail"]):
         via1(strap_vss, y, "vss")
     label(M2, strap_vss, cell_top - 0.2, "vss")
-    strap_vdd = sr_high + 0.8
-    box(M2, strap_vdd - 0.2, rows["latch_p"]["rail"], strap_vdd + 0.2, cell_top, "vdd")
+    strap_vdd = x_high + 0.7
+    box(M2, strap_vdd - 0.2, ring_top, strap_vdd + 0.2, cell_top, "vdd")
     via1(strap_vdd, rows["latch_p"]["rail"], "vdd")
     label(M2, strap_vdd, cell_top - 0.2, "vdd")
-    clk = terminals[("latch_p", 13)]
+    clk = terminals[("sr_p", -2)]
     box(M2, clk["x"] - 0.07, clk["pad"], clk["x"] + 0.07, cell_top, "clk")
     mcon(clk["x"], clk["pad"], "clk")
     via1(clk["x"], clk["pad"], "clk")

@@ -88,20 +88,14 @@ def label(layer, x, y, text):
     top.shapes(layout.layer(*LABEL[layer])).insert(db.Text(text, db.Trans(round(x * 1000), round(y * 1000))))
 
 
-def mcon(x, y, net, upright=False):
+def mcon(x, y, net):
     square(MCON, x, y, 0.17)
-    if upright:
-        box(M1, x - 0.115, y - 0.145, x + 0.115, y + 0.145, net)
-    else:
-        box(M1, x - 0.145, y - 0.115, x + 0.145, y + 0.115, net)
+    box(M1, x - 0.145, y - 0.115, x + 0.145, y + 0.115, net)
 
 
-def via1(x, y, net, upright=False):
+def via1(x, y, net):
     square(VIA1, x, y, 0.15)
-    if upright:
-        box(M1, x - 0.13, y - 0.16, x + 0.13, y + 0.16, net)
-    else:
-        box(M1, x - 0.16, y - 0.13, x + 0.16, y + 0.13, net)
+    box(M1, x - 0.16, y - 0.13, x + 0.16, y + 0.13, net)
     box(M2, x - 0.13, y - 0.16, x + 0.13, y + 0.16, net)
 
 
@@ -200,21 +194,19 @@ CHANNELS = {
     ],
 }
 
-# Levels whose contact pads stand upright, to fit the crossing of outp and outn
-UPRIGHT = {("latch", 3)}
-
 # Rows and channels from the bottom
 STACK = ["input_low", "pair_low", "pair_mid", "pair_high", "input_high", "tail", "tail_gates",
          "latch_n", "latch", "latch_p", "sr_p", "sr", "sr_n"]
 
 # Metal2 risers: net, column, the places it joins with via1 (a channel level, a row's far contact or
 # gate pad, or the cell's bottom edge), and a level it only reaches, so matched nets get the same metal.
-# cs climbs on the axis and turns to its tail switch on metal2, so dip and din see the same cs wire.
+# cs climbs on the axis and turns to its tail switch on metal2, and it reaches down past the lower row of
+# the quad, so dip and din see the same cs wire. Every clock riser stands on the axis or in a mirrored pair.
 RISERS = [
     ("inp", -5, [("edge",), ("input_low", 0), ("input_high", 0)], ("input_high", 1)),
     ("inn", 5, [("edge",), ("input_low", 1), ("input_high", 1)], None),
-    ("dip", -7, [("pair_mid", 2), ("latch", 1)], ("pair_mid", 0)),
-    ("din", 7, [("pair_mid", 0), ("latch", 1)], None),
+    ("dip", -8, [("pair_mid", 2), ("latch", 1)], ("pair_mid", 0)),
+    ("din", 8, [("pair_mid", 0), ("latch", 1)], None),
     ("cs", 0, [("pair_mid", 1), ("far", "tail", -4)], ("input_low", 0)),
     ("s_n", -10, [("tail_gates", 2), ("latch", 4), ("sr", 0)], None),
     ("r_n", 10, [("tail_gates", 2), ("latch", 4), ("sr", 0)], None),
@@ -224,8 +216,8 @@ RISERS = [
     ("clkc", 0, [("latch", 2), ("sr", 0)], None),
 ]
 
-# The buffer feeds clkn to the latch on metal4 down the axis, over clkc on metal2, so that each clock
-# passes dip and din, and the latch outputs, alike. These are the levels it joins.
+# clkn comes down from the buffer on metal4 over the clkc riser, both on the axis, so that each passes
+# dip and din, and the latch outputs, alike. These are the levels the clkn feed joins.
 FEED = [("latch", 0), ("sr", 3)]
 
 NETS = {"q": "cmp", "qb": "cmpb"}
@@ -367,11 +359,6 @@ def main(argv):
         for k0 in columns:
             draw_strip(name, k0, DUMMY, ["dummy"])
 
-    # Shield the dip and din risers from the two ends of the tail row, cs and vss, with vss on li1
-    tail_far = rows["tail"]["edge"] - widest("tail")
-    for x in (-5.5 * PITCH, 5.5 * PITCH):
-        box(LI, x - 0.085, tail_far - 0.1, x + 0.085, ring_top, "vss")
-
     # Tie each dummy's gate and both ends to the ring on li1
     # Keep the ring clear of the dummies, and its metal1 clear of the s_n and r_n risers
     ring_x = max(DUMMY_X + 2 * PITCH + 0.145 + 0.27 + RAIL / 2, 10 * PITCH + 0.16 + 0.14 + 0.17)
@@ -459,7 +446,7 @@ def main(argv):
                     assert end["net"] == net, f"{key} is {end['net']}, not {net}"
                     start = end["high"] if y > end["high"] else end["low"]
                     box(LI, end["x"] - 0.085, start, end["x"] + 0.085, y + (0.085 if y > start else -0.085), net)
-                    mcon(end["x"], y, net, upright=(name, level) in UPRIGHT)
+                    mcon(end["x"], y, net)
                     xs.append(end["x"])
                 xs += vias.get(((name, level), net), [])
                 low, high = min(xs), max(xs)
@@ -475,9 +462,10 @@ def main(argv):
                 track_x[net] = (low + high) / 2
 
     # Cross outp over outn on metal1 above the drains of the cross-coupled pair, each from its drain to the
-    # li1 of its gate at column 1 or -1. The two turns lie between two vdd lines, each turn as close to
-    # one of them, so neither takes more of what lies above or below. Each gate track on the top level
-    # runs on to the axis, so the clkc track below sees neither turn through the gap.
+    # li1 of its gate at column 1 or -1. A vdd line 0.4 um below the lower turn and another 0.4 um above
+    # the upper one give both turns the same surroundings. Without them the upper turn took 0.05 fF more
+    # of the vdd rail. The gate tracks on the top level run on to the axis, so that the clkc track below
+    # does not see the lower turn through the gap between them.
     upper = level_y[("latch", 4)]
     drain = terminals[("latch_p", 2)]
     shields = (drain["low"], drain["low"] + 1.2)
@@ -542,7 +530,6 @@ def main(argv):
     label(M2, strap_vdd, cell_top - 0.2, "vdd")
     clk = terminals[("sr_p", -2)]
     box(M2, clk["x"] - 0.07, clk["pad"], clk["x"] + 0.07, cell_top, "clk")
-    mcon(clk["x"], clk["pad"], "clk")
     via1(clk["x"], clk["pad"], "clk")
     label(M2, clk["x"], cell_top - 0.2, "clk")
     for level, (net, text) in enumerate(NETS.items(), 1):

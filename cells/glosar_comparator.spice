@@ -31,12 +31,12 @@ xmin_n4 din inn cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.435 p
 xmtail_rst tail clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: empties Ctail well within reset
 
 * Tail switch, opened by clk low or by either latch output
-xmtail_clk cs clk tailclk vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 1.5u: 1u was 0.4 ns slower at cap low
-xmtail_runp tailclk runp tailrun vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as xmtail_clk
-xmtail_runn tailrun runn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as xmtail_clk
+xmtail_clk cs clk tailclk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1u: 14 fJ less than 1.5u with the larger Ctail
+xmtail_runp tailclk runp tailrun vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmtail_clk
+xmtail_runn tailrun runn tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmtail_clk
 
 * Tail capacitor
-xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=8.5 l=8.5  $ 8.5u x 8.5u: 2.7 ns at ss, cold, cap low
+xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5  $ 9.5u x 9.5u: 2.6 ns at ss, cold, cap low, extracted
 
 .ends glosar_preamp
 
@@ -66,16 +66,16 @@ xmrstdip_n rstn din vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.
 .subckt glosar_srlatch s_n r_n q qb vdd vss
 
 * Drive q from s_n and qb
-xmq_p1 q s_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ 0.6u: 5 fF logic load within 0.2 ns
+xmq_p1 q s_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: 5 fF logic load within 0.3 ns
 xmq_p2 q qb vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: holds q only
-xmq_n1 q s_n qmid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ 0.6u: stacked pair pulls q down
-xmq_n2 qmid qb vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xmq_n1
+xmq_n1 q s_n qmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: stacked pair pulls q down
+xmq_n2 qmid qb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmq_n1
 
 * Drive qb from r_n and q
-xmqb_p1 qb r_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xmq_p1
+xmqb_p1 qb r_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmq_p1
 xmqb_p2 qb q vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmq_p2
-xmqb_n1 qb r_n qbmid vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xmq_n1
-xmqb_n2 qbmid q vss vss sky130_fd_pr__nfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ as xmq_n1
+xmqb_n1 qb r_n qbmid vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmq_n1
+xmqb_n2 qbmid q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmq_n1
 
 .ends glosar_srlatch
 

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of glosar was reviewed twice before design work, by reading and hand calculation only. Each case below held for the plan. The table gives the failing case, its severity, the fix that the design carries (or the reason for none) and the test or run that covers it now. A case whose covering part is not built yet says so and stands on ``signoff/pending``.
+The plan of glosar was reviewed twice before design work, and once more when the whole converter first converted on the schematic, by reading and hand calculation only. Cases 11 to 16 come from that third reading. Each case below held for the plan or the design as it then stood. The table gives the failing case, its severity, the fix that the design carries (or the reason for none) and the test or run that covers it now. A case whose covering part is not built yet says so and stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -62,3 +62,33 @@ The plan of glosar was reviewed twice before design work, by reading and hand ca
      - serious
      - The converter bench converts +1.19 V and −1.19 V after the eight levels, and the project's row ``converter_reach`` fails at any corner where either code is 0 or 1023.
      - ``converter_reach`` at every corner.
+   * - 11
+     - The top-plate parasitic is 15 to 25 units, not the 45 that the plan allowed, so the reach is 1.25 to 1.28 V and the fitted LSB 2.46 to 2.51 mV against 2.34 mV.
+     - serious
+     - Fifteen grounded padding units on each top plate, written by ``scripts/gen_cdac.py`` and never switched. Their number is set from the converter bench's fitted LSB, which holds the real comparator.
+     - Rows ``converter_lsb`` (2.344 to 2.44 mV) and ``converter_reach`` at every corner.
+   * - 12
+     - The offset row is a sigma of 20 samples, which scatters by about 16%, and extraction renumbers the devices and draws new samples. At 4.84 mV the chance of reading above 5 mV is about 38%.
+     - serious
+     - The schematic was brought down towards 4 mV with a quad input pair of 4 × 3u/0.45u a side, shorter latch inputs and longer cross-coupled nfets. Three attempts are recorded in the comparator's notes, and the best design is kept where the margin stays short.
+     - ``comp_offset_sigma`` on the extracted core at tt, ss_cold and ff_hot for dvcm −0.1, 0 and +0.1.
+   * - 13
+     - Ctail sized at cap high is 24% smaller at cap low. At slow transistors, −40 C and 1.62 V with res and cap low the decision took 3.16 ns.
+     - serious
+     - Ctail is 8.5 µm square and sized at cap low. The crossing is kept as the project's corner ``ss_cold_caplow``.
+     - Row ``comp_decision_time_caplow`` at ``ss_cold_caplow``, on the extracted core.
+   * - 14
+     - Layout wiring of 3.5 fF switched every cycle spends the whole 11 fJ energy margin at tt, dvcm +0.1.
+     - serious
+     - The preamp's clock phases come from the buffer at the top of the cell, the stop inverters sit beside the tail switches, and the schematic carried raised wire loads while it was sized. The drawn core keeps its wiring to a few femtofarads a net.
+     - ``comp_energy`` on the extracted core at tt.
+   * - 15
+     - The dac testbench's 20 fF comparator stand-in gives a gain up to 0.43% away from the converter's, enough to fail the model's agreement by 2 LSB at ff_hot, and the same stand-in would have set the padding.
+     - serious
+     - The padding is set from the converter bench, which holds the extracted comparator. Taking each side's gain, Cpar and common mode into the model from block runs on the real comparator waits for the model.
+     - Open: ``model_agreement`` stands on ``signoff/pending`` until the model exists.
+   * - 16
+     - The kit's CDL describes cells with bare M devices that the ngspice models do not define, and CI time grows with the extracted comparator, a second configuration, the model and the flow.
+     - minor
+     - The two configurations run side by side under ``make test``. Taking the current bench's logic from the routed netlist waits for the flow.
+     - Open: the routed netlist stands on ``signoff/pending`` with the flow. CI time is recorded with each landing.

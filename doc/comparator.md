@@ -11,7 +11,7 @@ The comparator is a dynamic-bias pre-amplifier followed by a regenerative latch 
 
 ## Operation
 
-While `clk` is low, dip and din are precharged to vdd, Ctail is held at ground and the latch outputs are held low. When `clk` rises, the tail switch joins the common source to Ctail. The pair discharges dip and din, and the common-mode current charges Ctail until the pair runs out of Vgs. Falling dip and din turn on the latch's PMOS input devices, and the side that falls faster wins.
+The clock enters through a two-inverter buffer. Its first output, clkn, falls as `clk` rises and releases the latch reset and the Ctail reset. Its second, clkc, rises one gate delay later, turns the precharge devices off and closes the clocked tail switch. While `clk` is low, dip and din are precharged to vdd, Ctail is held at ground and the latch outputs are held low. When clkc rises, the tail switch joins the common source to Ctail. The pair discharges dip and din, and the common-mode current charges Ctail until the pair runs out of Vgs. Falling dip and din turn on the latch's PMOS input devices, and the side that falls faster wins.
 
 Each latch output enters the pre-amplifier through its own inverter (runp, runn). Each inverter gates one of the two stop switches in series with the clocked tail switch, so integration stops two gate delays after either side fires. This bounds the swing at fast corners. The same two inverters drive the set-reset latch as s_n and r_n, which rest high during reset.
 
@@ -23,18 +23,18 @@ Each latch reset device is in series with an NMOS gated by its own side's dip or
 
 | Device | Size | Reason |
 | --- | --- | --- |
-| Input pair (nfet_01v8_lvt) | 2 x 3.5u/0.45u a side | pair offset 4.4 mV sigma, about 20 fF at the input |
-| Ctail (cap_mim_m3_1) | 7u x 7u, 102 fF | common-mode drop at ss_cold, see below |
-| Tail switches (nfet_01v8) | 2u/0.15u, three in series | clk, runp and runn each open the tail |
+| Input pair (nfet_01v8_lvt) | 4 x 3u/0.45u a side, ABBA over BAAB | pair offset about 3.4 mV sigma |
+| Ctail (cap_mim_m3_1) | 9.5u x 9.5u, 186 fF at nominal | decision time at ss, −40 C, 1.62 V with cap low, see below |
+| Tail switches (nfet_01v8) | 1u/0.15u, three in series | clk, runp and runn each open the tail; 1.5u cost 14 fJ more |
 | Stop inverters | pfet 0.5u, nfet 0.7u | fast falling edge, also drive the set-reset latch |
 | Precharge (pfet_01v8) | 0.42u/0.15u | least drain on dip, reset lasts 62 ns |
-| Latch inputs (pfet_01v8_lvt) | 2u/0.5u | latch offset at ff_hot, fire about 0.5 V below vdd at ss_cold |
-| Latch cross pair | pfet lvt 1u/0.35u, nfet lvt 0.5u/0.15u | regeneration at 1.62 V and -40 C |
-| Latch reset | two 0.42u nfet in series a side | cleared by clk low and its own dip or din high |
-| Clock buffer | 0.5u/0.42u, then 1u/0.5u | drives two small clock inverters and 3 fF of wire |
-| Set-reset latch | pfet 0.6u, feedback pfet 0.42u, nfet 0.6u stacked | 5 fF logic load |
+| Latch inputs (pfet_01v8_lvt) | 2u/0.35u | 0.35u is 0.8 ns faster than 0.5u at cap low, for 0.6 mV more offset at ff_hot |
+| Latch cross pair | pfet lvt 1u/0.35u, nfet lvt 0.5u/0.3u | regeneration at 1.62 V and −40 C; the longer nfet took 0.5 mV off the offset at ff_hot |
+| Latch reset | two 0.42u nfet in series a side | cleared by clkn high and its own dip or din high |
+| Clock buffer | 0.5u/0.42u, then 0.6u/0.42u | clkn to the resets, clkc to the precharge and the tail switch |
+| Set-reset latch | minimum devices, nfets stacked | 5 fF logic load within 0.3 ns |
 
-Ctail is sized for ss_cold with the input common mode at 0.84 V, where the pair runs out of Vgs soonest. The common-mode drop of dip and din must reach about 0.93 V there. The tail runs out of range near 0.33 V. Cp is about 16 fF a side, so 2 x 16 fF x 0.93 V plus about 5 fC from the common source needs about 100 fF. A 76 fF capacitor reached the drop only as the pair ran out of Vgs, and decisions then took 3.8 ns.
+Ctail is sized for the slowest case, slow transistors at −40 C and 1.62 V with the input common mode at 0.84 V and the capacitors at their low end (the project's corner ss_cold_caplow), where the pair runs out of Vgs soonest and the MIM capacitor is 24% below its value at ss_cold. The common-mode drop of dip and din must reach the latch's trigger there before the tail is full. The 7u capacitor sized at cap high took 3.16 ns at that corner on the schematic. On the extracted core, 9u instead of 8.5u was 0.33 ns faster there and cost 5 fJ at tt, so the capacitor is cheap in energy next to the wiring.
 
 ## Measured figures
 

@@ -120,39 +120,40 @@ ROWS = {
     # The quad rows sit half a column either side of the axis, so each row is the other turned half a turn.
     "pair_low": ("n", -1, -PITCH / 2, [(-4, PAIR_LOW, PAIR)]),
     "pair_high": ("n", 1, PITCH / 2, [(-4, PAIR_HIGH, PAIR)]),
-    "tail": ("n", 1, 0.0, [
-        (-4, ["cs", "clkc", "tailclk", "s_n", "tailrun", "r_n", "tail", "clkn", "vss"],
+    # Band above the ring: the tail switches on the axis with the clock buffer and the precharge devices
+    # either side, so that every clkc and clkn gate but the latch resets faces the band channel
+    "band_n": ("n", 1, 0.0, [
+        (-8, ["vss", "clk", "clkn"], ["xmclk1_n"]),
+        (-4, ["cs", "clkc", None, "s_n", None, "r_n", "tail", "clkn", "vss"],
          ["xpreamp.xmtail_clk", "xpreamp.xmtail_runp", "xpreamp.xmtail_runn", "xpreamp.xmtail_rst"]),
+        (6, ["clkc", "clkn", "vss"], ["xmclk2_n"]),
     ]),
-    # Latch rows: the latch between the stop inverters
-    "latch_n": ("n", 1, 0.0, [
-        (-12, ["vss", "outp", "s_n"], ["xpreamp.xmrunp_n"]),
-        (-6, ["vss", "dip", "rstp", "clkn", "outp", "outn", "vss", "outp", "outn", "clkn", "rstn", "din", "vss"],
-         ["xlatch.xmrstdip_p", "xlatch.xmrst_p", "xlatch.xmcn_p", "xlatch.xmcn_n", "xlatch.xmrst_n",
-          "xlatch.xmrstdip_n"]),
-        (10, ["r_n", "outn", "vss"], ["xpreamp.xmrunn_n"]),
+    "band_p": ("p", -1, 0.0, [
+        (-8, ["dip", "clkc", "vdd", "clk", "clkn"], ["xpreamp.xmpre_p", "xmclk1_p"]),
+        (4, ["clkc", "clkn", "vdd", "clkc", "din"], ["xmclk2_p", "xpreamp.xmpre_n"]),
     ]),
-    "latch_p": ("p", -1, 0.0, [
-        (-12, ["vdd", "outp", "s_n"], ["xpreamp.xmrunp_p"]),
-        (-8, ["dip", "clkc", "vdd", "dip", "np", "outn", "outp"], ["xpreamp.xmpre_p", "xlatch.xmin_p", "xlatch.xmcp_p"]),
-        (2, ["outn", "outp", "nn", "din", "vdd", "clkc", "din"], ["xlatch.xmcp_n", "xlatch.xmin_n", "xpreamp.xmpre_n"]),
-        (10, ["r_n", "outn", "vdd"], ["xpreamp.xmrunn_p"]),
+    # Latch rows, the stop inverters sharing the outer supply columns of the latch
+    "latch_p": ("p", 1, 0.0, [
+        (-8, ["s_n", "outp", "vdd", "dip", None, "outn", "outp"], ["xpreamp.xmrunp_p", "xlatch.xmin_p", "xlatch.xmcp_p"]),
+        (2, ["outn", "outp", None, "din", "vdd", "outn", "r_n"], ["xlatch.xmcp_n", "xlatch.xmin_n", "xpreamp.xmrunn_p"]),
     ]),
-    # Set-reset latch rows, split by the clock buffer on the axis, its first inverter on the left
-    "sr_p": ("p", 1, 0.0, [
-        (-9, ["vdd", "s_n", "q", "qb", "vdd"], ["xsr.xmq_p1", "xsr.xmq_p2"]),
-        (-3, ["vdd", "clk", "clkn"], ["xmclk1_p"]),
-        (1, ["clkc", "clkn", "vdd"], ["xmclk2_p"]),
-        (5, ["vdd", "q", "qb", "r_n", "vdd"], ["xsr.xmqb_p2", "xsr.xmqb_p1"]),
+    "latch_n": ("n", -1, 0.0, [
+        (-8, ["s_n", "outp", "vss", "dip", None, "clkn", "outp", "outn", "vss", "outp", "outn", "clkn", None, "din",
+              "vss", "outn", "r_n"],
+         ["xpreamp.xmrunp_n", "xlatch.xmrstdip_p", "xlatch.xmrst_p", "xlatch.xmcn_p", "xlatch.xmcn_n", "xlatch.xmrst_n",
+          "xlatch.xmrstdip_n", "xpreamp.xmrunn_n"]),
     ]),
-    "sr_n": ("n", -1, 0.0, [
-        (-9, ["q", "s_n", "qmid", "qb", "vss"], ["xsr.xmq_n1", "xsr.xmq_n2"]),
-        (-3, ["vss", "clk", "clkn"], ["xmclk1_n"]),
-        (1, ["clkc", "clkn", "vss"], ["xmclk2_n"]),
-        (5, ["vss", "q", "qbmid", "r_n", "qb"], ["xsr.xmqb_n2", "xsr.xmqb_n1"]),
+    # Set-reset latch halves under the s_n and r_n risers
+    "sr_n": ("n", 1, 0.0, [
+        (-10.5, ["q", "s_n", None, "qb", "vss"], ["xsr.xmq_n1", "xsr.xmq_n2"]),
+        (6.5, ["vss", "q", None, "r_n", "qb"], ["xsr.xmqb_n2", "xsr.xmqb_n1"]),
+    ]),
+    "sr_p": ("p", -1, 0.0, [
+        (-10.5, ["vdd", "s_n", "q", "qb", "vdd"], ["xsr.xmq_p1", "xsr.xmq_p2"]),
+        (6.5, ["vdd", "q", "qb", "r_n", "vdd"], ["xsr.xmqb_p2", "xsr.xmqb_p1"]),
     ]),
 }
-SUPPLY = {"tail": "vss", "latch_n": "vss", "latch_p": "vdd", "sr_p": "vdd", "sr_n": "vss"}
+SUPPLY = {"band_n": "vss", "band_p": "vdd", "latch_p": "vdd", "latch_n": "vss", "sr_n": "vss", "sr_p": "vdd"}
 
 # Channels: for each metal1 level from the bottom, the nets, the columns they join as (row, column),
 # and for matched nets the span in columns that both halves share. Each column reaches its level on li1.
@@ -170,55 +171,58 @@ CHANNELS = {
         [("inp", [("pair_high", -1), ("pair_high", 1)], None)],
         [("inn", [("pair_high", -3), ("pair_high", 3)], None)],
     ],
-    "tail_gates": [
-        [("clkc", [("tail", -3)], None)],
-        [("clkn", [("tail", 3)], (-3, 3))],
-        [("s_n", [("tail", -1)], None), ("r_n", [("tail", 1)], None)],
+    # clkn and clkc run two levels apart, and both span the same columns either side of the axis
+    "band": [
+        [("clk", [("band_n", -7), ("band_p", -5)], None)],
+        [("clkn", [("band_n", -6), ("band_p", -4), ("band_n", 3), ("band_p", 5), ("band_n", 7)], (-7, 7))],
+        [("s_n", [("band_n", -1)], None), ("r_n", [("band_n", 1)], None)],
+        [("dip", [("band_p", -8)], None), ("din", [("band_p", 8)], None)],
+        [("clkc", [("band_p", -7), ("band_n", -3), ("band_p", 4), ("band_n", 6), ("band_p", 7)], None)],
     ],
+    # The latch outputs cross at the bottom of the channel, each on li1 under the other's metal1, and each
+    # reaches its two cross-coupled gates through four levels of li1. The vss line under clkn keeps the
+    # clock's coupling to the two crossing tracks equal. Without it the difference was 0.035 fF, which
+    # moved the offset by 0.4 mV.
     "latch": [
+        [("outp", [("latch_p", -2), ("latch_p", 3), ("latch_n", 1)], None)],
+        [("outn", [("latch_p", -3), ("latch_n", -1), ("latch_p", 2)], None)],
+        [("outp", [("latch_p", -7), ("latch_n", -7), ("latch_p", -2), ("latch_n", -2)], None),
+         ("outn", [("latch_p", 7), ("latch_n", 7), ("latch_p", 2), ("latch_n", 2)], None)],
+        [("s_n", [("latch_p", -8), ("latch_n", -8)], None), ("r_n", [("latch_p", 8), ("latch_n", 8)], None),
+         ("dip", [("latch_p", -5), ("latch_n", -5)], None), ("din", [("latch_p", 5), ("latch_n", 5)], None)],
+        [("vss", [("latch_n", 0)], (-4, 4))],
         [("clkn", [("latch_n", -3), ("latch_n", 3)], None)],
-        [("dip", [("latch_p", -8), ("latch_n", -5), ("latch_p", -5)], None),
-         ("din", [("latch_p", 8), ("latch_n", 5), ("latch_p", 5)], None)],
-        [("clkc", [("latch_p", -7), ("latch_p", 7)], None)],
-        [("outp", [("latch_n", -11), ("latch_p", -11), ("latch_n", -2), ("latch_p", -2)], None),
-         ("outn", [("latch_n", 11), ("latch_p", 11), ("latch_n", 2), ("latch_p", 2)], None)],
-        [("outn", [("latch_p", -3), ("latch_n", -1)], None), ("outp", [("latch_p", 3), ("latch_n", 1)], None),
-         ("s_n", [("latch_n", -10), ("latch_p", -10)], None), ("r_n", [("latch_n", 10), ("latch_p", 10)], None)],
     ],
     "sr": [
-        [("s_n", [("sr_p", -8), ("sr_n", -8)], None), ("r_n", [("sr_p", 8), ("sr_n", 8)], None),
-         ("clk", [("sr_p", -2), ("sr_n", -2)], None), ("clkc", [("sr_p", 1), ("sr_n", 1)], None)],
-        [("q", [("sr_p", -7), ("sr_n", -9), ("sr_p", 6), ("sr_n", 6)], None)],
-        [("qb", [("sr_p", 7), ("sr_n", 9), ("sr_p", -6), ("sr_n", -6)], None)],
-        [("clkn", [("sr_p", -1), ("sr_n", -1), ("sr_p", 2), ("sr_n", 2)], None)],
+        [("s_n", [("sr_n", -9.5), ("sr_p", -9.5)], None), ("r_n", [("sr_n", 9.5), ("sr_p", 9.5)], None)],
+        [("q", [("sr_n", -10.5), ("sr_p", -8.5), ("sr_n", 7.5), ("sr_p", 7.5)], None)],
+        [("qb", [("sr_p", -7.5), ("sr_n", -7.5), ("sr_p", 8.5), ("sr_n", 10.5)], None)],
+        [],
     ],
 }
 
 # Rows and channels from the bottom
-STACK = ["input_low", "pair_low", "pair_mid", "pair_high", "input_high", "tail", "tail_gates",
-         "latch_n", "latch", "latch_p", "sr_p", "sr", "sr_n"]
+STACK = ["input_low", "pair_low", "pair_mid", "pair_high", "input_high", "band_n", "band", "band_p",
+         "latch_p", "latch", "latch_n", "sr_n", "sr", "sr_p"]
 
 # Metal2 risers: net, column, the places it joins with via1 (a channel level, a row's far contact or
-# gate pad, or the cell's bottom edge), and a level it only reaches, so matched nets get the same metal.
-# cs climbs on the axis and turns to its tail switch on metal2, and it reaches down past the lower row of
-# the quad, so dip and din see the same cs wire. Every clock riser stands on the axis or in a mirrored pair.
+# gate pad, the cell's bottom edge, or a rail it only reaches), and a level it only reaches, so matched
+# nets get the same metal. cs climbs on the axis and turns to its tail switch on metal2, and it reaches
+# down past the lower row of the quad, so dip and din see the same cs wire. dip and din leave the quad
+# outside the dummies and step in over the vdd rail to their latch gates.
 RISERS = [
     ("inp", -5, [("edge",), ("input_low", 0), ("input_high", 0)], ("input_high", 1)),
     ("inn", 5, [("edge",), ("input_low", 1), ("input_high", 1)], None),
-    ("dip", -8, [("pair_mid", 2), ("latch", 1)], ("pair_mid", 0)),
-    ("din", 8, [("pair_mid", 0), ("latch", 1)], None),
-    ("cs", 0, [("pair_mid", 1), ("far", "tail", -4)], ("input_low", 0)),
-    ("s_n", -10, [("tail_gates", 2), ("latch", 4), ("sr", 0)], None),
-    ("r_n", 10, [("tail_gates", 2), ("latch", 4), ("sr", 0)], None),
-    ("clkc", -4, [("tail_gates", 0), ("latch", 2)], None),
-    ("clkc", 4, [("tail_gates", 0), ("latch", 2)], None),
-    ("clkn", 0, [("tail_gates", 1), ("latch", 0)], None),
-    ("clkc", 0, [("latch", 2), ("sr", 0)], None),
+    ("dip", -8, [("pair_mid", 2), ("band", 3), ("rail", "band_p")], ("pair_mid", 0)),
+    ("din", 8, [("pair_mid", 0), ("band", 3), ("rail", "band_p")], None),
+    ("dip", -5, [("rail", "band_p"), ("latch", 3)], None),
+    ("din", 5, [("rail", "band_p"), ("latch", 3)], None),
+    ("cs", 0, [("pair_mid", 1), ("far", "band_n", -4)], ("input_low", 0)),
+    ("s_n", -9.5, [("band", 2), ("latch", 3), ("sr", 0)], None),
+    ("r_n", 9.5, [("band", 2), ("latch", 3), ("sr", 0)], None),
+    ("clkn", 0, [("band", 1), ("latch", 5)], None),
 ]
-
-# clkn comes down from the buffer on metal4 over the clkc riser, both on the axis, so that each passes
-# dip and din, and the latch outputs, alike. These are the levels the clkn feed joins.
-FEED = [("latch", 0), ("sr", 3)]
+JOGS = [("dip", -8, -5, "band_p"), ("din", 8, 5, "band_p")]
 
 NETS = {"q": "cmp", "qb": "cmpb"}
 
@@ -308,8 +312,9 @@ def widest(name):
 
 
 def place(ring_bottom):
-    """Give every row its edges and every channel level its height, from the bottom."""
+    """Give every row its edges and rail and every channel level its height, from the bottom."""
     y = ring_bottom + 0.6
+    rail = None
     for name in STACK:
         if name in CHANNELS:
             count = len(CHANNELS[name])
@@ -320,22 +325,26 @@ def place(ring_bottom):
         kind, side, offset, _ = ROWS[name]
         row = rows[name] = {"kind": kind, "side": side, "offset": offset}
         width = widest(name)
-        if name == "latch_n":
-            row["rail"] = rows["tail"]["rail"] = y + 0.6
+
+        # Place the quad rows inside the ring
+        if name not in SUPPLY:
+            if side > 0:
+                row["edge"] = y + 0.35 + width
+                y = row["edge"] + PAD
+            else:
+                row["edge"] = y + PAD
+                y = row["edge"] + width + 0.35
+            continue
+
+        # Share each rail between the rows either side, the first one with the top of the ring
         if side > 0:
-            # The pad-side edge is on top; the channel below ends at the far edge
-            bottom = y + (0.35 if name != "latch_n" else 0.6 + RAIL / 2 + RAIL_GAP)
-            if name == "sr_p":
-                row["rail"] = rows["latch_p"]["rail"]
-                bottom = row["rail"] + RAIL / 2 + RAIL_GAP
-            row["edge"] = bottom + width
+            row["rail"] = rail if rail is not None else y + 0.6
+            row["edge"] = row["rail"] + RAIL / 2 + RAIL_GAP + width
             y = row["edge"] + PAD
         else:
             row["edge"] = y + PAD
-            y = row["edge"] + width + 0.35
-            if name in SUPPLY:
-                row["rail"] = row["edge"] + width + RAIL_GAP + RAIL / 2
-                y = row["rail"]
+            row["rail"] = rail = row["edge"] + width + RAIL_GAP + RAIL / 2
+            y = rail
     return y
 
 
@@ -345,8 +354,8 @@ def main(argv):
     # Place the rows and channels
     ring_bottom = CAP_BOTTOM + CTAIL[1] + 0.9
     place(ring_bottom)
-    ring_top = rows["latch_n"]["rail"]
-    cell_top = rows["sr_n"]["rail"] + 0.6
+    ring_top = rows["band_n"]["rail"]
+    cell_top = rows["sr_p"]["rail"] + 0.6
 
     # Draw the rows
     print("drawing the rows")
@@ -360,8 +369,8 @@ def main(argv):
             draw_strip(name, k0, DUMMY, ["dummy"])
 
     # Tie each dummy's gate and both ends to the ring on li1
-    # Keep the ring clear of the dummies, and its metal1 clear of the s_n and r_n risers
-    ring_x = max(DUMMY_X + 2 * PITCH + 0.145 + 0.27 + RAIL / 2, 10 * PITCH + 0.16 + 0.14 + 0.17)
+    # Keep the ring clear of the dummies, and its metal1 clear of the dip and din risers
+    ring_x = max(DUMMY_X + 2 * PITCH + 0.145 + 0.27 + RAIL / 2, 8 * PITCH + 0.16 + 0.14 + 0.17)
     for name, columns in dummies.items():
         for k0 in columns:
             ends = [terminals[(name, k0)], terminals[(name, k0 + 2)]]
@@ -373,12 +382,12 @@ def main(argv):
             box(LI, inner, pad_y - 0.085, -ring_x if k0 < 0 else ring_x, pad_y + 0.085, "vss")
 
     # Draw the supply rails
-    x_low = min(row_span(name)[0] for name in ("latch_n", "latch_p"))
-    x_high = max(row_span(name)[1] for name in ("latch_n", "latch_p"))
-    for name in ("latch_n", "latch_p", "sr_n", "sr_p"):
+    x_low = min(row_span(name)[0] for name in SUPPLY)
+    x_high = max(row_span(name)[1] for name in SUPPLY)
+    for name in SUPPLY:
         rail(name, x_low - 1.0, x_high + 1.0)
 
-    # Draw the guard ring round the pair and the tail switches
+    # Draw the guard ring round the pair
     print("drawing the guard ring and Ctail")
     for x0, y0, x1, y1 in ((-ring_x, ring_bottom, ring_x, ring_bottom), (-ring_x, ring_top, ring_x, ring_top),
                            (-ring_x, ring_bottom, -ring_x, ring_top), (ring_x, ring_bottom, ring_x, ring_top)):
@@ -412,7 +421,7 @@ def main(argv):
     box(M4, -0.25, cap_y0 + cap_l - 1.65, 0.25, cap_y0 + cap_l - 0.35)
 
     # Bring tail up from its diffusion to metal4, and down the axis to the top plate
-    end = terminals[("tail", 2)]
+    end = terminals[("band_n", 2)]
     xt, yt = end["x"], end["far"]
     square(MCON, xt, yt, 0.17)
     box(M1, xt - 0.16, yt - 0.145, xt + 0.16, yt + 0.145, "tail")
@@ -430,8 +439,6 @@ def main(argv):
         for place_ in places:
             if place_[0] in CHANNELS:
                 vias.setdefault((place_, net), []).append(column * PITCH)
-    for level in FEED:
-        vias.setdefault((level, "clkn"), []).append(0.0)
 
     # Draw each channel level: li1 from each column to the level, and metal1 along it
     print("wiring the channels")
@@ -461,39 +468,6 @@ def main(argv):
                         box(M1, left, y - 0.115, right, y + 0.115, net)
                 track_x[net] = (low + high) / 2
 
-    # Cross outp over outn on metal1 above the drains of the cross-coupled pair, each from its drain to the
-    # li1 of its gate at column 1 or -1. A vdd line 0.4 um below the lower turn and another 0.4 um above
-    # the upper one give both turns the same surroundings. Without them the upper turn took 0.05 fF more
-    # of the vdd rail. The gate tracks on the top level run on to the axis, so that the clkc track below
-    # does not see the lower turn through the gap between them.
-    upper = level_y[("latch", 4)]
-    drain = terminals[("latch_p", 2)]
-    shields = (drain["low"], drain["low"] + 1.2)
-    turns = {"outn": shields[0] + 0.4, "outp": shields[0] + 0.8}
-    for net, side in (("outn", 1), ("outp", -1)):
-        box(LI, -side * PITCH - 0.085, upper, -side * PITCH + 0.085, turns["outp"] + 0.085, net)
-        box(LI, 2 * side * PITCH - 0.085, drain["high"], 2 * side * PITCH + 0.085, turns["outp"] + 0.085, net)
-        for x in (-side * PITCH, 2 * side * PITCH):
-            mcon(x, turns[net], net)
-        box(M1, -side * PITCH, turns[net] - 0.07, 2 * side * PITCH, turns[net] + 0.07, net)
-        box(M1, -side * PITCH, upper - 0.07, -side * 0.07, upper + 0.07, net)
-    rail_y = rows["latch_p"]["rail"]
-    box(LI, -0.085, shields[0] - 0.085, 0.085, rail_y, "vdd")
-    for y in shields:
-        mcon(0.0, y, "vdd")
-        box(M1, -1.0, y - 0.07, 1.0, y + 0.07, "vdd")
-
-    # Stack the vias of the clkn feed at both ends, and run it down the axis
-    for level in FEED:
-        y = level_y[level]
-        via1(0.0, y, "clkn")
-        square(VIA2, 0.0, y, 0.2)
-        square(M2, 0.0, y, 0.37)
-        box(M3, -0.32, y - 0.19, 0.32, y + 0.19)
-        square(VIA3, 0.0, y, 0.2)
-        square(M4, 0.0, y, 0.34)
-    box(M4, -0.15, level_y[FEED[0]], 0.15, level_y[FEED[1]])
-
     # Draw the metal2 risers with via1 at each place they join
     for net, column, places, reach in RISERS:
         x = column * PITCH
@@ -502,6 +476,9 @@ def main(argv):
             if place_[0] == "edge":
                 ends.append(0.0)
                 label(M2, x, 0.15, net)
+                continue
+            if place_[0] == "rail":
+                ends.append(rows[place_[1]]["rail"])
                 continue
             if place_[0] in CHANNELS:
                 y = level_y[place_]
@@ -517,21 +494,26 @@ def main(argv):
         if reach:
             ends.append(level_y[reach])
         box(M2, x - 0.07, min(ends), x + 0.07, max(ends), net)
+    for net, first, last, row in JOGS:
+        y = rows[row]["rail"]
+        box(M2, min(first, last) * PITCH - 0.07, y - 0.07, max(first, last) * PITCH + 0.07, y + 0.07, net)
 
-    # Run the supply straps and label the ports at the top
+    # Run the supply straps and label the supply ports at the top
     strap_vss = x_low - 0.7
     box(M2, strap_vss - 0.2, ring_top, strap_vss + 0.2, cell_top, "vss")
-    for y in (ring_top, rows["sr_n"]["rail"]):
+    for y in (ring_top, rows["latch_n"]["rail"]):
         via1(strap_vss, y, "vss")
     label(M2, strap_vss, cell_top - 0.2, "vss")
     strap_vdd = x_high + 0.7
-    box(M2, strap_vdd - 0.2, ring_top, strap_vdd + 0.2, cell_top, "vdd")
-    via1(strap_vdd, rows["latch_p"]["rail"], "vdd")
+    box(M2, strap_vdd - 0.2, rows["band_p"]["rail"], strap_vdd + 0.2, cell_top, "vdd")
+    for y in (rows["band_p"]["rail"], rows["sr_p"]["rail"]):
+        via1(strap_vdd, y, "vdd")
     label(M2, strap_vdd, cell_top - 0.2, "vdd")
-    clk = terminals[("sr_p", -2)]
-    box(M2, clk["x"] - 0.07, clk["pad"], clk["x"] + 0.07, cell_top, "clk")
-    via1(clk["x"], clk["pad"], "clk")
-    label(M2, clk["x"], cell_top - 0.2, "clk")
+
+    # Bring clk in from the left edge on the lowest level of the band channel
+    y = level_y[("band", 0)]
+    box(M1, x_low - 1.0, y - 0.07, terminals[("band_n", -7)]["x"], y + 0.07, "clk")
+    label(M1, x_low - 0.8, y, "clk")
     for level, (net, text) in enumerate(NETS.items(), 1):
         label(M1, track_x[net], level_y[("sr", level)], text)
     check_shorts()

@@ -171,12 +171,13 @@ CHANNELS = {
         [("inp", [("pair_high", -1), ("pair_high", 1)], None)],
         [("inn", [("pair_high", -3), ("pair_high", 3)], None)],
     ],
-    # clkn and clkc run two levels apart, and both span the same columns either side of the axis
+    # clkn has empty levels or the short clk track beside it, because a clock beside a net switching
+    # the other way costs twice its capacitance
     "band": [
-        [("clk", [("band_n", -7), ("band_p", -5)], None)],
         [("clkn", [("band_n", -6), ("band_p", -4), ("band_n", 3), ("band_p", 5), ("band_n", 7)], (-7, 7))],
+        [("clk", [("band_n", -7), ("band_p", -5)], None)],
         [("s_n", [("band_n", -1)], None), ("r_n", [("band_n", 1)], None)],
-        [("dip", [("band_p", -8)], None), ("din", [("band_p", 8)], None)],
+        [],
         [("clkc", [("band_p", -7), ("band_n", -3), ("band_p", 4), ("band_n", 6), ("band_p", 7)], None)],
     ],
     # The latch outputs cross at the bottom of the channel, each on li1 under the other's metal1, and each
@@ -184,18 +185,20 @@ CHANNELS = {
     # clock's coupling to the two crossing tracks equal. Without it the difference was 0.035 fF, which
     # moved the offset by 0.4 mV.
     "latch": [
-        [("outp", [("latch_p", -2), ("latch_p", 3), ("latch_n", 1)], None)],
+        [("outp", [("latch_p", -2), ("latch_p", 3), ("latch_n", 1)], None),
+         ("s_n", [("latch_p", -8), ("latch_n", -8)], None), ("r_n", [("latch_p", 8), ("latch_n", 8)], None),
+         ("dip", [("latch_p", -5), ("latch_n", -5)], None), ("din", [("latch_p", 5), ("latch_n", 5)], None)],
         [("outn", [("latch_p", -3), ("latch_n", -1), ("latch_p", 2)], None)],
         [("outp", [("latch_p", -7), ("latch_n", -7), ("latch_p", -2), ("latch_n", -2)], None),
          ("outn", [("latch_p", 7), ("latch_n", 7), ("latch_p", 2), ("latch_n", 2)], None)],
-        [("s_n", [("latch_p", -8), ("latch_n", -8)], None), ("r_n", [("latch_p", 8), ("latch_n", 8)], None),
-         ("dip", [("latch_p", -5), ("latch_n", -5)], None), ("din", [("latch_p", 5), ("latch_n", 5)], None)],
-        [("vss", [("latch_n", 0)], (-4, 4))],
+        [("vss", [("latch_n", 0)], (-3.5, 3.5))],
         [("clkn", [("latch_n", -3), ("latch_n", 3)], None)],
     ],
+    # q and qb switch opposite ways, so they run a level apart
     "sr": [
         [("s_n", [("sr_n", -9.5), ("sr_p", -9.5)], None), ("r_n", [("sr_n", 9.5), ("sr_p", 9.5)], None)],
         [("q", [("sr_n", -10.5), ("sr_p", -8.5), ("sr_n", 7.5), ("sr_p", 7.5)], None)],
+        [],
         [("qb", [("sr_p", -7.5), ("sr_n", -7.5), ("sr_p", 8.5), ("sr_n", 10.5)], None)],
         [],
     ],
@@ -213,14 +216,14 @@ STACK = ["input_low", "pair_low", "pair_mid", "pair_high", "input_high", "band_n
 RISERS = [
     ("inp", -5, [("edge",), ("input_low", 0), ("input_high", 0)], ("input_high", 1)),
     ("inn", 5, [("edge",), ("input_low", 1), ("input_high", 1)], None),
-    ("dip", -8, [("pair_mid", 2), ("band", 3), ("rail", "band_p")], ("pair_mid", 0)),
-    ("din", 8, [("pair_mid", 0), ("band", 3), ("rail", "band_p")], None),
-    ("dip", -5, [("rail", "band_p"), ("latch", 3)], None),
-    ("din", 5, [("rail", "band_p"), ("latch", 3)], None),
+    ("dip", -8, [("pair_mid", 2), ("far", "band_p", -8), ("rail", "band_p")], ("pair_mid", 0)),
+    ("din", 8, [("pair_mid", 0), ("far", "band_p", 8), ("rail", "band_p")], None),
+    ("dip", -5, [("rail", "band_p"), ("latch", 0)], None),
+    ("din", 5, [("rail", "band_p"), ("latch", 0)], None),
     ("cs", 0, [("pair_mid", 1), ("far", "band_n", -4)], ("input_low", 0)),
-    ("s_n", -9.5, [("band", 2), ("latch", 3), ("sr", 0)], None),
-    ("r_n", 9.5, [("band", 2), ("latch", 3), ("sr", 0)], None),
-    ("clkn", 0, [("band", 1), ("latch", 5)], None),
+    ("s_n", -9.5, [("band", 2), ("latch", 0), ("sr", 0)], None),
+    ("r_n", 9.5, [("band", 2), ("latch", 0), ("sr", 0)], None),
+    ("clkn", 0, [("band", 0), ("latch", 4)], None),
 ]
 JOGS = [("dip", -8, -5, "band_p"), ("din", 8, 5, "band_p")]
 
@@ -466,7 +469,7 @@ def main(argv):
                 for left, right in zip(xs, xs[1:]):
                     if right - left < 0.29 + 0.14:
                         box(M1, left, y - 0.115, right, y + 0.115, net)
-                track_x[net] = (low + high) / 2
+                track_x[net] = ((low + high) / 2, y)
 
     # Draw the metal2 risers with via1 at each place they join
     for net, column, places, reach in RISERS:
@@ -510,12 +513,12 @@ def main(argv):
         via1(strap_vdd, y, "vdd")
     label(M2, strap_vdd, cell_top - 0.2, "vdd")
 
-    # Bring clk in from the left edge on the lowest level of the band channel
-    y = level_y[("band", 0)]
+    # Bring clk in from the left edge on the second level of the band channel
+    y = level_y[("band", 1)]
     box(M1, x_low - 1.0, y - 0.07, terminals[("band_n", -7)]["x"], y + 0.07, "clk")
     label(M1, x_low - 0.8, y, "clk")
-    for level, (net, text) in enumerate(NETS.items(), 1):
-        label(M1, track_x[net], level_y[("sr", level)], text)
+    for net, text in NETS.items():
+        label(M1, *track_x[net], text)
     check_shorts()
 
     # Merge each layer, closing gaps under the spacing rules of implants and wells

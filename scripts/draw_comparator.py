@@ -62,6 +62,7 @@ TRACK = 0.40        # metal1 track pitch in a channel
 PAD = 0.33          # poly contact centre beyond the diffusion edge, 0.245 clear of p+ diffusion
 RAIL = 0.41         # tap strip height
 RAIL_GAP = 0.40     # tap to diffusion
+EDGE = 1.6          # rail ends beyond the widest row, the supply straps 1.3 um out from it
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -372,8 +373,9 @@ def main(argv):
             draw_strip(name, k0, DUMMY, ["dummy"])
 
     # Tie each dummy's gate and both ends to the ring on li1
-    # Keep the ring clear of the dummies, and its metal1 clear of the dip and din risers
-    ring_x = max(DUMMY_X + 2 * PITCH + 0.145 + 0.27 + RAIL / 2, 8 * PITCH + 0.16 + 0.14 + 0.17)
+    # Keep the ring clear of the dummies, and its metal1 1.3 um from the dip and din risers, because each
+    # riser took 0.15 fF more from the ring at 0.55 um
+    ring_x = max(DUMMY_X + 2 * PITCH + 0.145 + 0.27 + RAIL / 2, 8 * PITCH + 1.3)
     for name, columns in dummies.items():
         for k0 in columns:
             ends = [terminals[(name, k0)], terminals[(name, k0 + 2)]]
@@ -388,7 +390,7 @@ def main(argv):
     x_low = min(row_span(name)[0] for name in SUPPLY)
     x_high = max(row_span(name)[1] for name in SUPPLY)
     for name in SUPPLY:
-        rail(name, x_low - 1.0, x_high + 1.0)
+        rail(name, x_low - EDGE, x_high + EDGE)
 
     # Draw the guard ring round the pair
     print("drawing the guard ring and Ctail")
@@ -502,20 +504,20 @@ def main(argv):
         box(M2, min(first, last) * PITCH - 0.07, y - 0.07, max(first, last) * PITCH + 0.07, y + 0.07, net)
 
     # Run the supply straps and label the supply ports at the top
-    strap_vss = x_low - 0.7
-    box(M2, strap_vss - 0.2, ring_top, strap_vss + 0.2, cell_top, "vss")
+    strap_vss = x_low - EDGE + 0.3
+    box(M2, strap_vss - 0.15, ring_top, strap_vss + 0.15, cell_top, "vss")
     for y in (ring_top, rows["latch_n"]["rail"]):
         via1(strap_vss, y, "vss")
     label(M2, strap_vss, cell_top - 0.2, "vss")
-    strap_vdd = x_high + 0.7
-    box(M2, strap_vdd - 0.2, rows["band_p"]["rail"], strap_vdd + 0.2, cell_top, "vdd")
+    strap_vdd = x_high + EDGE - 0.3
+    box(M2, strap_vdd - 0.15, rows["band_p"]["rail"], strap_vdd + 0.15, cell_top, "vdd")
     for y in (rows["band_p"]["rail"], rows["sr_p"]["rail"]):
         via1(strap_vdd, y, "vdd")
     label(M2, strap_vdd, cell_top - 0.2, "vdd")
 
     # Bring clk in from the left edge on the second level of the band channel
     y = level_y[("band", 1)]
-    box(M1, x_low - 1.0, y - 0.07, terminals[("band_n", -7)]["x"], y + 0.07, "clk")
+    box(M1, x_low - EDGE, y - 0.07, terminals[("band_n", -7)]["x"], y + 0.07, "clk")
     label(M1, x_low - 0.8, y, "clk")
     for net, text in NETS.items():
         label(M1, *track_x[net], text)

@@ -172,13 +172,12 @@ CHANNELS = {
         [("inp", [("pair_high", -1), ("pair_high", 1)], None)],
         [("inn", [("pair_high", -3), ("pair_high", 3)], None)],
     ],
-    # clkn has empty levels or the short clk track beside it, because a clock beside a net switching
-    # the other way costs twice its capacitance
+    # clkn has only the short clk track beside it, because a clock beside a net switching the other way
+    # costs twice its capacitance
     "band": [
         [("clkn", [("band_n", -6), ("band_p", -4), ("band_n", 3), ("band_p", 5), ("band_n", 7)], (-7, 7))],
         [("clk", [("band_n", -7), ("band_p", -5)], None)],
         [("s_n", [("band_n", -1)], None), ("r_n", [("band_n", 1)], None)],
-        [],
         [("clkc", [("band_p", -7), ("band_n", -3), ("band_p", 4), ("band_n", 6), ("band_p", 7)], None)],
     ],
     # The latch outputs cross at the bottom of the channel, each on li1 under the other's metal1, and each
@@ -192,7 +191,7 @@ CHANNELS = {
         [("outn", [("latch_p", -3), ("latch_n", -1), ("latch_p", 2)], None)],
         [("outp", [("latch_p", -7), ("latch_n", -7), ("latch_p", -2), ("latch_n", -2)], None),
          ("outn", [("latch_p", 7), ("latch_n", 7), ("latch_p", 2), ("latch_n", 2)], None)],
-        [("vss", [("latch_n", 0)], (-3.5, 3.5))],
+        [("vss", [("latch_n", 0)], (-1.5, 1.5))],
         [("clkn", [("latch_n", -3), ("latch_n", 3)], None)],
     ],
     # q and qb switch opposite ways, so they run a level apart

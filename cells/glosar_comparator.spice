@@ -31,12 +31,12 @@ xmin_n4 din inn cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.435 p
 xmtail_rst tail clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: empties Ctail well within reset
 
 * Tail switch, opened by clk low or by either latch output
-xmtail_clk cs clk tailclk vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1u: 14 fJ less than 1.5u with the larger Ctail
-xmtail_runp tailclk runp tailrun vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmtail_clk
-xmtail_runn tailrun runn tail vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmtail_clk
+xmtail_clk cs clk tailclk vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 1.5u: 1u saved 17 fJ but took the offset at ff_hot to 4.9 mV
+xmtail_runp tailclk runp tailrun vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as xmtail_clk
+xmtail_runn tailrun runn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as xmtail_clk
 
 * Tail capacitor
-xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5  $ 9.5u x 9.5u: 2.6 ns at ss, cold, cap low, extracted
+xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9  $ 9u x 9u: 2.55 ns at ss, cold, cap low, extracted
 
 .ends glosar_preamp
 

@@ -9,9 +9,9 @@ import klayout.db as db
 # Device sizes: W (um), L (um), fingers
 SIZES = {
     "xpreamp.xmin": (3.0, 0.45, 4),
-    "xpreamp.xmtail_clk": (1.0, 0.15, 1),
-    "xpreamp.xmtail_runp": (1.0, 0.15, 1),
-    "xpreamp.xmtail_runn": (1.0, 0.15, 1),
+    "xpreamp.xmtail_clk": (1.5, 0.15, 1),
+    "xpreamp.xmtail_runp": (1.5, 0.15, 1),
+    "xpreamp.xmtail_runn": (1.5, 0.15, 1),
     "xpreamp.xmtail_rst": (0.42, 0.15, 1),
     "xpreamp.xmrunp_p": (0.5, 0.15, 1),
     "xpreamp.xmrunp_n": (0.7, 0.15, 1),
@@ -43,7 +43,7 @@ SIZES = {
     "xmclk2_n": (0.42, 0.15, 1),
     "dummy": (3.0, 0.45, 1),
 }
-CTAIL = (9.5, 9.5)  # cap_mim_m3_1 W, L
+CTAIL = (9.0, 9.0)  # cap_mim_m3_1 W, L
 CAP_BOTTOM = 0.6
 LVT = {"xpreamp.xmin", "dummy", "xlatch.xmin_p", "xlatch.xmin_n", "xlatch.xmcp_p", "xlatch.xmcp_n",
        "xlatch.xmcn_p", "xlatch.xmcn_n"}

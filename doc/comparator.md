@@ -24,8 +24,8 @@ Each latch reset device is in series with an NMOS gated by its own side's dip or
 | Device | Size | Reason |
 | --- | --- | --- |
 | Input pair (nfet_01v8_lvt) | 4 x 3u/0.45u a side, ABBA over BAAB | pair offset about 3.4 mV sigma |
-| Ctail (cap_mim_m3_1) | 9.5u x 9.5u, 186 fF at nominal | decision time at ss, −40 C, 1.62 V with cap low, see below |
-| Tail switches (nfet_01v8) | 1u/0.15u, three in series | clk, runp and runn each open the tail; 1.5u cost 14 fJ more |
+| Ctail (cap_mim_m3_1) | 9u x 9u, 167 fF at nominal | decision time at ss, −40 C, 1.62 V with cap low, see below |
+| Tail switches (nfet_01v8) | 1.5u/0.15u, three in series | clk, runp and runn each open the tail; 1u saved 17 fJ but took the offset at ff_hot to 4.9 mV |
 | Stop inverters | pfet 0.5u, nfet 0.7u | fast falling edge, also drive the set-reset latch |
 | Precharge (pfet_01v8) | 0.42u/0.15u | least drain on dip, reset lasts 62 ns |
 | Latch inputs (pfet_01v8_lvt) | 2u/0.35u | 0.35u is 0.8 ns faster than 0.5u at cap low, for 0.6 mV more offset at ff_hot |

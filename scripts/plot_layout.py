@@ -5,7 +5,7 @@ import sys
 
 import klayout.lay as lay
 
-WIDTH = 800
+WIDTH = 480
 
 
 def main(argv):

@@ -36,6 +36,37 @@ Each latch reset device is in series with an NMOS gated by its own side's dip or
 
 Ctail is sized for the slowest case, slow transistors at −40 C and 1.62 V with the input common mode at 0.84 V and the capacitors at their low end (the project's corner ss_cold_caplow), where the pair runs out of Vgs soonest and the MIM capacitor is 24% below its value at ss_cold. The common-mode drop of dip and din must reach the latch's trigger there before the tail is full. The 7u capacitor sized at cap high took 3.16 ns at that corner on the schematic. On the extracted core, 9u instead of 8.5u was 0.33 ns faster there and cost 5 fJ at tt, so the capacitor is cheap in energy next to the wiring.
 
+## Layout
+
+The core is drawn by `scripts/draw_comparator.py`, which places rectangles on the PDK's layers with klayout.db and writes `build/gds/glosar_comparator.gds`. Run it with `make layout`, and `make layout-plot` to redraw the picture below. The GDS is never committed. The cell is 12.67 um wide and 36.91 um tall (467.6 um², tail capacitor included).
+
+![Comparator core layout](comparator_layout.png)
+
+From the bottom up the cell holds the following.
+
+| Band | Contents |
+| --- | --- |
+| Bottom | Ctail, 9u x 9u MIM, with inp and inn running under it to the bottom edge |
+| Input pair | two rows of four fingers a side, ABBA over BAAB, a dummy finger at each end of each row, inside a p+ guard ring |
+| Tail band | the three tail switches, the Ctail reset, the clock buffer and the precharge devices; clk enters from the left |
+| Latch | input devices, cross-coupled pair, reset devices and the stop inverters, drawn as mirror images about the axis |
+| Top | the two halves of the set-reset latch, cmp and cmpb, vdd and vss straps |
+
+Everything that couples to dip and din, outp and outn is mirrored about the vertical axis, and the clock nets run on the axis or in mirrored pairs. The outputs cross once, at the bottom of the latch channel, each on li1 under the other's metal1, with a short vss line between the crossing and clkn.
+
+signoff checks the drawing in both configurations: KLayout's and Magic's DRC, Magic and netgen LVS, and capacitance-only extraction. The extracted netlist, not the schematic, is what every comparator row and the converter and current testbenches simulate. The extraction gives 46.9 fF of wiring in all. The switching nets carry the following.
+
+| Net | Wiring (fF) | Net | Wiring (fF) |
+| --- | --- | --- | --- |
+| dip, din | 4.57, 4.57 | outp, outn | 2.42, 2.44 |
+| clkn | 3.54 | clkc | 2.11 |
+| s_n, r_n | 3.12, 2.99 | cmp, cmpb | 1.84, 1.82 |
+| common source | 3.93 | tail | 2.17 |
+
+With the sample mismatch off, the extracted core's offset is 0.05 to 0.07 mV at tt for dvcm −0.1 to +0.1 (`signoff sim signoff/glosar.toml comparator_offset --corner tt --samples 0`).
+
+The planted fault `tests/faults/pair_finger_wrong_drain.patch` is a deliberate slip in the script: one finger of the quad has its drain written as din instead of dip and joined to the din track. The drawing stays DRC-clean, and `signoff run signoff/glosar_comparator.toml` expects LVS to fail on it.
+
 ## Measured figures
 
 Every figure in this table is from the schematic, from the `signoff run signoff/glosar.toml` that CI makes, with the testbenches comparator_speed and comparator_offset. Energy is from the comparator's own supply over the +1 mV cycle (clock rise to the next clock rise), clock buffer included. In both testbenches each input source is coupled onto a floating node through 1.9 pF, with 70 fF to ground, as the DAC drives its top plate, so kickback stays on the node between clock cycles.
@@ -72,7 +103,33 @@ The energy was split by block with a separate supply meter for each (tt, dvcm +0
 | Output inverters and stop NAND | 45 | |
 | Set-reset latch | 38 | 30 |
 
-## Energy attempts
+## Margin attempts
+
+The comparator was first brought to about 10% margin on the schematic, with wire-load capacitors raised to what the floorplan was expected to extract (33 fF in all, 3 fF on dip and din, 5 fF on clkn). Each attempt was measured with comparator_speed and comparator_offset in `signoff sim` runs. Energy is at tt, dvcm +0.1, decision time the slower sign at ss_cold_caplow, dvcm −0.1, and offset the sigma of 20 samples at ff_hot, dvcm +0.1. The targets were 225 fJ, 2.7 ns and 4.0 mV.
+
+| Attempt | Change | Energy (fJ) | Decision, cap low (ns) | Offset (mV) |
+| --- | --- | --- | --- | --- |
+| Landed design | old wire estimates, 2 x 3.5u pair, 7u Ctail | 239 | 3.16 | 4.84 |
+| 1 | raised wire estimates, quad pair 4 x 3u/0.45u a side | 272 | 8.87 | not run |
+| 1 | as 1 with a 9u Ctail | 299 | 3.11 | not run |
+| 2 | clock phases from the top buffer (clkn resets, clkc releases), latch inputs 2u/0.35u, 8.5u Ctail | 268 | 2.73 | not run |
+| 3 | pair sources shared, tail switches 1.5u, smaller clkc driver | 255 | 2.67 | 4.85 |
+| 3 | as 3 with cross-coupled nfets 0.5u/0.3u | 261 | 2.69 | 4.38 |
+
+Attempt 3 with the longer nfets was drawn. Its energy stayed 36 fJ above the target on the schematic.
+
+The drawn core was then measured on its extracted netlist with `signoff sim signoff/glosar.toml comparator_speed` and `comparator_offset` in the same way.
+
+| Drawing | Wiring (fF) | Energy (fJ) | Decision, cap low (ns) | Offset (mV) |
+| --- | --- | --- | --- | --- |
+| Compact rows, clkc and clkn risers on opposite sides | 39 | not measured | never decided at +1 mV | systematic 2.1 to 2.7 at tt |
+| Mirrored about the axis, clock buffer at the top | 46 | 287 | 3.17 | 3.78 at its worst corner |
+| Clock buffer beside the tail switches, short outputs' crossing | 47 | 266 | 2.81 | not run |
+| As above with a 9u Ctail and minimum set-reset latch devices | 47 | 267 | 2.55 | 4.09 |
+
+Removing every wire capacitance from the mirrored drawing's extracted netlist gave 197 fJ and 1.72 ns, so the devices meet every target and the wiring is the whole gap. The last drawing was also tried with a 9.5u Ctail and 1u tail switches (255 fJ, offset 4.93 mV), and with 0.15u cross-coupled nfets as well (248 fJ, offset 6.03 mV). Both trade the offset for energy, so the last row was kept, and the energy row stays open at 267 fJ against its limit of 250 fJ.
+
+## Energy attempts on the first cut
 
 Each attempt was measured with comparator_speed at tt for the three dvcm. Decision time is the slower sign at ss_cold, dvcm -0.1.
 
@@ -91,3 +148,8 @@ Each attempt was measured with comparator_speed at tt for the three dvcm. Decisi
 - Inline comments written with `*` were read as extra nodes. Comments beside a device use `$`.
 - With the minimum precharge device, dip took 0.25 ns to recover at tt while the latch reset devices were already on. The winning side then conducted from vdd into its reset device, which cost about 15 fC a cycle. A weak 0.42u/3u pull-up in the latch's clock inverter delayed the reset, but its gate added about 10 fF to the clock buffer's load, which ate most of the saving. The reset path is now gated by dip and din instead.
 - With 1u/0.35u latch inputs the offset sigma at ff_hot, dvcm +0.1 was 5.56 mV, because the early stop leaves the least pre-amplifier gain there and the smaller inputs match worse. The 2u/0.5u inputs and the 102 fF Ctail were restored.
+- The 7u Ctail was sized at cap high, which comes with ss_cold. At slow transistors, −40 C and 1.62 V with cap low it is 24% smaller, and the decision took 3.16 ns there, then 6.78 ns once the wire estimates were raised. Ctail is now sized at that crossing, which is kept as the corner ss_cold_caplow with its own row.
+- The first drawing of the core, made for the earlier topology with its clock inverters spread over the cell, extracted 106 fF of wiring. It decided in 6.9 ns at ss_cold and took 430 to 450 fJ at tt. The core was redrawn in abutted rows with the clock buffer inside it.
+- In the compact redraw the clkc riser ran on the dip side and the clkn riser on the din side. The unequal clock coupling gave 2.1 to 2.7 mV of systematic offset, so the comparator never flipped at +1 mV. Every net that couples to dip, din, outp or outn is now mirrored about the axis.
+- Later, clkn passed 0.035 fF closer to outn than to outp near the outputs' crossing, which alone gave about 0.4 mV of offset. A short vss line now separates them.
+- The raised wire estimates (33 fF) fell short of the extraction (47 fF), and couplings between two switching nets cost more than the same capacitance to ground. The 10% energy margin on the schematic was gone once the core was drawn.

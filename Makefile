@@ -57,7 +57,7 @@ CROSSING_RECORDS := $(foreach crossing,$(CROSSINGS),$(foreach block,$(CROSSING_B
 
 runs/crossings.txt: $(CROSSING_RECORDS)
 	@mkdir -p runs
-	{ echo "Crossings of the ranges, each block's shortest bench, schematic, run by make crossings outside CI"; \
+	{ echo "Crossings of the ranges, each block's shortest bench, run by make crossings outside CI; the comparator is extracted, the sampler and DAC are schematic"; \
 	  echo "Configuration $(CROSSINGS_CONFIG); comparator_offset with $(CROSSING_SAMPLES) samples"; \
 	  echo "Figures, rows and tables are signoff sim's own output. A row is judged at the crossing in place of its own corners."; \
 	  echo "Each record says when it ran and from which commit; uncommitted changes to its inputs are listed."; \

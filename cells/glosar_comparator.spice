@@ -36,15 +36,15 @@ xmtail_runp tailclk runp tailrun vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.4
 xmtail_runn tailrun runn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as xmtail_clk
 
 * Tail capacitor
-xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=9 l=9  $ 9u x 9u: 2.55 ns at ss, cold, cap low, extracted
+xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5  $ 9.5u x 9.5u: decision at ss, cold, cap low with the 0.42u latch inputs
 
 .ends glosar_preamp
 
 .subckt glosar_latch dip din outp outn clkn vdd vss
 
 * Input devices fed by falling dip and din
-xmin_p np dip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2u/0.35u lvt: 0.35u trades 0.8 ns at ss_cold for 0.6 mV of offset
-xmin_n nn din vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.35 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xmin_p
+xmin_p np dip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.42 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ 2u/0.42u lvt: offset at ff, 1.62 V, 125 C; 0.35u gave 5.8 mV there
+xmin_n nn din vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.42 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xmin_p
 
 * Cross-coupled pair
 xmcp_p outp outn np vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1u/0.35u lvt: a second full threshold in the stack was too slow

@@ -19,8 +19,8 @@ SIZES = {
     "xpreamp.xmrunn_n": (0.7, 0.15, 1),
     "xpreamp.xmpre_p": (0.42, 0.15, 1),
     "xpreamp.xmpre_n": (0.42, 0.15, 1),
-    "xlatch.xmin_p": (2.0, 0.35, 1),
-    "xlatch.xmin_n": (2.0, 0.35, 1),
+    "xlatch.xmin_p": (2.0, 0.42, 1),
+    "xlatch.xmin_n": (2.0, 0.42, 1),
     "xlatch.xmcp_p": (1.0, 0.35, 1),
     "xlatch.xmcp_n": (1.0, 0.35, 1),
     "xlatch.xmcn_p": (0.5, 0.3, 1),
@@ -43,7 +43,7 @@ SIZES = {
     "xmclk2_n": (0.42, 0.15, 1),
     "dummy": (3.0, 0.45, 1),
 }
-CTAIL = (9.0, 9.0)  # cap_mim_m3_1 W, L
+CTAIL = (9.5, 9.5)  # cap_mim_m3_1 W, L
 CAP_BOTTOM = 0.6
 LVT = {"xpreamp.xmin", "dummy", "xlatch.xmin_p", "xlatch.xmin_n", "xlatch.xmcp_p", "xlatch.xmcp_n",
        "xlatch.xmcn_p", "xlatch.xmcn_n"}

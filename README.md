@@ -69,14 +69,16 @@ The specification holds the comparator rows on the extracted layout. The compara
 
 ## Getting started
 
-You need the tools of the SKY130 analog flow on this machine: ngspice 45 with d_cosim and Icarus support, Icarus Verilog 13, Yosys with read_slang, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command. Two commands do all the set-up and the work:
+You need the tools of the SKY130 analog flow on this machine: ngspice 45 with d_cosim and Icarus support, Icarus Verilog 13, Yosys with read_slang, KLayout with its Python module, Magic and Netgen, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command. Two commands do all the set-up and the work:
 
 ```
-make        # builds the DAC netlist check, the co-simulation image and the synthesis, then converts the eight levels at tt
-make test   # runs the Python and logic tests and signoff run on every configuration in signoff/, then prints signoff/pending
+make        # checks the DAC netlist, draws the comparator, builds the co-simulation image and the synthesis, then converts the eight levels at tt
+make test   # runs the Python and logic tests and signoff run on both configurations in signoff/ side by side, then prints signoff/pending
 ```
 
 `make` prints the eight codes, their errors after the offset and gain fit and the two end points. `make endpoints` converts ±1.19 V at tt and ff_hot and records the codes in `runs/endpoints.txt`, whatever they show.
+
+`make layout` draws the comparator core into `build/gds/glosar_comparator.gds` with `$PYTHON_EXE` (or `python3`), and `make layout-plot` redraws `doc/comparator_layout.png`. Both signoff configurations read the GDS, so `make` and `make test` draw it first.
 
 `make crossings` runs each block's shortest bench once at the crossings of the ranges, which CI does not run: comparator_speed, sampler_startup with dac, and comparator_offset with 6 samples. The crossings are ss_cold_caplow (ss, 1.62 V, −40 °C, res and cap low), ff_hot_lowv (ff, 1.62 V, 125 °C), ff_cold_highv (ff, 1.98 V, −40 °C), both with res and cap low as at ff_hot, and ss at 1.62 V and 125 °C with res and cap high (ss_hot_caphigh) and low (ss_hot_caplow). They are defined in `crossings/glosar_crossings.toml`, which includes `signoff/glosar.toml`, and ss_cold_caplow is a corner of the project's configuration itself. Each row is judged at the crossing in place of its own corners, so a row held at one corner only (comp_energy at tt, for example) is printed against a limit that does not apply there. Every figure, row and table that `signoff sim` prints goes to `runs/crossings.txt`, failures too. A block is simulated again only when its cells, decks or the configurations change, so after a change to the comparator `make crossings` reruns the comparator alone. To run everything again, remove `build/crossings` first.
 
@@ -86,13 +88,13 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 
 | Folder | Contents |
 | --- | --- |
-| `cells/` | SPICE of the leaf blocks (`glosar_bootswitch`, `glosar_cdac`, `glosar_preamp`, `glosar_latch`, `glosar_srlatch`) and of the levels above (`glosar_comparator`, `glosar_adc`) |
-| `scripts/` | `gen_cdac.py`, which writes `cells/glosar_cdac.spice`, and `netlist_to_spice.py`, which turns the synthesized logic into a SPICE subcircuit |
+| `cells/` | SPICE of the leaf blocks (`glosar_bootswitch`, `glosar_cdac`, and `glosar_comparator` with its pre-amplifier, latch and set-reset latch) and of the level above (`glosar_adc`) |
+| `scripts/` | `gen_cdac.py`, which writes `cells/glosar_cdac.spice`, `draw_comparator.py`, which draws the comparator core, `plot_layout.py` and `plot_converter.py` for the pictures, and `netlist_to_spice.py`, which turns the synthesized logic into a SPICE subcircuit |
 | `rtl/`, `synth/`, `mk/` | SAR logic, its d_cosim wrapper, the Yosys script and the logic's make targets |
 | `benches/` | ngspice testbenches that `signoff` runs |
 | `glosar/` | measurement code in Python: the least-squares fit, the monotonic count and the converter figures |
-| `tests/` | pytest tests and the SAR sequence testbench; their own inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | pytest tests and the SAR sequence testbench; their own inputs in `tests/cases/`, planted faults (patches that signoff applies to a copy) in `tests/faults/` |
+| `signoff/` | the two sign-off configurations (`glosar.toml` for the converter, `glosar_comparator.toml` for the drawn comparator), their locked limits and the pending list |
 | `crossings/` | the configuration of the crossings of the ranges, outside CI |
 | `runs/` | recorded results of the make targets that CI does not run (`runs/endpoints.txt`, `runs/crossings.txt`) |
 | `doc/` | block notes, the design review and notes on design failures |

@@ -16,56 +16,73 @@ glosar is a 10-bit, 500 kS/s differential SAR ADC on SKY130 for the telemetry ch
 
 ## Results
 
-Every figure below is from the schematic, since no block is drawn yet. Each comes from one `signoff run signoff/glosar.toml -j 3` with the circuits, testbenches and logic as they stand here (49 min on 3 cores). Rows on `signoff/pending` are listed as open.
+Every figure below comes from one `.ci/run` on a fresh clone of this design (`make test`, 15 min 53 s on 8 cores), which ran `signoff run` on both configurations. The comparator is drawn, so every figure that involves it is from its extracted layout (capacitance only). The sampler and the DAC are not drawn, so their figures, and the converter's, are from their schematics, with the extracted comparator inside the converter. Rows on `signoff/pending` are listed as open.
 
-| Row | Limit | Figure | Corner |
-| --- | --- | --- | --- |
-| comp_offset_sigma | at most 5 mV | 3.48 mV (sigma of 20 samples) | ff_hot, dvcm +0.1 |
-| comp_offset_sigma_stretch | at most 3 mV (stretch) | 3.48 mV, missed | ff_hot, dvcm +0.1 |
-| comp_decision_time | at most 3 ns | 3.63 ns, missed | ss_cold, dvcm −0.1 |
-| comp_energy | at most 250 fJ | 243 fJ | tt, dvcm +0.1 |
-| comp_hold (own row) | decision held | held | every corner and dvcm |
-| sampler_startup | boost ratio at least 0.9 | 1.001 | tt |
-| sampler_droop (own row) | at most 1.17 mV | 0.36 mV | ff_hot |
-| dac_parasitic (own row) | at most 45 Cu | 40.3 Cu, padding included | ff_hot |
-| dac_settling (own row) | at most 0.25 LSB | 0.0013 LSB | ff_hot |
-| converter_typical | at most 2 LSB | 0.43 LSB | tt |
-| converter_corners | at most 4 LSB | 0.43 LSB | tt |
-| converter_monotonic | 0 steps | 0 | every corner |
-| converter_reach (own row) | ±1.19 V not on a rail | 1002 to 1012 and 12 to 21 | every corner |
-| converter_lsb (own row) | 2.344 to 2.44 mV | 2.377 to 2.423 mV | ff_hot, ss_cold |
-| comparator_cm (own row) | 0.91 to 0.97 V | 0.928 to 0.936 V | ff_hot, ss_cold |
-| total_current | at most 100 µA | 11.4 µA | tt |
-| total_current_stretch | at most 50 µA (stretch) | 11.4 µA | tt |
-| model_agreement | at most 1 LSB | open, no model yet | |
-| model_sndr | at least 57 dB | open, no model yet | |
-| logic_bench, logic_reset | 0 | open, no bench yet | |
-| flow_routed, flow_slack_slow, flow_slack_fast | 0, 0 ns | open, no flow script yet | |
+| Row | Limit | Figure | Worst corner | Source |
+| --- | --- | --- | --- | --- |
+| comp_offset_sigma | at most 5 mV | 3.91 mV (sigma of 20 samples) | ff_hot, dvcm −0.1 | extracted |
+| comp_offset_sigma_lowv (own row) | at most 5 mV | 4.09 mV (sigma of 20 samples) | ff_hot_lowv, dvcm +0.1 | extracted |
+| comp_offset_sigma_stretch | at most 3 mV (stretch) | 4.09 mV, missed | ff_hot_lowv, dvcm +0.1 | extracted |
+| comp_decision_time | at most 3 ns | 2.15 ns | ss_cold, dvcm −0.1 | extracted |
+| comp_decision_time_caplow (own row) | at most 3 ns | 2.57 ns | ss_cold_caplow, dvcm −0.1 | extracted |
+| comp_energy | at most 250 fJ | 273 fJ, missed, open | tt, dvcm +0.1 | extracted |
+| comp_hold (own row) | decision held | held | every corner and dvcm | extracted |
+| comp_decision_time (glosar_comparator.toml) | at most 3 ns | 2.15 ns | ss_cold, dvcm −0.1 | extracted |
+| sampler_startup | boost ratio at least 0.9 | 1.001 | tt | schematic |
+| sampler_droop (own row) | at most 1.17 mV | 0.36 mV | ff_hot | schematic |
+| dac_parasitic (own row) | at most 45 Cu | 40.4 Cu, padding included | ff_hot_lowv | schematic |
+| dac_settling (own row) | at most 0.25 LSB | 0.0013 LSB | ff_hot | schematic |
+| converter_typical | at most 2 LSB | 0.43 LSB | tt | schematic, extracted comparator |
+| converter_corners | at most 4 LSB | 0.68 LSB | ff_hot_lowv | schematic, extracted comparator |
+| converter_monotonic | 0 steps | 0 | every corner | schematic, extracted comparator |
+| converter_reach (own row) | ±1.19 V not on a rail | 1004 to 1014 and 9 to 19 | every corner | schematic, extracted comparator |
+| converter_lsb (own row) | 2.344 to 2.44 mV | 2.368 to 2.416 mV | ff_hot, ss_cold | schematic, extracted comparator |
+| comparator_cm (own row) | 0.91 to 0.97 V | 0.927 to 0.935 V | ff_hot, ss_cold | schematic, extracted comparator |
+| total_current | at most 100 µA | 11.5 µA | tt | schematic, extracted comparator |
+| total_current_stretch | at most 50 µA (stretch) | 11.5 µA | tt | schematic, extracted comparator |
+| model_agreement | at most 1 LSB | open, no model yet | | |
+| model_sndr | at least 57 dB | open, no model yet | | |
+| logic_bench, logic_reset | 0 | open, no bench yet | | |
+| flow_routed, flow_slack_slow, flow_slack_fast | 0, 0 ns | open, no flow script yet | | |
+
+`signoff run signoff/glosar_comparator.toml` ends SIGNOFF PASS: KLayout and Magic DRC, Magic and netgen LVS, the extraction, its decision-time row and the planted layout fault. The drawn core is 12.67 × 37.41 µm (474 µm²) with 47.1 fF of extracted wiring. `signoff run signoff/glosar.toml` ends SIGNOFF OPEN, because the energy row and the rows of the model, the logic bench and the flow stand on `signoff/pending`. The comparator misses its energy limit by 9% after the attempts recorded in `doc/comparator.md`, and the wiring of the drawn core is the whole gap.
 
 The converter bench's codes in that run, with each code's error after the least-squares fit of offset and gain:
 
-| Level (V) | tt | ss_cold | ff_hot |
-| --- | --- | --- | --- |
-| −1.05 | 75 (0.00) | 78 (−0.17) | 70 (+0.17) |
-| −0.75 | 200 (+0.29) | 202 (+0.02) | 196 (−0.02) |
-| −0.45 | 324 (−0.43) | 326 (+0.21) | 322 (−0.21) |
-| −0.15 | 449 (−0.14) | 450 (+0.40) | 448 (−0.40) |
-| +0.15 | 574 (+0.14) | 573 (−0.40) | 575 (+0.40) |
-| +0.45 | 699 (+0.43) | 697 (−0.21) | 701 (+0.21) |
-| +0.75 | 823 (−0.29) | 821 (−0.02) | 827 (+0.02) |
-| +1.05 | 948 (0.00) | 945 (+0.17) | 953 (−0.17) |
-| +1.19 | 1006 | 1002 | 1012 |
-| −1.19 | 17 | 21 | 12 |
-| Fitted LSB (mV) | 2.406 | 2.423 | 2.377 |
-| Comparator common mode (V) | 0.933 | 0.936 | 0.928 |
+| Level (V) | tt | ss_cold | ff_hot | ss_cold_caplow | ff_hot_lowv |
+| --- | --- | --- | --- | --- | --- |
+| −1.05 | 73 (0.00) | 77 (+0.17) | 68 (0.00) | 68 (0.00) | 68 (−0.17) |
+| −0.75 | 198 (−0.29) | 201 (−0.02) | 195 (+0.29) | 195 (+0.29) | 195 (+0.20) |
+| −0.45 | 324 (+0.43) | 325 (−0.21) | 321 (−0.43) | 321 (−0.43) | 321 (−0.43) |
+| −0.15 | 449 (+0.14) | 449 (−0.40) | 448 (−0.14) | 448 (−0.14) | 448 (−0.06) |
+| +0.15 | 574 (−0.14) | 574 (+0.40) | 575 (+0.14) | 575 (+0.14) | 575 (+0.31) |
+| +0.45 | 699 (−0.43) | 698 (+0.21) | 702 (+0.43) | 702 (+0.43) | 702 (+0.68) |
+| +0.75 | 825 (+0.29) | 822 (+0.02) | 828 (−0.29) | 828 (−0.29) | 828 (+0.05) |
+| +1.05 | 950 (0.00) | 946 (−0.17) | 955 (0.00) | 955 (0.00) | 954 (−0.58) |
+| +1.19 | 1008 | 1004 | 1014 | 1014 | 1013 |
+| −1.19 | 15 | 19 | 9 | 9 | 9 |
+| Fitted LSB (mV) | 2.395 | 2.416 | 2.368 | 2.368 | 2.369 |
+| Comparator common mode (V) | 0.932 | 0.935 | 0.927 | 0.929 | 0.928 |
 
 ![Converter codes and their errors after the fit at tt, ss_cold and ff_hot](doc/converter.png)
 
-The plot is drawn by `make plots` (`scripts/plot_converter.py`, which needs matplotlib) from the converter runs of the same `signoff run`.
+The plot is drawn by `make plots` (`scripts/plot_converter.py`, which needs matplotlib) from the converter runs of a `signoff run`, here those of the same CI run.
 
-The top-plate parasitic alone (15 to 25 units) would leave the reach near 1.27 V and the code about 5% wider than 2.34 mV. Fifteen grounded padding units on each top plate bring the reach to 1.22 to 1.24 V at every corner, and `doc/sampler_dac.md` says how their number is set. The comparator common mode is the top plates' mean level as each evaluation starts.
+The top-plate parasitic alone would leave the reach near 1.27 V and the code about 5% wider than 2.34 mV. Fifteen grounded padding units on each top plate bring the reach to 1.21 to 1.24 V at every corner, and `doc/sampler_dac.md` says how their number is set. The comparator common mode is the top plates' mean level as each evaluation starts.
 
-The specification holds the comparator rows on the extracted layout. The comparator is not drawn yet, so these rows are judged on the schematic and the drawn core stands on `signoff/pending`.
+### Crossings of the ranges
+
+`make crossings` ran each block's shortest testbench once at the crossings of the ranges, outside CI, on the same design. Every figure, table and failure is in `runs/crossings.txt`. The comparator figures are extracted, the sampler and DAC figures schematic. Offset is the sigma of 6 samples.
+
+| Crossing | Decision (ns) | Energy (fJ) | Offset (mV) | Decision held | Boost | Droop (mV) | Cpar (Cu) | Settling (LSB) |
+| --- | --- | --- | --- | --- | --- | --- | --- | --- |
+| ss_cold_caplow | 2.57 | 207 | 4.21 | yes | 1.00 | 0.00295 | 40.27 | 0.00044 |
+| ff_hot_lowv | 1.27 | 435 | 5.12, missed | yes | 1.00 | 0.38 | 40.40 | 0.00129 |
+| ff_cold_highv | 1.04 | 311 | 4.09 | yes | 1.00 | 0.02 | 40.21 | 0.000258 |
+| ss_hot_caphigh | 1.92 | 247 | 4.65 | yes | 1.00 | 0.03 | 30.47 | 0.000456 |
+| ss_hot_caplow | 2.06 | 236 | 4.70 | yes | 1.00 | 0.05 | 40.42 | 0.00129 |
+
+Two crossings are kept as corners of `signoff/glosar.toml`, each with its own row: ss_cold_caplow for the decision time, where the tail capacitor is smallest against the slowest transistors, and ff_hot_lowv for the offset, which read 5.8 mV there (6 samples) before the latch inputs were lengthened. At ff_hot_lowv the 6 samples of the crossing run still give 5.12 mV, which `runs/crossings.txt` prints as missed. The row that holds this corner takes 20 samples in CI and reads 4.07 to 4.09 mV, so it is met, but the margin there is the thinnest of any offset figure. The energy figures at the crossings are printed against a limit that holds at tt alone.
 
 ## Getting started
 
@@ -80,7 +97,7 @@ make test   # runs the Python and logic tests and signoff run on both configurat
 
 `make layout` draws the comparator core into `build/gds/glosar_comparator.gds` with `$PYTHON_EXE` (or `python3`), and `make layout-plot` redraws `doc/comparator_layout.png`. Both signoff configurations read the GDS, so `make` and `make test` draw it first.
 
-`make crossings` runs each block's shortest bench once at the crossings of the ranges, which CI does not run: comparator_speed, sampler_startup with dac, and comparator_offset with 6 samples. The crossings are ss_cold_caplow (ss, 1.62 V, −40 °C, res and cap low), ff_hot_lowv (ff, 1.62 V, 125 °C), ff_cold_highv (ff, 1.98 V, −40 °C), both with res and cap low as at ff_hot, and ss at 1.62 V and 125 °C with res and cap high (ss_hot_caphigh) and low (ss_hot_caplow). They are defined in `crossings/glosar_crossings.toml`, which includes `signoff/glosar.toml`, and ss_cold_caplow is a corner of the project's configuration itself. Each row is judged at the crossing in place of its own corners, so a row held at one corner only (comp_energy at tt, for example) is printed against a limit that does not apply there. Every figure, row and table that `signoff sim` prints goes to `runs/crossings.txt`, failures too. A block is simulated again only when its cells, decks or the configurations change, so after a change to the comparator `make crossings` reruns the comparator alone. To run everything again, remove `build/crossings` first.
+`make crossings` runs each block's shortest bench once at the crossings of the ranges, which CI does not run: comparator_speed, sampler_startup with dac, and comparator_offset with 6 samples. The crossings are ss_cold_caplow (ss, 1.62 V, −40 °C, res and cap low), ff_hot_lowv (ff, 1.62 V, 125 °C), ff_cold_highv (ff, 1.98 V, −40 °C), both with res and cap low as at ff_hot, and ss at 1.62 V and 125 °C with res and cap high (ss_hot_caphigh) and low (ss_hot_caplow). They are defined in `crossings/glosar_crossings.toml`, which includes `signoff/glosar.toml`, and ss_cold_caplow and ff_hot_lowv are corners of the project's configuration itself. Each row is judged at the crossing in place of its own corners, so a row held at one corner only (comp_energy at tt, for example) is printed against a limit that does not apply there. Every figure, row and table that `signoff sim` prints goes to `runs/crossings.txt`, failures too. A block is simulated again only when its cells, decks or the configurations change, so after a change to the comparator `make crossings` reruns the comparator alone. To run everything again, remove `build/crossings` first.
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. While rows or parts stand on `signoff/pending`, the run ends SIGNOFF OPEN, and every open item is printed with its reason.
 

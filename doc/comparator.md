@@ -24,21 +24,21 @@ Each latch reset device is in series with an NMOS gated by its own side's dip or
 | Device | Size | Reason |
 | --- | --- | --- |
 | Input pair (nfet_01v8_lvt) | 4 x 3u/0.45u a side, ABBA over BAAB | pair offset about 3.4 mV sigma |
-| Ctail (cap_mim_m3_1) | 9u x 9u, 167 fF at nominal | decision time at ss, −40 C, 1.62 V with cap low, see below |
+| Ctail (cap_mim_m3_1) | 9.5u x 9.5u, 186 fF at nominal | decision time at ss, −40 C, 1.62 V with cap low, see below |
 | Tail switches (nfet_01v8) | 1.5u/0.15u, three in series | clk, runp and runn each open the tail; 1u saved 17 fJ but took the offset at ff_hot to 4.9 mV |
 | Stop inverters | pfet 0.5u, nfet 0.7u | fast falling edge, also drive the set-reset latch |
 | Precharge (pfet_01v8) | 0.42u/0.15u | least drain on dip, reset lasts 62 ns |
-| Latch inputs (pfet_01v8_lvt) | 2u/0.35u | 0.35u is 0.8 ns faster than 0.5u at cap low, for 0.6 mV more offset at ff_hot |
+| Latch inputs (pfet_01v8_lvt) | 2u/0.42u | offset at ff, 1.62 V, 125 C, where 0.35u gave 5.8 mV; 0.5u was too slow at cap low |
 | Latch cross pair | pfet lvt 1u/0.35u, nfet lvt 0.5u/0.3u | regeneration at 1.62 V and −40 C; the longer nfet took 0.5 mV off the offset at ff_hot |
 | Latch reset | two 0.42u nfet in series a side | cleared by clkn high and its own dip or din high |
 | Clock buffer | 0.5u/0.42u, then 0.6u/0.42u | clkn to the resets, clkc to the precharge and the tail switch |
 | Set-reset latch | minimum devices, nfets stacked | 5 fF logic load within 0.3 ns |
 
-Ctail is sized for the slowest case, slow transistors at −40 C and 1.62 V with the input common mode at 0.84 V and the capacitors at their low end (the project's corner ss_cold_caplow), where the pair runs out of Vgs soonest and the MIM capacitor is 24% below its value at ss_cold. The common-mode drop of dip and din must reach the latch's trigger there before the tail is full. The 7u capacitor sized at cap high took 3.16 ns at that corner on the schematic. On the extracted core, 9u instead of 8.5u was 0.33 ns faster there and cost 5 fJ at tt, so the capacitor is cheap in energy next to the wiring.
+Ctail is sized for the slowest case, slow transistors at −40 C and 1.62 V with the input common mode at 0.84 V and the capacitors at their low end (the project's corner ss_cold_caplow), where the pair runs out of Vgs soonest and the MIM capacitor is 24% below its value at ss_cold. The common-mode drop of dip and din must reach the latch's trigger there before the tail is full. The 7u capacitor sized at cap high took 3.16 ns at that corner on the schematic. On the extracted core, 9u instead of 8.5u was 0.33 ns faster there and cost 5 fJ at tt, so the capacitor is cheap in energy next to the wiring. It is 9.5u because the 0.42u latch inputs, chosen for the offset at ff_hot_lowv, cost 0.3 ns there.
 
 ## Layout
 
-The core is drawn by `scripts/draw_comparator.py`, which places rectangles on the PDK's layers with klayout.db and writes `build/gds/glosar_comparator.gds`. Run it with `make layout`, and `make layout-plot` to redraw the picture below. The GDS is never committed. The cell is 12.67 um wide and 36.91 um tall (467.6 um², tail capacitor included).
+The core is drawn by `scripts/draw_comparator.py`, which places rectangles on the PDK's layers with klayout.db and writes `build/gds/glosar_comparator.gds`. Run it with `make layout`, and `make layout-plot` to redraw the picture below. The GDS is never committed. The cell is 12.67 um wide and 37.41 um tall (474.0 um², tail capacitor included).
 
 ![Comparator core layout](comparator_layout.png)
 
@@ -46,7 +46,7 @@ From the bottom up the cell holds the following.
 
 | Band | Contents |
 | --- | --- |
-| Bottom | Ctail, 9u x 9u MIM, with inp and inn running under it to the bottom edge |
+| Bottom | Ctail, 9.5u x 9.5u MIM, with inp and inn running under it to the bottom edge |
 | Input pair | two rows of four fingers a side, ABBA over BAAB, a dummy finger at each end of each row, inside a p+ guard ring |
 | Tail band | the three tail switches, the Ctail reset, the clock buffer and the precharge devices; clk enters from the left |
 | Latch | input devices, cross-coupled pair, reset devices and the stop inverters, drawn as mirror images about the axis |
@@ -54,54 +54,55 @@ From the bottom up the cell holds the following.
 
 Everything that couples to dip and din, outp and outn is mirrored about the vertical axis, and the clock nets run on the axis or in mirrored pairs. The outputs cross once, at the bottom of the latch channel, each on li1 under the other's metal1, with a short vss line between the crossing and clkn.
 
-signoff checks the drawing in both configurations: KLayout's and Magic's DRC, Magic and netgen LVS, and capacitance-only extraction. The extracted netlist, not the schematic, is what every comparator row and the converter and current testbenches simulate. The extraction gives 46.9 fF of wiring in all. The switching nets carry the following.
+signoff checks the drawing in both configurations: KLayout's and Magic's DRC, Magic and netgen LVS, and capacitance-only extraction. The extracted netlist, not the schematic, is what every comparator row and the converter and current testbenches simulate. The extraction gives 47.1 fF of wiring in all. The switching nets carry the following.
 
 | Net | Wiring (fF) | Net | Wiring (fF) |
 | --- | --- | --- | --- |
-| dip, din | 4.57, 4.57 | outp, outn | 2.42, 2.44 |
+| dip, din | 4.60, 4.60 | outp, outn | 2.42, 2.44 |
 | clkn | 3.54 | clkc | 2.11 |
 | s_n, r_n | 3.12, 2.99 | cmp, cmpb | 1.84, 1.82 |
 | common source | 3.93 | tail | 2.17 |
 
-With the sample mismatch off, the extracted core's offset is 0.05 to 0.07 mV at tt for dvcm −0.1 to +0.1 (`signoff sim signoff/glosar.toml comparator_offset --corner tt --samples 0`).
+With the sample mismatch off, the extracted core's offset is 0.03 to 0.07 mV at tt for dvcm −0.1 to +0.1 (`signoff sim signoff/glosar.toml comparator_offset --corner tt --samples 0`).
 
 The planted fault `tests/faults/pair_finger_wrong_drain.patch` is a deliberate slip in the script: one finger of the quad has its drain written as din instead of dip and joined to the din track. The drawing stays DRC-clean, and `signoff run signoff/glosar_comparator.toml` expects LVS to fail on it.
 
 ## Measured figures
 
-Every figure in this table is from the schematic, from the `signoff run signoff/glosar.toml` that CI makes, with the testbenches comparator_speed and comparator_offset. Energy is from the comparator's own supply over the +1 mV cycle (clock rise to the next clock rise), clock buffer included. In both testbenches each input source is coupled onto a floating node through 1.9 pF, with 70 fF to ground, as the DAC drives its top plate, so kickback stays on the node between clock cycles.
+The extracted figures are from the CI run that the README's results come from (`.ci/run` on a fresh clone, `signoff run signoff/glosar.toml`). Once the core has its layout, `signoff run` simulates the extracted netlist only, so the schematic figures come from `signoff sim signoff/glosar.toml comparator_speed --schematic` and `comparator_offset --schematic` runs of the same design, outside CI. The schematic carries no wire loads. Energy is from the comparator's own supply over the +1 mV cycle (clock rise to the next clock rise), clock buffer included. Decision time is given as +1 mV / −1 mV. In both testbenches each input source is coupled onto a floating node through 1.9 pF, with 70 fF to ground, as the DAC drives its top plate, so kickback stays on the node between clock cycles.
 
-| Figure | Corner | dvcm -0.1 | dvcm 0 | dvcm +0.1 | Target |
-| --- | --- | --- | --- | --- | --- |
-| Energy (fJ) | tt | 218 | 228 | 239 | 250 |
-| Energy (fJ) | ss_cold | 169 | 179 | 190 | |
-| Energy (fJ) | ff_hot | 549 | 559 | 570 | |
-| Decision time +1 / -1 mV (ns) | ss_cold | 2.19 / 1.88 | 1.50 / 1.39 | 1.27 / 1.22 | 3 |
-| Decision time +1 / -1 mV (ns) | tt | 1.38 / 1.21 | 1.04 / 0.96 | 0.89 / 0.85 | |
-| Decision time +1 / -1 mV (ns) | ff_hot | 0.99 / 0.93 | 0.82 / 0.79 | 0.72 / 0.70 | |
-| Lowest dip/din (V) | tt | 0.60 | 0.51 | 0.48 | |
-| Lowest dip/din (V) | ss_cold | 0.40 | 0.36 | 0.33 | |
-| Lowest dip/din (V) | ff_hot | 0.84 | 0.69 | 0.65 | |
-| Decision held 10 ns after clk falls | tt, ss_cold, ff_hot | yes | yes | yes | |
-| Offset sigma, 20 samples (mV) | tt | 4.37 | 4.39 | 4.42 | 5 |
-| Offset sigma, 20 samples (mV) | ss_cold | 4.29 | 4.27 | 4.27 | 5 |
-| Offset sigma, 20 samples (mV) | ff_hot | 4.76 | 4.78 | 4.84 | 5 |
+| Figure | Corner | Schematic, dvcm −0.1 / 0 / +0.1 | Extracted, dvcm −0.1 / 0 / +0.1 | Limit |
+| --- | --- | --- | --- | --- |
+| Energy (fJ) | tt | 176 / 189 / 200 | 244 / 258 / 273 | 250 |
+| Energy (fJ) | ss_cold | 137 / 150 / 161 | 190 / 205 / 219 | |
+| Energy (fJ) | ff_hot | 517 / 530 / 543 | 614 / 629 / 644 | |
+| Decision time (ns) | ss_cold | 1.44 / 1.34, 1.18 / 1.13, 1.07 / 1.03 | 2.15 / 1.98, 1.72 / 1.64, 1.56 / 1.50 | 3 |
+| Decision time (ns) | ss_cold_caplow | 1.64 / 1.47, 1.26 / 1.19, 1.11 / 1.07 | 2.57 / 2.28, 1.88 / 1.75, 1.63 / 1.56 | 3 (own row) |
+| Decision time (ns) | tt | 0.98 / 0.91, 0.83 / 0.79, 0.76 / 0.73 | 1.40 / 1.30, 1.19 / 1.12, 1.08 / 1.02 | |
+| Decision time (ns) | ff_hot | 0.76 / 0.72, 0.67 / 0.65, 0.62 / 0.60 | 1.06 / 1.01, 0.94 / 0.90, 0.86 / 0.83 | |
+| Lowest dip/din (V) | ss_cold | 0.32 / 0.31 / 0.31 | 0.35 / 0.32 / 0.31 | |
+| Lowest dip/din (V) | ff_hot | 0.60 / 0.58 / 0.59 | 0.65 / 0.60 / 0.60 | |
+| Decision held 10 ns after clk falls | every corner | yes | yes | |
+| Offset sigma, 20 samples (mV) | tt | 3.61 / 3.64 / 3.67 | 3.52 / 3.53 / 3.55 | 5 |
+| Offset sigma, 20 samples (mV) | ss_cold | 3.46 / 3.46 / 3.48 | 3.47 / 3.48 / 3.52 | 5 |
+| Offset sigma, 20 samples (mV) | ff_hot | 4.14 / 4.17 / 4.21 | 3.91 / 3.89 / 3.90 | 5 |
+| Offset sigma, 20 samples (mV) | ff_hot_lowv | 4.24 / 4.28 / 4.33 | 4.07 / 4.07 / 4.09 | 5 (own row) |
 
-The offset meets 5 mV everywhere but with little margin at ff_hot, and it misses the 3 mV stretch everywhere.
+The extracted and schematic offsets come from different sample draws, because extraction renumbers the devices. Both meet 5 mV everywhere and miss the 3 mV stretch everywhere. The wiring costs about 73 fJ at tt and 0.9 ns at ss_cold_caplow, and it is why the energy misses its limit.
 
-At ff_hot the comparator draws 549 fJ to 570 fJ a cycle. Most of it is subthreshold leakage of the low-threshold latch devices, which reached about 1.7 uA through the reset phase in a scratch run of attempt 2 below (1u/0.35u latch inputs). No row bounds the energy at ff_hot.
+At ff_hot the comparator draws more than 500 fJ a cycle. Most of it is subthreshold leakage of the low-threshold latch devices through the reset phase. No row bounds the energy at ff_hot.
 
-The figures below, the energy split and the attempts, come from `signoff sim` runs of comparator_speed and comparator_offset made while the comparator was designed, with each input fed through 1 kohm and 1.6 pF to ground. Moving to the present input network changed the final design's decision time by under 0.01 ns (ss_cold, every dvcm) and its energy by under 0.5 fJ (tt, every dvcm).
+The energy split by block on the first cut (schematic, tt, dvcm +0.1, a separate supply meter for each block, from `signoff sim` runs while the comparator was designed):
 
-The energy was split by block with a separate supply meter for each (tt, dvcm +0.1). The right-hand column is attempt 2 below.
-
-| Block | First cut (fJ) | Attempt 2 (fJ) |
+| Block | First cut (fJ) | Attempt 2 of the first cut (fJ) |
 | --- | --- | --- |
 | Clock buffer | 47 | 31 |
 | Pre-amplifier | 154 | 112 |
 | Latch | 77 | 50 |
 | Output inverters and stop NAND | 45 | |
 | Set-reset latch | 38 | 30 |
+
+The same split on the extracted core of the clock buffer beside the tail switches (8.5u Ctail, 0.35u latch inputs, 267 fJ in all) gave 47 fJ for the clock buffer, 93 fJ for the precharge, 63 fJ for the latch, 35 fJ for the set-reset latch and 29 fJ for the stop inverters.
 
 ## Margin attempts
 
@@ -126,8 +127,9 @@ The drawn core was then measured on its extracted netlist with `signoff sim sign
 | Mirrored about the axis, clock buffer at the top | 46 | 287 | 3.17 | 3.78 at its worst corner |
 | Clock buffer beside the tail switches, short outputs' crossing | 47 | 266 | 2.81 | not run |
 | As above with a 9u Ctail and minimum set-reset latch devices | 47 | 267 | 2.55 | 4.09 |
+| As above with 2u/0.42u latch inputs and a 9.5u Ctail | 47 | 273 | 2.57 | 4.09, ff_hot_lowv included |
 
-Removing every wire capacitance from the mirrored drawing's extracted netlist gave 197 fJ and 1.72 ns, so the devices meet every target and the wiring is the whole gap. The last drawing was also tried with a 9.5u Ctail and 1u tail switches (255 fJ, offset 4.93 mV), and with 0.15u cross-coupled nfets as well (248 fJ, offset 6.03 mV). Both trade the offset for energy, so the last row was kept, and the energy row stays open at 267 fJ against its limit of 250 fJ.
+Removing every wire capacitance from the mirrored drawing's extracted netlist gave 197 fJ and 1.72 ns, so the devices meet every target and the wiring is the whole gap. The last drawing was also tried with a 9.5u Ctail and 1u tail switches (255 fJ, offset 4.93 mV), and with 0.15u cross-coupled nfets as well (248 fJ, offset 6.03 mV). Both trade the offset for energy. The crossing run then found 5.8 mV at fast transistors, 125 C and 1.62 V (6 samples) with the 0.35u latch inputs, and 0.42u brought it to 4.1 mV (20 samples). The last row is the design, and the energy row stays open at 273 fJ against its limit of 250 fJ.
 
 ## Energy attempts on the first cut
 
@@ -153,3 +155,4 @@ Each attempt was measured with comparator_speed at tt for the three dvcm. Decisi
 - In the compact redraw the clkc riser ran on the dip side and the clkn riser on the din side. The unequal clock coupling gave 2.1 to 2.7 mV of systematic offset, so the comparator never flipped at +1 mV. Every net that couples to dip, din, outp or outn is now mirrored about the axis.
 - Later, clkn passed 0.035 fF closer to outn than to outp near the outputs' crossing, which alone gave about 0.4 mV of offset. A short vss line now separates them.
 - The raised wire estimates (33 fF) fell short of the extraction (47 fF), and couplings between two switching nets cost more than the same capacitance to ground. The 10% energy margin on the schematic was gone once the core was drawn.
+- With 2u/0.35u latch inputs the crossing at fast transistors, 125 C and 1.62 V gave an offset sigma of 5.8 mV (6 samples), because the early stop leaves the least pre-amplifier gain there and the short latch inputs match worst. The inputs are now 0.42u long, and that crossing is kept as the corner ff_hot_lowv with its own offset row.

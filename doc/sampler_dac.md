@@ -48,15 +48,19 @@ The reach of one side is vref·511/(464 + Cpar + Npad) in units, where Cpar is t
 
 Npad is set from the converter bench, which holds the real comparator, rather than from the dac testbench's 20 fF stand-in. The fitted LSB gives the reach as 512 times lsb_mv, and so Cpar + Npad = 511·vref/reach − 464. The window for Cpar + Npad is 26.9 to 44.8 units (fitted LSB from 2.44 down to 2.354 mV, reach from 1.25 down to 1.205 V). Because the padding is made of units, Npad is the same number of units at every corner, and only Cpar moves.
 
-| corner | lsb_mv, no padding | lsb_mv, 15 units | Cpar (units) | Cpar + Npad (units) |
+Npad was first set to 15 from converter runs with the comparator's schematic. The table gives the converter bench's fitted LSB in the CI run that holds the drawn comparator's extracted netlist (`.ci/run` on a fresh clone of the design that the README's results come from), with the schematic comparator's figures beside it.
+
+| corner | lsb_mv, no padding, schematic comparator | lsb_mv, 15 units, schematic comparator | lsb_mv, 15 units, extracted comparator | Cpar + Npad (units), extracted comparator |
 | --- | --- | --- | --- | --- |
-| tt | 2.479 | 2.406 | 18.9 | 33.9 |
-| ss_cold | 2.496 | 2.423 | 15.3 | 30.3 |
-| ff_hot | 2.450 | 2.377 | 24.8 | 39.8 |
+| tt | 2.479 | 2.406 | 2.395 | 36.2 |
+| ss_cold | 2.496 | 2.423 | 2.416 | 31.8 |
+| ff_hot | 2.450 | 2.377 | 2.368 | 41.9 |
+| ss_cold_caplow | | | 2.368 | 41.9 |
+| ff_hot_lowv | | | 2.369 | 41.5 |
 
-Cpar is inferred from the padded runs. The 15 units leave about 3.4 units to the 2.44 mV bound at ss_cold and 5.0 units to the 2.354 mV bound at ff_hot. When the comparator's input capacitance changes, run the converter bench at the three corners, work out Cpar at each corner from lsb_mv as above, and set PAD_UNITS so that Cpar + Npad stays inside the window at every corner. A comparator input larger by about 3 units a side leaves 15 units in the window, with about 2 units to spare at ff_hot.
+With the extracted comparator the 15 units leave about 4.9 units to the 2.44 mV bound at ss_cold and 2.9 units to the 2.354 mV bound at ff_hot. When the comparator's input capacitance changes, run the converter bench at every corner, work out Cpar + Npad at each corner from lsb_mv as above, and set PAD_UNITS so that it stays inside the window at every corner.
 
-The padding also lowers the comparator's input common mode, because the step at cycle 5 is shared over a larger top-plate capacitance. The converter bench prints it as vcm_cmp_v, the mean of (topp + topn)/2 over the last nanosecond before clkb falls in cycles 5 to 14 of its ten frames. That is the level at which each evaluation starts, and it leaves out the kickback during the evaluation. It is 0.928 to 0.936 V with 15 units, against 0.937 to 0.945 V without, and the comparator testbenches take 0.94 V.
+The padding also lowers the comparator's input common mode, because the step at cycle 5 is shared over a larger top-plate capacitance. The converter bench prints it as vcm_cmp_v, the mean of (topp + topn)/2 over the last nanosecond before clkb falls in cycles 5 to 14 of its ten frames. That is the level at which each evaluation starts, and it leaves out the kickback during the evaluation. It is 0.927 to 0.935 V with 15 units and the extracted comparator (0.937 to 0.945 V without padding, schematic comparator), and the comparator testbenches take 0.94 V.
 
 The wire loads in the netlist are estimates before layout: 50 fF on the top plate, and 2 fF plus 0.4 fF a unit on each bottom-plate net. The comparator input (20 fF, estimate) is added in the testbench.
 

@@ -71,11 +71,11 @@ The plan of glosar was reviewed twice before design work, and once more when the
      - The offset row is a sigma of 20 samples, which scatters by about 16%, and extraction renumbers the devices and draws new samples. At 4.84 mV the chance of reading above 5 mV is about 38%.
      - serious
      - The schematic was brought down towards 4 mV with a quad input pair of 4 × 3u/0.45u a side, shorter latch inputs and longer cross-coupled nfets. Three attempts are recorded in the comparator's notes, and the best design is kept where the margin stays short.
-     - ``comp_offset_sigma`` on the extracted core at tt, ss_cold and ff_hot for dvcm −0.1, 0 and +0.1.
+     - ``comp_offset_sigma`` on the extracted core at tt, ss_cold and ff_hot for dvcm −0.1, 0 and +0.1, and the project's row ``comp_offset_sigma_lowv`` at ff_hot_lowv, the crossing where the offset was largest.
    * - 13
      - Ctail sized at cap high is 24% smaller at cap low. At slow transistors, −40 C and 1.62 V with res and cap low the decision took 3.16 ns.
      - serious
-     - Ctail is 8.5 µm square and sized at cap low. The crossing is kept as the project's corner ``ss_cold_caplow``.
+     - Ctail is 9.5 µm square and sized at cap low, on the extracted core. The crossing is kept as the project's corner ``ss_cold_caplow``.
      - Row ``comp_decision_time_caplow`` at ``ss_cold_caplow``, on the extracted core.
    * - 14
      - Layout wiring of 3.5 fF switched every cycle spends the whole 11 fJ energy margin at tt, dvcm +0.1.

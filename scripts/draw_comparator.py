@@ -6,48 +6,53 @@ from pathlib import Path
 
 import klayout.db as db
 
-# Device sizes: W (um), L (um), fingers
-SIZES = {
-    "xpreamp.xmin": (3.0, 0.45, 4),
-    "xpreamp.xmtail_clk": (1.5, 0.15, 1),
-    "xpreamp.xmtail_runp": (1.5, 0.15, 1),
-    "xpreamp.xmtail_runn": (1.5, 0.15, 1),
-    "xpreamp.xmtail_rst": (0.42, 0.15, 1),
-    "xpreamp.xmrunp_p": (0.5, 0.15, 1),
-    "xpreamp.xmrunp_n": (0.7, 0.15, 1),
-    "xpreamp.xmrunn_p": (0.5, 0.15, 1),
-    "xpreamp.xmrunn_n": (0.7, 0.15, 1),
-    "xpreamp.xmpre_p": (0.42, 0.15, 1),
-    "xpreamp.xmpre_n": (0.42, 0.15, 1),
-    "xlatch.xmin_p": (2.0, 0.42, 1),
-    "xlatch.xmin_n": (2.0, 0.42, 1),
-    "xlatch.xmcp_p": (1.0, 0.35, 1),
-    "xlatch.xmcp_n": (1.0, 0.35, 1),
-    "xlatch.xmcn_p": (0.5, 0.3, 1),
-    "xlatch.xmcn_n": (0.5, 0.3, 1),
-    "xlatch.xmrst_p": (0.42, 0.15, 1),
-    "xlatch.xmrst_n": (0.42, 0.15, 1),
-    "xlatch.xmrstdip_p": (0.42, 0.15, 1),
-    "xlatch.xmrstdip_n": (0.42, 0.15, 1),
-    "xsr.xmq_p1": (0.42, 0.15, 1),
-    "xsr.xmq_p2": (0.42, 0.15, 1),
-    "xsr.xmq_n1": (0.42, 0.15, 1),
-    "xsr.xmq_n2": (0.42, 0.15, 1),
-    "xsr.xmqb_p1": (0.42, 0.15, 1),
-    "xsr.xmqb_p2": (0.42, 0.15, 1),
-    "xsr.xmqb_n1": (0.42, 0.15, 1),
-    "xsr.xmqb_n2": (0.42, 0.15, 1),
-    "xmclk1_p": (0.5, 0.15, 1),
-    "xmclk1_n": (0.42, 0.15, 1),
-    "xmclk2_p": (0.6, 0.15, 1),
-    "xmclk2_n": (0.42, 0.15, 1),
-    "dummy": (3.0, 0.45, 1),
-}
-CTAIL = (9.5, 9.5)  # cap_mim_m3_1 W, L
+SCHEMATIC = Path(__file__).resolve().parent.parent / "cells" / "glosar_comparator.spice"
+PREFIX = {"glosar_preamp": "xpreamp.", "glosar_latch": "xlatch.", "glosar_srlatch": "xsr.", "glosar_comparator": ""}
 CAP_BOTTOM = 0.6
-LVT = {"xpreamp.xmin", "dummy", "xlatch.xmin_p", "xlatch.xmin_n", "xlatch.xmcp_p", "xlatch.xmcp_n",
-       "xlatch.xmcn_p", "xlatch.xmcn_n"}
+
+
+def read_schematic(path):
+    """Read W, L and finger count of every device, the low-threshold set and Ctail from the schematic."""
+    sizes, lvt, ctail, prefix = {}, set(), None, ""
+    for line in path.read_text().splitlines():
+        words = line.split("$")[0].split()
+        if words[:1] == [".subckt"]:
+            prefix = PREFIX[words[1]]
+            continue
+        model = next((word for word in words if word.startswith("sky130_fd_pr__")), None)
+        if not words or not words[0].startswith("x") or model is None:
+            continue
+        values = dict(word.split("=", 1) for word in words if "=" in word)
+        width, length = float(values["w"]), float(values["l"])
+        if model.startswith("sky130_fd_pr__cap_mim"):
+            ctail = (width, length)
+            continue
+
+        # The quad's fingers xmin_p1 to xmin_n4 are one device of the drawing
+        name = prefix + words[0]
+        if prefix == "xpreamp." and words[0].startswith("xmin_"):
+            name = "xpreamp.xmin"
+            if name in sizes:
+                assert sizes[name][:2] == (width, length), "every finger of the quad must be the same size"
+                if words[0].startswith("xmin_p"):
+                    sizes[name] = (width, length, sizes[name][2] + 1)
+                continue
+            fingers = 1 if words[0].startswith("xmin_p") else 0
+            sizes[name] = (width, length, fingers)
+        else:
+            sizes[name] = (width, length, 1)
+        if model.endswith("_lvt"):
+            lvt.add(name)
+
+    # Dummies match the pair's fingers
+    sizes["dummy"] = sizes["xpreamp.xmin"][:2] + (1,)
+    lvt.add("dummy")
+    return sizes, lvt, ctail
+
+
+SIZES, LVT, CTAIL = read_schematic(SCHEMATIC)
 assert SIZES["xpreamp.xmin"][2] == 4, "the quad is drawn with four fingers a side"
+assert CTAIL, "the schematic has no tail capacitor"
 
 # Layers
 NWELL, DIFF, TAP, POLY, LICON, NPC = (64, 20), (65, 20), (65, 44), (66, 20), (66, 44), (95, 20)

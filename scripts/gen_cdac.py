@@ -20,9 +20,9 @@ DRIVER_PWIDTH_128 = 2.52
 SAMPLED = ("h5", "h6")
 
 # Grounded padding units on the top plate, never switched. The reach is vref*511/(464 + Cpar + PAD_UNITS)
-# with Cpar in units, and the converter's fitted LSB puts Cpar at 15 to 25 units with the comparator,
-# a reach of 1.25 to 1.28 V. 15 units put the reach near the middle of 1.205 to 1.25 V at every corner.
-# Tune it again whenever the comparator's input capacitance changes.
+# with Cpar in units, which the converter's fitted LSB puts at 17 to 27 units with the extracted comparator.
+# 15 units keep the reach between 1.205 and 1.25 V at every corner. Tune it again whenever the
+# comparator's input capacitance changes.
 PAD_UNITS = 15
 
 # Estimated wire loads in fF, before layout

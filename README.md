@@ -68,7 +68,7 @@ The converter bench's codes in that run, with each code's error after the least-
 
 The plot is drawn by `make plots` (`scripts/plot_converter.py`, which needs matplotlib) from the converter runs of a `signoff run`, here those of the same CI run.
 
-The top-plate parasitic alone would leave the reach near 1.27 V and the code about 5% wider than 2.34 mV. Fifteen grounded padding units on each top plate bring the reach to 1.21 to 1.24 V at every corner, and `doc/sampler_dac.md` says how their number is set. The comparator common mode is the top plates' mean level as each evaluation starts.
+Without padding, the top-plate parasitic alone left the reach near 1.27 V and the code about 5% wider than 2.34 mV (converter runs with the schematic comparator, before the padding). Fifteen grounded padding units on each top plate bring the reach to 1.21 to 1.24 V at every corner (512 times the fitted LSB of the CI run above), and `doc/sampler_dac.md` says how their number is set. The comparator common mode is the top plates' mean level as each evaluation starts.
 
 ### Crossings of the ranges
 

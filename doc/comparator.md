@@ -15,30 +15,30 @@ The clock enters through a two-inverter buffer. Its first output, clkn, falls as
 
 Each latch output enters the pre-amplifier through its own inverter (runp, runn). Each inverter gates one of the two stop switches in series with the clocked tail switch, so integration stops two gate delays after either side fires. This bounds the swing at fast corners. The same two inverters drive the set-reset latch as s_n and r_n, which rest high during reset.
 
-Note that the common source floats during reset. Grounding it while dip and din are precharged to vdd would pass the pair's full current for the whole reset phase. It settles near 0.59 V at ss_cold and its charge is shared into Ctail when the tail switch closes. Ctail is sized with that charge included.
+Note that the common source floats during reset. Grounding it while dip and din are precharged to vdd would pass the pair's full current for the whole reset phase. It settled near 0.59 V at ss_cold in schematic `signoff sim` runs of comparator_speed while the comparator was designed, and its charge is shared into Ctail when the tail switch closes. Ctail is sized with that charge included.
 
-Each latch reset device is in series with an NMOS gated by its own side's dip or din. An output is therefore cleared only after the precharge has turned its input device off. Without it, the reset devices fought the winning side's input device for the first 0.2 ns of reset while dip was still low.
+Each latch reset device is in series with an NMOS gated by its own side's dip or din. An output is therefore cleared only after the precharge has turned its input device off. Without it, the reset devices fought the winning side's input device for the first 0.2 ns of reset while dip was still low (schematic `signoff sim` runs of the first cut).
 
 ## Sizes
 
 | Device | Size | Reason |
 | --- | --- | --- |
-| Input pair (nfet_01v8_lvt) | 4 x 3u/0.45u a side, ABBA over BAAB | pair offset about 3.4 mV sigma |
+| Input pair (nfet_01v8_lvt) | 4 x 3u/0.45u a side, ABBA over BAAB | offset, see the measured figures |
 | Ctail (cap_mim_m3_1) | 9.5u x 9.5u, 186 fF at nominal | decision time at ss, −40 C, 1.62 V with cap low, see below |
-| Tail switches (nfet_01v8) | 1.5u/0.15u, three in series | clk, runp and runn each open the tail; 1u saved 17 fJ but took the offset at ff_hot to 4.9 mV |
+| Tail switches (nfet_01v8) | 1.5u/0.15u, three in series | clk, runp and runn each open the tail; 1u saved 17 fJ but took the offset at ff_hot to 4.9 mV (extracted, see the margin attempts) |
 | Stop inverters | pfet 0.5u, nfet 0.7u | fast falling edge, also drive the set-reset latch |
 | Precharge (pfet_01v8) | 0.42u/0.15u | least drain on dip, reset lasts 62 ns |
-| Latch inputs (pfet_01v8_lvt) | 2u/0.42u | offset at ff, 1.62 V, 125 C, where 0.35u gave 5.8 mV; 0.5u was too slow at cap low |
-| Latch cross pair | pfet lvt 1u/0.35u, nfet lvt 0.5u/0.3u | regeneration at 1.62 V and −40 C; the longer nfet took 0.5 mV off the offset at ff_hot |
+| Latch inputs (pfet_01v8_lvt) | 2u/0.42u | offset at ff, 1.62 V, 125 C, where 0.35u gave 5.8 mV (extracted, 6 samples, make crossings); 0.5u was too slow at cap low |
+| Latch cross pair | pfet lvt 1u/0.35u, nfet lvt 0.5u/0.3u | regeneration at 1.62 V and −40 C; the longer nfet took 0.5 mV off the offset at ff_hot (schematic, see the margin attempts) |
 | Latch reset | two 0.42u nfet in series a side | cleared by clkn high and its own dip or din high |
 | Clock buffer | 0.5u/0.42u, then 0.6u/0.42u | clkn to the resets, clkc to the precharge and the tail switch |
-| Set-reset latch | minimum devices, nfets stacked | 5 fF logic load within 0.3 ns |
+| Set-reset latch | minimum devices, nfets stacked | 5 fF logic load; 0.6u devices cost 3 fJ more (extracted, scratch run) |
 
-Ctail is sized for the slowest case, slow transistors at −40 C and 1.62 V with the input common mode at 0.84 V and the capacitors at their low end (the project's corner ss_cold_caplow), where the pair runs out of Vgs soonest and the MIM capacitor is 24% below its value at ss_cold. The common-mode drop of dip and din must reach the latch's trigger there before the tail is full. The 7u capacitor sized at cap high took 3.16 ns at that corner on the schematic. On the extracted core, 9u instead of 8.5u was 0.33 ns faster there and cost 5 fJ at tt, so the capacitor is cheap in energy next to the wiring. It is 9.5u because the 0.42u latch inputs, chosen for the offset at ff_hot_lowv, cost 0.3 ns there.
+Ctail is sized for the slowest case, slow transistors at −40 C and 1.62 V with the input common mode at 0.84 V and the capacitors at their low end (the project's corner ss_cold_caplow), where the pair runs out of Vgs soonest and the MIM capacitor is 24% below its value at ss_cold. The common-mode drop of dip and din must reach the latch's trigger there before the tail is full. The 7u capacitor sized at cap high took 3.16 ns at that corner on the schematic (the review's `signoff sim` run of comparator_speed). Scratch ngspice runs of the comparator_speed deck on the extracted netlist, with Ctail or the latch inputs edited in the netlist, gave the following. 9u instead of 8.5u was 0.33 ns faster there and cost 5 fJ at tt, so the capacitor is cheap in energy next to the wiring. The 0.42u latch inputs, chosen for the offset at ff_hot_lowv, cost 0.3 ns there, so Ctail is 9.5u.
 
 ## Layout
 
-The core is drawn by `scripts/draw_comparator.py`, which places rectangles on the PDK's layers with klayout.db and writes `build/gds/glosar_comparator.gds`. Run it with `make layout`, and `make layout-plot` to redraw the picture below. The GDS is never committed. The cell is 12.67 um wide and 37.41 um tall (474.0 um², tail capacitor included).
+The core is drawn by `scripts/draw_comparator.py`, which places rectangles on the PDK's layers with klayout.db and writes `build/gds/glosar_comparator.gds`. Run it with `make layout`, and `make layout-plot` to redraw the picture below. The script reads every device's W, L and finger count and Ctail's size from `cells/glosar_comparator.spice`, so the schematic is the one place to change a size. The GDS is never committed. The cell is 12.67 um wide and 37.41 um tall (474.0 um², tail capacitor included).
 
 ![Comparator core layout](comparator_layout.png)
 
@@ -54,7 +54,7 @@ From the bottom up the cell holds the following.
 
 Everything that couples to dip and din, outp and outn is mirrored about the vertical axis, and the clock nets run on the axis or in mirrored pairs. The outputs cross once, at the bottom of the latch channel, each on li1 under the other's metal1, with a short vss line between the crossing and clkn.
 
-signoff checks the drawing in both configurations: KLayout's and Magic's DRC, Magic and netgen LVS, and capacitance-only extraction. The extracted netlist, not the schematic, is what every comparator row and the converter and current testbenches simulate. The extraction gives 47.1 fF of wiring in all. The switching nets carry the following.
+signoff checks the drawing in both configurations: KLayout's and Magic's DRC, Magic and netgen LVS, and capacitance-only extraction. The extracted netlist, not the schematic, is what every comparator row and the converter and current testbenches simulate. In the CI run that the README's results come from, the extraction gives 47.1 fF of wiring in all. The switching nets carry the following.
 
 | Net | Wiring (fF) | Net | Wiring (fF) |
 | --- | --- | --- | --- |
@@ -102,7 +102,7 @@ The energy split by block on the first cut (schematic, tt, dvcm +0.1, a separate
 | Output inverters and stop NAND | 45 | |
 | Set-reset latch | 38 | 30 |
 
-The same split on the extracted core of the clock buffer beside the tail switches (8.5u Ctail, 0.35u latch inputs, 267 fJ in all) gave 47 fJ for the clock buffer, 93 fJ for the precharge, 63 fJ for the latch, 35 fJ for the set-reset latch and 29 fJ for the stop inverters.
+The same split on the extracted core of the clock buffer beside the tail switches (8.5u Ctail, 0.35u latch inputs, 267 fJ in all), from a scratch ngspice run of the comparator_speed deck with a separate supply source for each block in the extracted netlist, gave 47 fJ for the clock buffer, 93 fJ for the precharge, 63 fJ for the latch, 35 fJ for the set-reset latch and 29 fJ for the stop inverters.
 
 ## Margin attempts
 
@@ -129,7 +129,7 @@ The drawn core was then measured on its extracted netlist with `signoff sim sign
 | As above with a 9u Ctail and minimum set-reset latch devices | 47 | 267 | 2.55 | 4.09 |
 | As above with 2u/0.42u latch inputs and a 9.5u Ctail | 47 | 273 | 2.57 | 4.09, ff_hot_lowv included |
 
-Removing every wire capacitance from the mirrored drawing's extracted netlist gave 197 fJ and 1.72 ns, so the devices meet every target and the wiring is the whole gap. The last drawing was also tried with a 9.5u Ctail and 1u tail switches (255 fJ, offset 4.93 mV), and with 0.15u cross-coupled nfets as well (248 fJ, offset 6.03 mV). Both trade the offset for energy. The crossing run then found 5.8 mV at fast transistors, 125 C and 1.62 V (6 samples) with the 0.35u latch inputs, and 0.42u brought it to 4.1 mV (20 samples). The last row is the design, and the energy row stays open at 273 fJ against its limit of 250 fJ.
+Removing every wire capacitance from the mirrored drawing's extracted netlist, in a scratch ngspice run of the comparator_speed deck, gave 197 fJ and 1.72 ns, so the devices meet every target and the wiring is the whole gap. The last drawing was also tried with a 9.5u Ctail and 1u tail switches (255 fJ, offset 4.93 mV), and with 0.15u cross-coupled nfets as well (248 fJ, offset 6.03 mV). Both trade the offset for energy. The crossing run then found 5.8 mV at fast transistors, 125 C and 1.62 V (6 samples) with the 0.35u latch inputs, and 0.42u brought it to 4.1 mV (20 samples). The last row is the design, and the energy row stays open at 273 fJ against its limit of 250 fJ.
 
 ## Energy attempts on the first cut
 
@@ -143,6 +143,8 @@ Each attempt was measured with comparator_speed at tt for the three dvcm. Decisi
 | 3 | Latch inputs back to 2u/0.5u and Ctail back to 102 fF, the rest as attempt 2 | 218 / 228 / 239 | 2.18 | 4.84 ff_hot +0.1, 20 samples |
 
 ## Design failures
+
+The figures in these notes come from `signoff sim` runs of comparator_speed and comparator_offset made while the comparator was designed, on the schematic until the core was drawn and on its extracted netlist after.
 
 - The common source was first grounded during reset. With dip and din at vdd this passes the pair's full current for the whole 62.5 ns reset phase. The common source now floats during reset.
 - Isolation switches between the pair drains and dip/din were tried to allow a grounded common source. The pair then sits in triode with its full channel charge, which pulled dip and din down by more than 1 V within 100 ps of the clock edge and left almost no gain. The switches were removed.

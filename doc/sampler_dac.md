@@ -48,7 +48,7 @@ The reach of one side is vref·511/(464 + Cpar + Npad) in units, where Cpar is t
 
 Npad is set from the converter bench, which holds the real comparator, rather than from the dac testbench's 20 fF stand-in. The fitted LSB gives the reach as 512 times lsb_mv, and so Cpar + Npad = 511·vref/reach − 464. The window for Cpar + Npad is 26.9 to 44.8 units (fitted LSB from 2.44 down to 2.354 mV, reach from 1.25 down to 1.205 V). Because the padding is made of units, Npad is the same number of units at every corner, and only Cpar moves.
 
-Npad was first set to 15 from converter runs with the comparator's schematic. The table gives the converter bench's fitted LSB in the CI run that holds the drawn comparator's extracted netlist (`.ci/run` on a fresh clone of the design that the README's results come from), with the schematic comparator's figures beside it.
+Npad was first set to 15 from converter runs with the comparator's schematic (one `signoff run signoff/glosar.toml` before the core was drawn, and the runs without padding before it). The table gives the converter bench's fitted LSB in the CI run that holds the drawn comparator's extracted netlist (`.ci/run` on a fresh clone of the design that the README's results come from), with the schematic comparator's figures beside it.
 
 | corner | lsb_mv, no padding, schematic comparator | lsb_mv, 15 units, schematic comparator | lsb_mv, 15 units, extracted comparator | Cpar + Npad (units), extracted comparator |
 | --- | --- | --- | --- | --- |

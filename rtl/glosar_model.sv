@@ -104,7 +104,7 @@ module glosar_model (
     // Read "name value" lines; every name must be known
     task automatic read_parameters(input string path);
         integer file, count;
-        string name;
+        reg [8*32-1:0] name;
         real value;
         file = $fopen(path, "r");
         if (file == 0)
@@ -114,36 +114,34 @@ module glosar_model (
             if (count == 2)
                 set_parameter(name, value);
             else if (count > 0)
-                $fatal(1, "model: unreadable line after %s in %s", name, path);
+                $fatal(1, "model: unreadable line after %0s in %s", name, path);
         end
         $fclose(file);
     endtask
 
-    task automatic set_parameter(input string name, input real value);
-        case (name)
-            "vref":            vref = value;
-            "vcm_in":          vcm_in = value;
-            "pad_units":       pad_units = value;
-            "gain_p":          gain_p = value;
-            "gain_n":          gain_n = value;
-            "cpar_p":          cpar_p = value;
-            "cpar_n":          cpar_n = value;
-            "vcm_p":           vcm_p = value;
-            "vcm_n":           vcm_n = value;
-            "unit_f":          unit_f = value;
-            "sigma_unit":      sigma_unit = value;
-            "offset_v":        offset_v = value;
-            "noise_v":         noise_v = value;
-            "delay_1mv_ns":    delay_1mv_ns = value;
-            "delay_tau_ns":    delay_tau_ns = value;
-            "droop_v":         droop_v = value;
-            "droop_time_ns":   droop_time_ns = value;
-            "droop_across_v":  droop_across_v = value;
-            "temperature_c":   temperature_c = value;
-            "ktc":             ktc_on = $rtoi(value);
-            "seed":            seed = $rtoi(value);
-            default:           $fatal(1, "model: unknown parameter %s", name);
-        endcase
+    task automatic set_parameter(input reg [8*32-1:0] name, input real value);
+        if      (name == "vref")           vref = value;
+        else if (name == "vcm_in")         vcm_in = value;
+        else if (name == "pad_units")      pad_units = value;
+        else if (name == "gain_p")         gain_p = value;
+        else if (name == "gain_n")         gain_n = value;
+        else if (name == "cpar_p")         cpar_p = value;
+        else if (name == "cpar_n")         cpar_n = value;
+        else if (name == "vcm_p")          vcm_p = value;
+        else if (name == "vcm_n")          vcm_n = value;
+        else if (name == "unit_f")         unit_f = value;
+        else if (name == "sigma_unit")     sigma_unit = value;
+        else if (name == "offset_v")       offset_v = value;
+        else if (name == "noise_v")        noise_v = value;
+        else if (name == "delay_1mv_ns")   delay_1mv_ns = value;
+        else if (name == "delay_tau_ns")   delay_tau_ns = value;
+        else if (name == "droop_v")        droop_v = value;
+        else if (name == "droop_time_ns")  droop_time_ns = value;
+        else if (name == "droop_across_v") droop_across_v = value;
+        else if (name == "temperature_c")  temperature_c = value;
+        else if (name == "ktc")            ktc_on = $rtoi(value);
+        else if (name == "seed")           seed = $rtoi(value);
+        else                               $fatal(1, "model: unknown parameter %0s", name);
     endtask
 
     initial begin

@@ -1,0 +1,64 @@
+"""Converter bench: block runs, the transistor converter on its ten levels, and the model on the same levels."""
+
+import sys
+
+import numpy as np
+
+from . import blockruns, converter_figures, model_params, model_sim
+
+SMALL_INPUT_V = 0.25e-3
+
+
+def block_parameters(signoff):
+    """The model's parameters from block runs at this corner, without mismatch or noise."""
+    fixed = model_params.fixed_units(signoff.cells_text)
+    gain = model_params.side_gain(blockruns.run("benches/side_gain.sp", "side_gain", signoff), fixed, signoff.vref)
+    offset = blockruns.run("benches/comparator_offset.sp", "comparator_offset", signoff)
+    fast = blockruns.run("benches/comparator_speed.sp", "comparator_speed_1mv", signoff)
+    slow = blockruns.run("benches/comparator_speed.sp", "comparator_speed_small", signoff, {"vstep": f"{SMALL_INPUT_V:g}"})
+    startup = blockruns.run("benches/sampler_startup.sp", "sampler_startup", signoff)
+    parameters = {
+        "vref": signoff.vref,
+        "pad_units": fixed - 1,
+        **{name: gain[name] for name in ("gain_p", "gain_n", "vcm_p", "vcm_n", "cpar_p", "cpar_n")},
+        **model_params.comparator(offset, fast, slow, SMALL_INPUT_V),
+        **model_params.droop(startup),
+        "temperature_c": signoff.temp,
+    }
+    print(f"step_p_mv = {gain['step_p'] * 1e3:.6g}")
+    print(f"step_n_mv = {gain['step_n'] * 1e3:.6g}")
+    print(f"step_scale = {gain['step_scale']:.6g}")
+    return parameters
+
+
+def main():
+    signoff = blockruns.Signoff()
+    parameters = block_parameters(signoff)
+    for name, value in parameters.items():
+        print(f"model_{name} = {value:.6g}")
+
+    # Transistor converter
+    values = blockruns.run("benches/converter.sp", "converter", signoff, minutes=30)
+    text = (signoff.folder / "blocks" / "converter" / "run.log").read_text(errors="replace")
+    levels, codes, end_levels, end_codes = converter_figures.read_log(text)
+    for name, value in converter_figures.figures(levels, codes, end_levels, end_codes).items():
+        print(f"{name} = {round(value, 4):g}")
+    print(f"vcm_cmp_v = {blockruns.one(values, 'vcm_cmp_v', 'converter'):.6g}")
+
+    # Model on the same levels, no mismatch and no noise
+    all_levels = np.concatenate([levels, end_levels])
+    transistor = np.concatenate([codes, end_codes]).astype(int)
+    model = model_sim.convert(signoff.folder / "model", "levels", all_levels, parameters)
+    print("level (V)   transistor   model")
+    for level, ours, theirs in zip(all_levels, transistor, model):
+        print(f"{level:+9.4f} {ours:8d} {theirs:8d}")
+    print(f"model_difference_lsb = {int(np.max(np.abs(model - transistor)))}")
+    return 0
+
+
+if __name__ == "__main__":
+    try:
+        sys.exit(main())
+    except (OSError, ValueError, blockruns.BlockRunError, model_sim.ModelError) as error:
+        print(f"converter bench: {error}", file=sys.stderr)
+        sys.exit(1)

@@ -109,7 +109,7 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | `scripts/` | `gen_cdac.py`, which writes `cells/glosar_cdac.spice`, `draw_comparator.py`, which draws the comparator core, `plot_layout.py` and `plot_converter.py` for the pictures, and `netlist_to_spice.py`, which turns the synthesized logic into a SPICE subcircuit |
 | `rtl/`, `synth/`, `mk/` | SAR logic, its d_cosim wrapper, the Yosys script and the logic's make targets |
 | `benches/` | ngspice testbenches that `signoff` runs |
-| `glosar/` | measurement code in Python: the least-squares fit, the monotonic count and the converter figures |
+| `glosar/` | measurement code in Python: the least-squares fit, the monotonic count, the converter figures, SNDR and SFDR of a tone (`spectrum.py`), DNL and INL from ramp and sine histograms (`histogram.py`) and the reader of code records |
 | `tests/` | pytest tests and the SAR sequence testbench; their own inputs in `tests/cases/`, planted faults (patches that signoff applies to a copy) in `tests/faults/` |
 | `signoff/` | the two sign-off configurations (`glosar.toml` for the converter, `glosar_comparator.toml` for the drawn comparator), their locked limits and the pending list |
 | `crossings/` | the configuration of the crossings of the ranges, outside CI |

@@ -26,7 +26,7 @@ The plan of glosar was reviewed twice before design work, and once more when the
      - A reset that leaves the sampler tracking never charges the bootstrap capacitors, so the switches stay open and the first frame converts the power-up charge.
      - serious
      - Reset holds the sampler in hold (trk low) with the DAC in its track state, and the first frame after reset starts at cycle 0.
-     - ``sampler_startup`` from a held reset; the converter bench counts the first frame after reset; the SAR sequence test checks the reset state.
+     - ``sampler_startup`` from a held reset; the converter bench counts the first frame after reset; the logic's reset test checks the reset state (row ``logic_reset``).
    * - 4
      - A NAND SR latch fed straight from latch outputs that rest low is forced to q = qb = 1 at every reset, so the decision survives only a hold race against the logic's clock.
      - serious
@@ -56,7 +56,7 @@ The plan of glosar was reviewed twice before design work, and once more when the
      - The H6 and H5 drivers see only trk and their control bit, so they pull those plates to vref while the bootstrapped switch is still opening, and part of the bottom-plate share is lost (reach about 1.17 V at Cpar = 45·Cu).
      - serious
      - The logic has an output ``drive`` that enables the H6 and H5 drivers from cycle 5 to cycle 14 and is low in cycles 15 and 0 to 4 and in reset, and the DAC gates those drivers with it, so the plates float in cycle 4.
-     - Converter end points at ±1.19 V (row ``converter_reach``); the SAR sequence test checks the cycles of ``drive``.
+     - Converter end points at ±1.19 V (row ``converter_reach``); the logic bench checks the cycles of ``drive`` (row ``logic_bench``).
    * - 10
      - No gating row checks that the converter reaches ±1.2 V, since the eight levels stop at ±1.05 V and the fit removes gain, so a reach of 1.17 V passes every row.
      - serious

@@ -26,6 +26,6 @@ build/synth/glosar_sar.v: synth/glosar_sar.ys $(LOGIC_RTL)
 build/synth/glosar_sar_gates.spice: build/synth/glosar_sar.v scripts/netlist_to_spice.py
 	$(PYTHON) scripts/netlist_to_spice.py --kit $(LOGIC_KIT_SPICE) $< $@
 
-# Run the SAR sequence testbench
+# Run the self-checking logic bench and the reset test
 logic-test:
-	$(PYTHON) -m pytest -q tests/test_sar_sequence.py
+	$(PYTHON) -m glosar.logic_bench

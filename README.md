@@ -42,7 +42,7 @@ Every figure below comes from one `.ci/run` on a fresh clone of this design (`ma
 | total_current_stretch | at most 50 µA (stretch) | 11.5 µA | tt | schematic, extracted comparator |
 | model_agreement | at most 1 LSB | open, no model yet | | |
 | model_sndr | at least 57 dB | open, no model yet | | |
-| logic_bench, logic_reset | 0 | open, no bench yet | | |
+| logic_bench, logic_reset | 0 failed checks, 0 unknown outputs | 0 and 0, from `signoff sim signoff/glosar.toml logic --corner tt`, not yet in a CI run | tt | RTL around the ideal model, Icarus |
 | flow_routed, flow_slack_slow, flow_slack_fast | 0, 0 ns | open, no flow script yet | | |
 
 `signoff run signoff/glosar_comparator.toml` ends SIGNOFF PASS: KLayout and Magic DRC, Magic and netgen LVS, the extraction, its decision-time row and the planted layout fault. The drawn core is 12.67 × 37.41 µm (474 µm²) with 47.1 fF of extracted wiring. `signoff run signoff/glosar.toml` ends SIGNOFF OPEN, because the energy row and the rows of the model, the logic bench and the flow stand on `signoff/pending`. The comparator misses its energy limit by 9% after the attempts recorded in `doc/comparator.md`, and the wiring of the drawn core is the whole gap.
@@ -109,8 +109,8 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | `scripts/` | `gen_cdac.py`, which writes `cells/glosar_cdac.spice`, `draw_comparator.py`, which draws the comparator core, `plot_layout.py` and `plot_converter.py` for the pictures, and `netlist_to_spice.py`, which turns the synthesized logic into a SPICE subcircuit |
 | `rtl/`, `synth/`, `mk/` | SAR logic, its d_cosim wrapper, the Yosys script and the logic's make targets |
 | `benches/` | ngspice testbenches that `signoff` runs |
-| `glosar/` | measurement code in Python: the least-squares fit, the monotonic count, the converter figures, SNDR and SFDR of a tone (`spectrum.py`), DNL and INL from ramp and sine histograms (`histogram.py`) and the reader of code records |
-| `tests/` | pytest tests and the SAR sequence testbench; their own inputs in `tests/cases/`, planted faults (patches that signoff applies to a copy) in `tests/faults/` |
+| `glosar/` | measurement code in Python: the least-squares fit, the monotonic count, the converter figures, SNDR and SFDR of a tone (`spectrum.py`), DNL and INL from ramp and sine histograms (`histogram.py`), the reader of code records and the runner of the logic bench |
+| `tests/` | pytest tests, the logic bench and reset test in `tests/logic/`; their own inputs in `tests/cases/`, planted faults (patches that signoff applies to a copy) in `tests/faults/` |
 | `signoff/` | the two sign-off configurations (`glosar.toml` for the converter, `glosar_comparator.toml` for the drawn comparator), their locked limits and the pending list |
 | `crossings/` | the configuration of the crossings of the ranges, outside CI |
 | `runs/` | recorded results of the make targets that CI does not run (`runs/endpoints.txt`, `runs/crossings.txt`) |

@@ -51,15 +51,61 @@ When a decision is 1 (P higher), H_k on P is cleared and L_k on N is set. When i
 
 While `rst_n` is low every output is held at a known level: `trk`, `drive`, `cmpclk`, `dvalid` and `dout` are 0, and `dp` and `dn` are in the track state. `trk` is low in reset so that the bootstrap capacitors can charge. The frame clock sample resets high, so the first frame after reset starts at the first `clks` rising edge that follows the release of reset and runs from cycle 0. An input beyond full scale gives 0 or 1023.
 
-## Running the testbench
+## Self-checking bench
 
-The testbench `tests/sar_sequence_tb.sv` places `glosar_sar` in an ideal charge-redistribution model with an ideal comparator. It checks the reset state, that no output is X after reset, the cycle positions of `trk`, `drive`, `cmpclk` and `dvalid`, ten comparator pulses per frame, and the codes of eight inputs, which include mid-scale, both ends and two inputs beyond full scale. The first frame after reset is one of them. Run it from the project root with:
+The logic bench (`tests/logic/glosar_logic_tb.sv`) runs `glosar_sar` inside the real-number model `glosar_model` in Icarus, with the model's ideal nominal parameters: no parameter file, so no mismatch, noise, offset or droop. `clkb` runs at 8 MHz and `clks` at 500 kHz, rising on a `clkb` falling edge. Each level is set as `clks` rises, the bench takes the model's `ideal_code` of the held differential input at the sampling instant (`trk` falling), and it compares `dout` with that code when `dvalid` rises. It also checks that the model's ideal code is the code that the bench planned for the level.
+
+The levels are given in LSB of the model's own LSB (2.3854 mV at the nominal parameters):
+
+| Group | Levels | Frames |
+| --- | --- | --- |
+| Mid-scale | ±0.01, ±0.5 and ±0.99 LSB about 0 (codes 511 and 512) | 6 |
+| Ends | codes 0, 1, 1022 and 1023 | 8 |
+| Beyond full scale | ±512.5 LSB, ±1.3 V and ±2.4 V, which must give 0 or 1023 | 6 |
+| Carries | 0.01 LSB below and above every multiple of 32 (31/32 to 991/992), and every carry of the five low bits at both ends (0/1 to 15/16, 1007/1008 to 1022/1023) | 82 |
+| Random | 400 codes with a random fraction, and 20 levels up to 100 LSB beyond either end, fixed seed | 420 |
+
+Every level inside the range keeps at least 0.01 LSB from a threshold, so that its ideal code is unambiguous. The bench counts a level that breaks this rule as a failure of its own.
+
+At every `clkb` edge of a frame the bench also checks the sequence against its own cycle count: `trk` in cycles 0 to 3, `drive` in cycles 5 to 14, `dvalid` in cycle 15, `cmpclk` only in the low half of cycles 5 to 14 and ten pulses a frame, the track state (17'h000FF on both sides) in cycles 0 to 4 and 15, and 17'h001FF in cycle 5. Between frames `trk`, `drive` and `dvalid` must be low, and every output must be known. `clks` stops after the frame of the last level, and a frame that never gives a code counts as a failure.
+
+## Reset test
+
+The reset test (`tests/logic/glosar_reset_tb.sv`) runs the same model. Reset is asserted 1 ns after power-up, before the first `clkb` edge, held over three frame clocks and released in the high half of `clks`, so that the first frame starts at the next `clks` rising edge. Two frames are converted. Reset is then asserted in cycle 8 of the third frame, in the low half of `clkb` while `cmpclk` is high, held for 1.5 frames and released between clock edges, and two more frames are converted.
+
+The test samples the seven outputs of `glosar_sar` (`trk`, `cmpclk`, `drive`, `dp`, `dn`, `dout`, `dvalid`) 1 ns after every `clkb` edge, both edges, from the first assertion of reset on, and 1 ns after each assertion of reset. Each output that holds an X or Z bit at a sample counts as one unknown output. Each output is reduced with XOR on its own (see Design failures). While reset is held, and 1 ns after each assertion, the outputs must be at their reset levels: `trk`, `cmpclk`, `drive` and `dvalid` low, `dout` 0, and `dp` and `dn` at 17'h000FF. The first frame after each release must give the model's ideal code, and no `dvalid` pulse may come from the frame that reset cut short.
+
+## Running the benches
+
+The signoff bench `logic` runs `python3 -m glosar.logic_bench`, which compiles each bench with `rtl/glosar_model.sv` and `rtl/glosar_sar.sv`, runs it in `vvp`, and prints the sum of the two benches' failed checks and the reset test's unknown outputs:
+
+| Figure | Row | Limit |
+| --- | --- | --- |
+| `failures` | `logic_bench` | 0 |
+| `unknown_outputs` | `logic_reset` | 0 |
+
+A compile error, a `$fatal` from the model, a simulation that does not finish within 300 s or a missing result line makes the command exit with status 1, so the rows fail with no figure. No transistor corner bears on the benches, so the rows are held at tt only. You can run the bench alone with:
 
 ```
-make logic-test
+signoff sim signoff/glosar.toml logic --corner tt --out build/sim_logic
 ```
 
-It prints one line for each frame and ends with `N passed, M failed`. The pytest file fails when any check fails.
+or run `make logic-test`, which writes the logs to `build/logic`. The two benches take about a second together.
+
+The run of that `signoff sim` command on the RTL around the ideal model gave:
+
+| Bench | Result |
+| --- | --- |
+| Logic bench | 522 of 522 frames checked, 55477 checks, 0 failed |
+| Reset test | 384 samples of the 7 outputs, 4 codes after reset, 0 failed checks |
+| `failures` | 0 |
+| `unknown_outputs` | 0 |
+
+The bench replaces the earlier directed test of eight levels around its own ideal DAC, whose checks it contains.
+
+## Planted fault
+
+The fault `lsb_unit_wrong_side` (`tests/faults/lsb_unit_wrong_side.patch`) clears the LSB unit of the lower side in cycle 14 instead of the higher one. The last comparison is then made with the residue moved one LSB the wrong way, so many codes come out one LSB high or low. It needs no build step, because the bench compiles the RTL from source. With the patch applied to a copy of the project, the logic bench gave 204 failed checks out of 522 frames and the reset test 1, so `failures = 205` (`signoff run` of a copy of `signoff/glosar.toml` holding this fault alone, `--only faults`: caught by `spec:logic_bench`).
 
 ## Synthesis
 
@@ -103,3 +149,5 @@ Set `delay` and the bridge edges explicitly, because their defaults are 1 ns. Th
 - abc first mapped part of the logic, the `cmpclk` gate among it, onto lpflow power-gating cells. The synthesis script now excludes `sky130_fd_sc_hd__lpflow_*`.
 - In Icarus 13, `$isunknown` of a concatenation that holds a net returned 1 with every bit known, so the testbench flagged false unknowns. It tests for X and Z with an XOR reduction instead.
 - Yosys cannot expand `$PDK_ROOT` inside a script, so `make synth` links the Liberty file into `build/synth` first.
+- The first reset test set `rst_n` low in its declaration. Icarus gives no falling edge for that at time 0, so the asynchronous reset acted only at the first `clkb` edge and the outputs were X until then. In silicon the reset acts at once, so the test now starts `rst_n` unknown and asserts it 1 ns after power-up, before the first `clkb` edge, and samples the outputs 1 ns after that.
+- The logic bench's first margin check compared each level's fraction of an LSB with 0.01 exactly, and rounding put levels meant to lie 0.01 LSB from a threshold just inside it, so the bench flagged dozens of its own levels. It now allows 1e-9 LSB of rounding.

@@ -4,36 +4,12 @@ import sys
 
 import numpy as np
 
-from . import blockruns, converter_figures, model_params, model_sim
-
-SMALL_INPUT_V = 0.25e-3
-
-
-def block_parameters(signoff):
-    """The model's parameters from block runs at this corner, without mismatch or noise."""
-    fixed = model_params.fixed_units(signoff.cells_text)
-    gain = model_params.side_gain(blockruns.run("benches/side_gain.sp", "side_gain", signoff), fixed, signoff.vref)
-    offset = blockruns.run("benches/comparator_offset.sp", "comparator_offset", signoff)
-    fast = blockruns.run("benches/comparator_speed.sp", "comparator_speed_1mv", signoff)
-    slow = blockruns.run("benches/comparator_speed.sp", "comparator_speed_small", signoff, {"vstep": f"{SMALL_INPUT_V:g}"})
-    startup = blockruns.run("benches/sampler_startup.sp", "sampler_startup", signoff)
-    parameters = {
-        "vref": signoff.vref,
-        "pad_units": fixed - 1,
-        **{name: gain[name] for name in ("gain_p", "gain_n", "vcm_p", "vcm_n", "cpar_p", "cpar_n")},
-        **model_params.comparator(offset, fast, slow, SMALL_INPUT_V),
-        **model_params.droop(startup),
-        "temperature_c": signoff.temp,
-    }
-    print(f"step_p_mv = {gain['step_p'] * 1e3:.6g}")
-    print(f"step_n_mv = {gain['step_n'] * 1e3:.6g}")
-    print(f"step_scale = {gain['step_scale']:.6g}")
-    return parameters
+from . import blockruns, converter_figures, model_blocks, model_sim
 
 
 def main():
     signoff = blockruns.Signoff()
-    parameters = block_parameters(signoff)
+    parameters = model_blocks.deterministic(signoff)
     for name, value in parameters.items():
         print(f"model_{name} = {value:.6g}")
 

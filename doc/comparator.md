@@ -104,6 +104,28 @@ The energy split by block on the first cut (schematic, tt, dvcm +0.1, a separate
 
 The same split on the extracted core of the clock buffer beside the tail switches (8.5u Ctail, 0.35u latch inputs, 267 fJ in all), from a scratch ngspice run of the comparator_speed deck with a separate supply source for each block in the extracted netlist, gave 47 fJ for the clock buffer, 93 fJ for the precharge, 63 fJ for the latch, 35 fJ for the set-reset latch and 29 fJ for the stop inverters.
 
+## Input noise
+
+The input-referred noise is a .noise estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the comparator_noise testbench finds the evaluation bias in a transient and then holds a second copy of the comparator there for .noise.
+
+1. One evaluation at +1 mV, driven as in comparator_speed, gives the integration time T from the clock edge to the first latch output at vdd/2. The testbench reads dip, din, the common source, the inputs and the latch outputs at T/2.
+2. The second copy has its clock at vdd and its inputs on ideal sources at the mid-integration common mode. Dip, din, the common source and the latch outputs are tied to sources at their mid-integration levels through 1 kH inductors. At the operating point the inductors carry the pair's current, which the discharge of dip and din supplies in the transient, and in the noise band they leave each node its own impedance.
+3. .noise runs from the differential input source to dip − din, from 1 kHz to 50 GHz on the sparse solver, because KLU breaks .noise. The pair's noise current integrates on dip and din over T as its signal current does, so the input-referred density is weighted by |sinc(πfT)|², a noise bandwidth of 1/(2T), and integrated. The printed figure is noise_uv, with integration_ns beside it.
+
+The estimate leaves out the latch's own noise while it regenerates, and it takes the bias at T/2 for the whole window although the pair's current falls as Ctail fills. In a scratch run of the same deck with ngspice's summary per device (ss_cold, dvcm 0), each of the eight input-pair fingers gave 12.5% of the output noise, and no other device more than 0.01%. The input-referred density there is white at 7.7 nV/√Hz above about 1 MHz, and flicker noise below that adds about 1% to the integrated figure.
+
+The figures below come from the extracted core, with `signoff sim signoff/glosar.toml comparator_noise --corner CORNER -j 2` at each corner. The row comp_noise holds them to 500 µV at every corner for dvcm −0.1, 0 and +0.1.
+
+| Corner | Noise, .noise estimate (µV), dvcm −0.1 / 0 / +0.1 | T (ns), dvcm −0.1 / 0 / +0.1 |
+| --- | --- | --- |
+| tt | 246 / 235 / 231 | 0.93 / 0.74 / 0.64 |
+| ss_cold | 179 / 168 / 163 | 1.43 / 1.04 / 0.88 |
+| ff_hot | 345 / 334 / 330 | 0.66 / 0.56 / 0.50 |
+| ss_cold_caplow | 190 / 172 / 163 | 1.77 / 1.18 / 0.95 |
+| ff_hot_lowv | 339 / 333 / 334 | 0.75 / 0.66 / 0.61 |
+
+The noise is largest at fast transistors and 125 C, where the thermal noise is highest and the early stop gives the shortest window. The schematic, which carries no wire loads and decides sooner, gives 280 / 272 / 267 µV at tt (`--schematic`).
+
 ## Margin attempts
 
 The comparator was first brought to about 10% margin on the schematic, with wire-load capacitors raised to what the floorplan was expected to extract (33 fF in all, 3 fF on dip and din, 5 fF on clkn). Each attempt was measured with comparator_speed and comparator_offset in `signoff sim` runs. Energy is at tt, dvcm +0.1, decision time the slower sign at ss_cold_caplow, dvcm −0.1, and offset the sigma of 20 samples at ff_hot, dvcm +0.1. The targets were 225 fJ, 2.7 ns and 4.0 mV.
@@ -156,5 +178,6 @@ The figures in these notes come from `signoff sim` runs of comparator_speed and 
 - The first drawing of the core, made for the earlier topology with its clock inverters spread over the cell, extracted 106 fF of wiring. It decided in 6.9 ns at ss_cold and took 430 to 450 fJ at tt. The core was redrawn in abutted rows with the clock buffer inside it.
 - In the compact redraw the clkc riser ran on the dip side and the clkn riser on the din side. The unequal clock coupling gave 2.1 to 2.7 mV of systematic offset, so the comparator never flipped at +1 mV. Every net that couples to dip, din, outp or outn is now mirrored about the axis.
 - Later, clkn passed 0.035 fF closer to outn than to outp near the outputs' crossing, which alone gave about 0.4 mV of offset. A short vss line now separates them.
+- The first noise testbench held its second copy at fixed levels through the inductors during the transient as well. At ss_cold, dvcm −0.1 the transient stopped at its first step with a time step too small on that copy's outn. The copy is now unpowered, with every level at 0 V, until the transient is over.
 - The raised wire estimates (33 fF) fell short of the extraction (47 fF), and couplings between two switching nets cost more than the same capacitance to ground. The 10% energy margin on the schematic was gone once the core was drawn.
 - With 2u/0.35u latch inputs the crossing at fast transistors, 125 C and 1.62 V gave an offset sigma of 5.8 mV (6 samples), because the early stop leaves the least pre-amplifier gain there and the short latch inputs match worst. The inputs are now 0.42u long, and that crossing is kept as the corner ff_hot_lowv with its own offset row.

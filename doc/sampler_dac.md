@@ -82,6 +82,31 @@ All figures are from the schematic, with `signoff sim signoff/glosar.toml BENCH 
 
 In sampler_startup the boost is read 400 ns into the first and the fifth track phase, 100 ns before each sampling instant. The droop is the change on the top plate over 1.5 us of hold, starting 10 ns after the input steps from 1.2 V to 0 V. In dac, cpar_units is the top-plate capacitance beyond the 512 switched units, so it counts the 15 padding units with the switch, the wires and the 20 fF comparator stand-in. It is held to 45 units, which keeps the reach at 1.2 V or more. ktc_uv is sqrt(2kT/Cdac) for the two sides together, and unit_sigma_pct is computed from the kit's coefficient, not drawn from Monte Carlo. One run of either testbench takes about 6 to 8 s of ngspice analysis time.
 
+## Bit weights
+
+The dac_weights testbench measures the weight of each of the 17 switched halves of one side on the schematic. The sampler is in hold with its input at the top-plate level, and a bench source holds the top plate at 0.6 V. The controls step from 0 to vdd one at a time through the block's own drivers, every 80 ns, in the order LSB unit, H1 to H8, L1 to L8, and each stays high. A current-controlled source copies the top-plate source's current onto a 1 pF meter capacitor, which is read 10 ns before each step. Each weight is its step's charge divided by the charge of all 17 steps and multiplied by 511, so it is in units of the mean unit and the corner's capacitance and vref drop out.
+
+| Figure | Meaning |
+| --- | --- |
+| weight_lsb, weight_h1 to weight_h8, weight_l1 to weight_l8 | each half's weight, in units |
+| mid_dnl_signed_lsb | (H8 + L8) − (LSB + pairs 1 to 7) − 1, the step from code 511 to 512, in units |
+| mid_dnl_lsb | its magnitude, held to 0.5 by the row dac_mid_dnl |
+| unit_ff | the mean unit in fF |
+
+With the mismatch off (`signoff sim signoff/glosar.toml dac_weights --corner CORNER --samples 0`), every weight reads its nominal units to the six printed digits at all five corners, and mid_dnl_signed_lsb is at most 4e-5 unit. The mean unit is 3.645 fF at tt, 4.656 fF at ss_cold and 2.804 fF at the three cap-low corners. One run takes about 6 s.
+
+The row dac_mid_dnl runs five samples of the kit's mismatch at every corner, because the unit's sigma follows its drawn-plus-grown side. The samples use the same seeds at every corner, so each corner repeats the same draws scaled by its sigma. The figures below are mid_dnl_signed_lsb from `signoff sim signoff/glosar.toml dac_weights --corner CORNER --samples 5 -j 2`.
+
+| Corner | Samples 1 to 5 (units) |
+| --- | --- |
+| tt | −0.086, +0.052, −0.036, −0.052, −0.084 |
+| ss_cold | −0.081, +0.048, −0.034, −0.048, −0.078 |
+| ff_hot | −0.093, +0.056, −0.039, −0.056, −0.090 |
+| ss_cold_caplow | −0.093, +0.056, −0.039, −0.056, −0.090 |
+| ff_hot_lowv | −0.093, +0.056, −0.039, −0.056, −0.090 |
+
+The largest magnitude is 0.093 unit against the limit of 0.5. At tt the LSB unit's weight scatters between 0.999 and 1.005 and H8's between 127.955 and 127.990 over the five samples.
+
 ## Design failures met
 
 The boost at ff_hot first fell from 0.88*vdd to 0.82*vdd during the track phase. The short charge pfet leaked from the boosted node to vdd at 125 C. It was made 0.5 um long and the bootstrap capacitor was grown from 7 um to 8 um to recover the ratio lost to its gate.
@@ -89,6 +114,8 @@ The boost at ff_hot first fell from 0.88*vdd to 0.82*vdd during the track phase.
 With minimum drivers on every half, the H8 step was 2 LSB short of its final value 50 ns after the edge at ss_cold. The drivers above 32 units were widened in proportion to their units.
 
 The first Ron reading in sampler_startup moved from 650 to 1030 ohm between track phases with nothing else changed. Trapezoidal integration rings by a few microamps on the current of a voltage source, so a single-point current is wrong. The testbench now averages the current over 100 ns.
+
+The first bit-weight testbench summed the top-plate source's current with a trapezoidal measure. ngspice takes backward-Euler steps at breakpoints and wherever it lowers the order, and a trapezoidal sum of the saved current is then no longer exact, so the nominal weights came out up to 0.2 unit off at tt. Steps held to 20 ps brought that to 2e-4 unit but took several times as long. The current is now integrated on a meter capacitor, which ngspice steps with the same formula as the array. With 40 ns between steps the H8 driver, which slews at about 50 µA into its 0.6 pF at ss_cold, had not settled before the next window, and L1 read 1.68 units. The steps are now 80 ns apart.
 
 ## Open points
 

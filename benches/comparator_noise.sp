@@ -56,7 +56,7 @@ lhold_outn level_out xhold.outn 1k
 .option sparse
 
 .control
-* Time one evaluation at +1 mV from the clock edge to either latch output at vdd/2
+* Time one evaluation at +1 mV, from the clock edge until the latch outputs add up to vdd/2
 save v(clk) v(inp) v(inn) v(xdut.dip) v(xdut.din) v(xdut.xpreamp.cs) v(xdut.xpreamp.tail) v(xdut.outp) v(xdut.outn)
 tran 2p 16n
 let fired = v(xdut.outp) + v(xdut.outn)

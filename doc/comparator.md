@@ -108,7 +108,7 @@ The same split on the extracted core of the clock buffer beside the tail switche
 
 The input-referred noise is a .noise estimate. ngspice has no periodic noise analysis and its devices make no noise in a transient, so the comparator_noise testbench finds the evaluation bias in a transient and then holds a second copy of the comparator there for .noise.
 
-1. One evaluation at +1 mV, driven as in comparator_speed, gives the integration time T from the clock edge to the first latch output at vdd/2. The testbench reads dip, din, the common source, the inputs and the latch outputs at T/2.
+1. One evaluation at +1 mV, driven as in comparator_speed, gives the integration time T from the clock edge until the two latch outputs add up to vdd/2, which is when the winning one is near vdd/2. The testbench reads dip, din, the common source, the inputs and the latch outputs at T/2.
 2. The second copy has its clock at vdd and its inputs on ideal sources at the mid-integration common mode. Dip, din, the common source and the latch outputs are tied to sources at their mid-integration levels through 1 kH inductors. At the operating point the inductors carry the pair's current, which the discharge of dip and din supplies in the transient, and in the noise band they leave each node its own impedance.
 3. .noise runs from the differential input source to dip − din, from 1 kHz to 50 GHz on the sparse solver, because KLU breaks .noise. The pair's noise current integrates on dip and din over T as its signal current does, so the input-referred density is weighted by |sinc(πfT)|², a noise bandwidth of 1/(2T), and integrated. The printed figure is noise_uv, with integration_ns beside it.
 

@@ -1,6 +1,7 @@
 """Model bench: block runs, then the real-number model on a tone near Nyquist and on a slow ramp."""
 
 import math
+import os
 import sys
 
 import numpy as np
@@ -14,6 +15,11 @@ RAMP_POINTS = 20480
 RAMP_OVERRANGE = 1.02
 MISMATCH_SEEDS = (1, 2, 3, 4)
 MODEL_SEED = 1
+
+# Long records, run outside CI: 2^18 points, a tone near 10 kHz, and a sine histogram that overdrives both ends
+LONG_POINTS = 2 ** 18
+LONG_TONE_BIN = 5243
+LONG_OVERDRIVE = 1.01
 
 
 def parameters(signoff):
@@ -58,11 +64,30 @@ def main():
     # Slow ramp a little beyond both ends
     ramp = np.linspace(-RAMP_OVERRANGE * scale, RAMP_OVERRANGE * scale, RAMP_POINTS)
     codes = model_sim.convert(signoff.folder / "model", "ramp", ramp, found)
-    linearity = histogram.dnl_inl(codes, "ramp")
-    print(f"dnl_lsb = {linearity.max_dnl:.4g}")
-    print(f"inl_lsb = {linearity.max_inl:.4g}")
-    print(f"missing_codes = {len(linearity.missing)}")
+    records.write_record(signoff.folder / "model" / "ramp_codes.txt", codes, f"model ramp, {RAMP_POINTS} points at {signoff.corner}")
+    report_linearity(histogram.dnl_inl(codes, "ramp"), "")
+
+    if os.environ.get("SIGNOFF_LONG"):
+        long_records(signoff, found, amplitude, scale)
     return 0
+
+
+def report_linearity(linearity, suffix):
+    print(f"dnl_lsb{suffix} = {linearity.max_dnl:.4g}")
+    print(f"inl_lsb{suffix} = {linearity.max_inl:.4g}")
+    print(f"missing_codes{suffix} = {len(linearity.missing)}")
+
+
+def long_records(signoff, found, amplitude, scale):
+    """A tone near 10 kHz and a sine histogram, each of 2^18 points."""
+    codes = model_sim.convert(signoff.folder / "model", "long_tone", tone(amplitude, LONG_POINTS, LONG_TONE_BIN), found, minutes=60)
+    records.write_record(signoff.folder / "model" / "long_tone_codes.txt", codes, f"model tone, {LONG_POINTS} points, bin {LONG_TONE_BIN} at {signoff.corner}")
+    sndr = spectrum.sndr_db(codes, LONG_TONE_BIN)
+    print(f"sndr_10khz_db = {sndr:.4g}")
+    print(f"sfdr_10khz_db = {spectrum.sfdr_db(codes, LONG_TONE_BIN):.4g}")
+    codes = model_sim.convert(signoff.folder / "model", "long_sine", tone(LONG_OVERDRIVE * scale, LONG_POINTS, LONG_TONE_BIN), found, minutes=60)
+    records.write_record(signoff.folder / "model" / "long_sine_codes.txt", codes, f"model sine histogram, {LONG_POINTS} points at {signoff.corner}")
+    report_linearity(histogram.dnl_inl(codes, "sine"), "_long")
 
 
 if __name__ == "__main__":

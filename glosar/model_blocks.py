@@ -25,3 +25,21 @@ def deterministic(signoff):
     print(f"step_n_mv = {gain['step_n'] * 1e3:.6g}")
     print(f"step_scale = {gain['step_scale']:.6g}")
     return parameters
+
+
+def random(signoff, seeds):
+    """The parameters of noise and mismatch: the comparator's .noise estimate, the unit's sigma and capacitance."""
+    noise = blockruns.run("benches/comparator_noise.sp", "comparator_noise", signoff)
+    samples = []
+    for seed in seeds:
+        values = blockruns.run("benches/dac_weights.sp", f"dac_weights_seed{seed}", signoff, seed=seed)
+        samples.append({key: blockruns.one(values, key, "dac_weights") for key in
+                        (*(f"weight_{plate}" for plate in model_params.PLATES), "unit_ff")})
+    sigma = model_params.sigma_unit(samples)
+    print(f"noise_uv = {blockruns.one(noise, 'noise_uv', 'comparator_noise'):.6g}")
+    print(f"sigma_unit_pct = {sigma * 100:.4g}")
+    return {
+        "noise_v": blockruns.one(noise, "noise_uv", "comparator_noise") * 1e-6,
+        "sigma_unit": sigma,
+        "unit_f": float(sum(sample["unit_ff"] for sample in samples) / len(samples)) * 1e-15,
+    }

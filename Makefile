@@ -27,11 +27,9 @@ cells: cells/glosar_cdac.spice
 	$(PYTHON) scripts/gen_cdac.py build/cells/glosar_cdac.spice
 	cmp build/cells/glosar_cdac.spice cells/glosar_cdac.spice
 
-# Transistor converter on its eight levels at tt
-# signoff sim exits 1 while model_agreement has no model to read, so the codes are read from the run itself.
+# Transistor converter on its eight levels and two end points at tt, then the model on the same levels
 converter: build/glosar_sar_cosim.vvp layout
-	-$(SIGNOFF) sim signoff/glosar.toml converter --corner tt
-	$(PYTHON) -m glosar.converter_figures $(CONVERTER_RUN)/tt/run.log
+	$(SIGNOFF) sim signoff/glosar.toml converter --corner tt
 
 # End points at +-1.19 V, recorded whatever they show
 endpoints: build/glosar_sar_cosim.vvp layout

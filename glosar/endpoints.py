@@ -8,7 +8,7 @@ from . import converter_figures, linearity
 
 def describe(folder):
     """One line for a corner's run: its end codes and whether either sits on a rail, or why there is none."""
-    log = folder / "run.log"
+    log = folder / "blocks" / "converter" / "run.log"
     if not log.is_file():
         return f"{folder.name}: no run log, so the run failed before ngspice"
     try:

@@ -35,8 +35,8 @@ The plan of glosar was reviewed twice before design work, and once more when the
    * - 5
      - The model's raw codes agree with the transistors within 1 LSB at ±1.05 V only if each side's gain is known to 0.2 %, which a small-signal estimate misses.
      - serious
-     - The model is to take each side's large-signal gain from block runs at the end levels.
-     - Open: the model is not built yet, so ``model_agreement`` stands on ``signoff/pending``.
+     - The model takes each side's gain and step from a block run of the switches, DAC, extracted comparator and logic at ±1.05 V and ±1.19 V. The step per unit is taken over the whole way back to the comparator's common mode and scaled to the block run's own codes, because the comparator's kickback moves the top plates by a few millivolts over a conversion and the static step alone left the model 2 LSB short at ±1.05 V.
+     - Row ``model_agreement`` at every corner: the converter bench runs its block runs, the transistor converter on its ten levels and the model on the same levels, and prints the largest raw-code difference. ``tests/test_model.py`` checks the model's codes against an ideal quantiser and a known offset and gain.
    * - 6
      - A unit capacitor sized at nominal falls to about 2.0 fF at cap low, which comes with 125 C, so Cdac and kT/C miss their budget at ff_hot.
      - minor
@@ -46,7 +46,7 @@ The plan of glosar was reviewed twice before design work, and once more when the
      - A switch sized for 250 Ω at ss_cold leaks several nA at ff_hot with vin = 0, a droop of several mV on one side.
      - minor
      - Ron is set from settling (at most 1 kΩ), and droop at vin = 0 is measured at ff_hot.
-     - Row ``sampler_droop`` holds ``droop_mv`` to 1.17 mV at ff_hot; passing it to the model waits for the model.
+     - Row ``sampler_droop`` holds ``droop_mv`` to 1.17 mV at ff_hot; the converter and model benches run ``sampler_startup`` at their own corner and the model takes the droop from it.
    * - 8
      - An offset search that re-reads the models at each step takes 60 to 105 CPU-minutes, too long for CI on two cores.
      - minor
@@ -85,8 +85,8 @@ The plan of glosar was reviewed twice before design work, and once more when the
    * - 15
      - The dac testbench's 20 fF comparator stand-in gives a gain up to 0.43% away from the converter's, enough to fail the model's agreement by 2 LSB at ff_hot, and the same stand-in would have set the padding.
      - serious
-     - The padding is set from the converter bench, which holds the extracted comparator. Taking each side's gain, Cpar and common mode into the model from block runs on the real comparator waits for the model.
-     - Open: ``model_agreement`` stands on ``signoff/pending`` until the model exists.
+     - The padding is set from the converter bench, which holds the extracted comparator. The model takes each side's gain, Cpar and common mode from the block run ``benches/side_gain.sp``, which holds the switches, the DAC, the extracted comparator and the logic, never from the dac testbench's stand-in.
+     - Row ``model_agreement`` at every corner, with the parameters from that block run at the same corner.
    * - 16
      - The kit's CDL describes cells with bare M devices that the ngspice models do not define, and CI time grows with the extracted comparator, a second configuration, the model and the flow.
      - minor

@@ -10,7 +10,7 @@ def describe(folder):
     """One line for a corner's run: its end codes and whether either sits on a rail, or why there is none."""
     log = folder / "blocks" / "converter" / "run.log"
     if not log.is_file():
-        return f"{folder.name}: no run log, so the run failed before ngspice"
+        return f"{folder.name}: no run log of the transistor converter, so the bench failed before it"
     try:
         _, _, end_levels, end_codes = converter_figures.read_log(log.read_text(errors="replace"))
     except ValueError as error:

@@ -58,8 +58,9 @@ def test_end_point_record(tmp_path):
     from glosar import endpoints
 
     for name, corner in (("converter_ideal.log", "tt"), ("converter_bent.log", "ff_hot"), ("converter_missing.log", "ss_cold")):
-        (tmp_path / corner).mkdir()
-        (tmp_path / corner / "run.log").write_text((CASES / name).read_text())
+        log = tmp_path / corner / "blocks" / "converter" / "run.log"
+        log.parent.mkdir(parents=True)
+        log.write_text((CASES / name).read_text())
     assert endpoints.describe(tmp_path / "tt") == "tt: +1.190 V reads 1020, -1.190 V reads 3 (within range)"
     assert endpoints.describe(tmp_path / "ff_hot").endswith("(clipped)")
     assert "FAILED" in endpoints.describe(tmp_path / "ss_cold")

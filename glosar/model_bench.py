@@ -12,7 +12,7 @@ POINTS = 4096
 TONE_BIN = 2039
 TONE_DBFS = -0.5
 RAMP_POINTS = 20480
-RAMP_OVERRANGE = 1.02
+RAMP_OVERRANGE = 1.05
 MISMATCH_SEEDS = (1, 2, 3, 4)
 MODEL_SEED = 1
 
@@ -65,14 +65,22 @@ def main():
     ramp = np.linspace(-RAMP_OVERRANGE * scale, RAMP_OVERRANGE * scale, RAMP_POINTS)
     codes = model_sim.convert(signoff.folder / "model", "ramp", ramp, found)
     records.write_record(signoff.folder / "model" / "ramp_codes.txt", codes, f"model ramp, {RAMP_POINTS} points at {signoff.corner}")
-    report_linearity(histogram.dnl_inl(codes, "ramp"), "")
+    report_linearity(codes, "ramp", "")
 
     if os.environ.get("SIGNOFF_LONG"):
         long_records(signoff, found, amplitude, scale)
     return 0
 
 
-def report_linearity(linearity, suffix):
+def report_linearity(codes, source, suffix):
+    """DNL, INL and missing codes of a record; a record that can't give them prints them as failed."""
+    try:
+        linearity = histogram.dnl_inl(codes, source)
+    except ValueError as error:
+        print(f"model bench: no linearity from the {source} record: {error}", file=sys.stderr)
+        for name in ("dnl_lsb", "inl_lsb", "missing_codes"):
+            print(f"{name}{suffix} = failed")
+        return
     print(f"dnl_lsb{suffix} = {linearity.max_dnl:.4g}")
     print(f"inl_lsb{suffix} = {linearity.max_inl:.4g}")
     print(f"missing_codes{suffix} = {len(linearity.missing)}")
@@ -87,7 +95,7 @@ def long_records(signoff, found, amplitude, scale):
     print(f"sfdr_10khz_db = {spectrum.sfdr_db(codes, LONG_TONE_BIN):.4g}")
     codes = model_sim.convert(signoff.folder / "model", "long_sine", tone(LONG_OVERDRIVE * scale, LONG_POINTS, LONG_TONE_BIN), found, minutes=60)
     records.write_record(signoff.folder / "model" / "long_sine_codes.txt", codes, f"model sine histogram, {LONG_POINTS} points at {signoff.corner}")
-    report_linearity(histogram.dnl_inl(codes, "sine"), "_long")
+    report_linearity(codes, "sine", "_long")
 
 
 if __name__ == "__main__":

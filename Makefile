@@ -15,7 +15,7 @@ CROSSING_BLOCKS := comparator sampler_dac offset
 CROSSING_SAMPLES := 6
 CROSSING_CORES := 3
 
-.PHONY: all cells converter endpoints crossings plots test pytest signoff-run clean layout layout-plot
+.PHONY: all cells converter endpoints crossings long decision-sweep plots test pytest signoff-run clean layout layout-plot
 
 all: cells build/glosar_sar_cosim.vvp synth converter
 
@@ -80,6 +80,50 @@ build/crossings/%.txt: $$($$(notdir $$*)_inputs) $(CROSSINGS_CONFIG) signoff/glo
 	  cat build/crossings/$*/spec/table.md 2>/dev/null || echo "no spec/table.md written"; \
 	  echo; } > $@.part
 	@mv $@.part $@
+
+# Record one signoff sim run whatever it shows: $(1) record, $(2) command, $(3) output folder, $(4) inputs, $(5) heading
+define record_run
+	@mkdir -p $(dir $(1))
+	@echo "$(notdir $(basename $(1))): $(2)"
+	@{ echo "$(5)"; \
+	  echo "Figures, rows and tables are signoff sim's own output."; \
+	  echo; \
+	  echo "ran $$(date -u '+%Y-%m-%d %H:%M UTC') from commit $$(git rev-parse --short HEAD)"; \
+	  git status --porcelain -- $(4) | sed 's/^/changed: /'; \
+	  echo "\$$ $(2)"; \
+	  $(2) 2>&1; \
+	  echo "signoff sim exit status $$?"; \
+	  cat $(3)/spec/table.md 2>/dev/null || echo "no spec/table.md written"; } > $(1).part
+	@mv $(1).part $(1)
+endef
+
+# Long model records at tt, recorded whatever they show
+LONG_OUT := build/long
+LONG_COMMAND := $(SIGNOFF) sim signoff/glosar.toml model --corner tt --at long=1 -j 1 --out $(LONG_OUT)
+LONG_INPUTS := glosar rtl benches/model_run.sv benches/side_gain.sp benches/comparator_offset.sp benches/comparator_speed.sp \
+  benches/comparator_noise.sp benches/sampler_startup.sp benches/dac_weights.sp cells scripts/draw_comparator.py \
+  signoff/glosar.toml signoff/glosar.limits.toml
+
+long: layout
+	$(call record_run,runs/long.txt,$(LONG_COMMAND),$(LONG_OUT),$(LONG_INPUTS),Long model records$(comma) run by make long outside CI: the real-number model at tt with its parameters from block runs on the extracted comparator and the schematic sampler and DAC. A 2^18-point tone at bin 5243 (near 10 kHz) and a 2^18-point sine that overdrives both ends follow the 4096-point tone and the ramp.)
+	@grep -E '^ *(sndr|sfdr|dnl_lsb|inl_lsb|missing_codes)\w* *=|exit status' runs/long.txt || true
+	@echo "long: wrote runs/long.txt"
+
+# Decision time of the extracted comparator against its input step, recorded whatever it shows
+# At 10 and 30 uV the step is below the comparator's systematic offset, so one polarity may decide the wrong way.
+DECISION_OUT := build/decision_sweep
+DECISION_CORNERS := tt,ss_cold
+DECISION_STEPS := 10u,30u,100u,300u,1m,3m,10m,30m,100m
+DECISION_CORES := 2
+DECISION_COMMAND := $(SIGNOFF) sim signoff/glosar.toml comparator_speed --corner $(DECISION_CORNERS) \
+  --at dvcm=0 --at vstep=$(DECISION_STEPS) -j $(DECISION_CORES) --out $(DECISION_OUT)
+DECISION_INPUTS := cells/glosar_comparator.spice benches/comparator_speed.sp scripts/draw_comparator.py \
+  signoff/glosar.toml signoff/glosar.limits.toml
+
+decision-sweep: layout
+	$(call record_run,runs/decision_sweep.txt,$(DECISION_COMMAND),$(DECISION_OUT),$(DECISION_INPUTS),Decision time of the extracted comparator against its input step$(comma) run by make decision-sweep outside CI: comparator_speed at dvcm 0$(comma) t_pos for +vstep and t_neg for -vstep. Rows are judged at each step$(comma) though their limits hold at 1 mV.)
+	@grep -E '^comparator_speed|exit status' runs/decision_sweep.txt || true
+	@echo "decision-sweep: wrote runs/decision_sweep.txt"
 
 # Transfer plot from the converter runs of the last signoff run
 plots:

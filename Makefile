@@ -81,7 +81,8 @@ build/crossings/%.txt: $$($$(notdir $$*)_inputs) $(CROSSINGS_CONFIG) signoff/glo
 	  echo; } > $@.part
 	@mv $@.part $@
 
-# Record one signoff sim run whatever it shows: $(1) record, $(2) command, $(3) output folder, $(4) inputs, $(5) heading
+# Record one signoff sim run whatever it shows: $(1) record, $(2) command, $(3) output folder, $(4) inputs, $(5) heading,
+# $(6) logs to append in full, because signoff sim's own line cuts a long list of figures short
 define record_run
 	@mkdir -p $(dir $(1))
 	@echo "$(notdir $(basename $(1))): $(2)"
@@ -93,7 +94,8 @@ define record_run
 	  echo "\$$ $(2)"; \
 	  $(2) 2>&1; \
 	  echo "signoff sim exit status $$?"; \
-	  cat $(3)/spec/table.md 2>/dev/null || echo "no spec/table.md written"; } > $(1).part
+	  cat $(3)/spec/table.md 2>/dev/null || echo "no spec/table.md written"; \
+	  for log in $(6); do echo; echo "== $$log"; cat $$log 2>/dev/null || echo "no $$log written"; done; } > $(1).part
 	@mv $(1).part $(1)
 endef
 
@@ -105,7 +107,7 @@ LONG_INPUTS := glosar rtl benches/model_run.sv benches/side_gain.sp benches/comp
   signoff/glosar.toml signoff/glosar.limits.toml
 
 long: layout
-	$(call record_run,runs/long.txt,$(LONG_COMMAND),$(LONG_OUT),$(LONG_INPUTS),Long model records$(comma) run by make long outside CI: the real-number model at tt with its parameters from block runs on the extracted comparator and the schematic sampler and DAC. A 2^18-point tone at bin 5243 (near 10 kHz) and a 2^18-point sine that overdrives both ends follow the 4096-point tone and the ramp.)
+	$(call record_run,runs/long.txt,$(LONG_COMMAND),$(LONG_OUT),$(LONG_INPUTS),Long model records$(comma) run by make long outside CI: the real-number model at tt with its parameters from block runs on the extracted comparator and the schematic sampler and DAC. A 2^18-point tone at bin 5243 (near 10 kHz) and a 2^18-point sine that overdrives both ends follow the 4096-point tone and the ramp.,$(LONG_OUT)/spec/model/*/command.log)
 	@grep -E '^ *(sndr|sfdr|dnl_lsb|inl_lsb|missing_codes)\w* *=|exit status' runs/long.txt || true
 	@echo "long: wrote runs/long.txt"
 
@@ -125,9 +127,18 @@ decision-sweep: layout
 	@grep -E '^comparator_speed|exit status' runs/decision_sweep.txt || true
 	@echo "decision-sweep: wrote runs/decision_sweep.txt"
 
-# Transfer plot from the converter runs of the last signoff run
-plots:
-	$(PYTHON) scripts/plot_converter.py build/signoff/glosar/spec/converter doc/converter.png
+# Datasheet plots from the last runs: the whole signoff run, make long's records and the decision sweep
+# PLOT_RUN and PLOT_COMMAND name another run, for example one bench at one corner with --out.
+PLOT_RUN := build/signoff/glosar/spec
+PLOT_COMMAND := signoff run signoff/glosar.toml
+DNL_RUN := $(if $(wildcard $(LONG_OUT)/spec/model),$(LONG_OUT)/spec,$(PLOT_RUN))
+DNL_COMMAND = $(if $(wildcard $(LONG_OUT)/spec/model),$$(sed -n 's/^\$$ //p' runs/long.txt),$(PLOT_COMMAND))
+
+plots: layout-plot
+	$(PYTHON) scripts/plot_converter.py $(PLOT_RUN) --command "$(PLOT_COMMAND)"
+	$(PYTHON) scripts/plot_model_spectrum.py $(PLOT_RUN) --command "$(PLOT_COMMAND)"
+	$(PYTHON) scripts/plot_model_dnl.py $(DNL_RUN) --command "$(DNL_COMMAND)"
+	$(PYTHON) scripts/plot_decision_time.py runs/decision_sweep.txt
 
 test: cells build/glosar_sar_cosim.vvp synth pytest signoff-run
 	@echo "== signoff/pending"

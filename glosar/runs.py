@@ -86,7 +86,7 @@ def converter_run(folder):
         raise ValueError(f"no converter bench output {command_log}")
     table_levels, transistor, model = converter_table(command_log.read_text(errors="replace"))
 
-    # The bench's table must repeat the ngspice log
+    # Check that the bench's table repeats the ngspice log
     all_levels = np.concatenate([levels, end_levels])
     if not np.allclose(table_levels, all_levels, atol=1e-4) or np.any(transistor != np.concatenate([codes, end_codes])):
         raise ValueError(f"the table of levels in {command_log} does not match {log}")

@@ -8,7 +8,8 @@ import numpy as np
 from datasheet_plot import arguments, command_of, figure, save
 from glosar import linearity, runs
 
-SOURCE = "Transistor converter: schematic sampler and DAC, extracted comparator; model from block runs at each corner"
+SOURCE = ("Transistor converter: schematic sampler and DAC, extracted comparator. Model: block runs at the same corner, "
+          "no mismatch or noise")
 
 
 def main(argv):
@@ -36,7 +37,7 @@ def main(argv):
     error.legend(fontsize=7, ncol=3)
     error.grid(True)
     difference.set_xlabel("differential input (V)")
-    difference.set_ylabel("model - transistor")
+    difference.set_ylabel("model - transistor\n(codes)")
     difference.grid(True)
     error.set_title("glosar converter codes: transistor (filled) and model (open)", fontsize=10)
     save(plot, options.output, command, SOURCE)

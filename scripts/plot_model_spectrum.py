@@ -35,7 +35,7 @@ def main(argv):
     sndr, corner, codes = min(found, key=lambda item: item[0])
     sfdr = spectrum.sfdr_db(codes, TONE_BIN)
 
-    # Power of each bin against a full-scale sine
+    # Scale each bin to the power of a full-scale sine
     power, _ = spectrum.power_spectrum(codes, TONE_BIN)
     full_scale = (FULL_SCALE * POINTS) ** 2 / 2
     level = 10 * np.log10(np.maximum(power, 1e-30) / full_scale)

@@ -64,9 +64,9 @@ The converter bench's codes in that run, with each code's error after the least-
 | Fitted LSB (mV) | 2.395 | 2.416 | 2.368 | 2.368 | 2.369 |
 | Comparator common mode (V) | 0.932 | 0.935 | 0.927 | 0.929 | 0.928 |
 
-![Converter codes and their errors after the fit at tt, ss_cold and ff_hot](doc/converter.png)
+![Converter errors after the fit and the model's codes on the same levels](doc/converter.png)
 
-The plot is drawn by `make plots` (`scripts/plot_converter.py`, which needs matplotlib) from the converter runs of a `signoff run`, here those of the same CI run.
+`make plots` draws this picture from the converter runs of the last `signoff run`, with the model's codes beside the transistor's. Its caption names the run. The picture now in place is from one run at tt (`signoff sim signoff/glosar.toml converter --corner tt -j 1 --out build/sim_converter`), in which the model's codes equal the transistor's at all ten levels, and the next whole run redraws it at every corner.
 
 Without padding, the top-plate parasitic alone left the reach near 1.27 V and the code about 5% wider than 2.34 mV (converter runs with the schematic comparator, before the padding). Fifteen grounded padding units on each top plate bring the reach to 1.21 to 1.24 V at every corner (512 times the fitted LSB of the CI run above), and `doc/sampler_dac.md` says how their number is set. The comparator common mode is the top plates' mean level as each evaluation starts.
 
@@ -86,7 +86,7 @@ Two crossings are kept as corners of `signoff/glosar.toml`, each with its own ro
 
 ## Getting started
 
-You need the tools of the SKY130 analog flow on this machine: ngspice 45 with d_cosim and Icarus support, Icarus Verilog 13, Yosys with read_slang, KLayout with its Python module, Magic and Netgen, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command. Two commands do all the set-up and the work:
+You need the tools of the SKY130 analog flow on this machine: ngspice 45 with d_cosim and Icarus support, Icarus Verilog 13, Yosys with read_slang, KLayout with its Python module, Magic and Netgen, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (and matplotlib for `make plots`), and `signoff`, the project's sign-off command. Two commands do all the set-up and the work:
 
 ```
 make        # checks the DAC netlist, draws the comparator, builds the co-simulation image and the synthesis, then converts the eight levels at tt
@@ -99,6 +99,8 @@ make test   # runs the Python and logic tests and signoff run on both configurat
 
 `make crossings` runs each block's shortest bench once at the crossings of the ranges, which CI does not run: comparator_speed, sampler_startup with dac, and comparator_offset with 6 samples. The crossings are ss_cold_caplow (ss, 1.62 V, −40 °C, res and cap low), ff_hot_lowv (ff, 1.62 V, 125 °C), ff_cold_highv (ff, 1.98 V, −40 °C), both with res and cap low as at ff_hot, and ss at 1.62 V and 125 °C with res and cap high (ss_hot_caphigh) and low (ss_hot_caplow). They are defined in `crossings/glosar_crossings.toml`, which includes `signoff/glosar.toml`, and ss_cold_caplow and ff_hot_lowv are corners of the project's configuration itself. Each row is judged at the crossing in place of its own corners, so a row held at one corner only (comp_energy at tt, for example) is printed against a limit that does not apply there. Every figure, row and table that `signoff sim` prints goes to `runs/crossings.txt`, failures too. A block is simulated again only when its cells, decks or the configurations change, so after a change to the comparator `make crossings` reruns the comparator alone. To run everything again, remove `build/crossings` first.
 
+`make long` converts a 2^18-point tone near 10 kHz and a 2^18-point sine histogram with the real-number model at tt (about 10 minutes on one core) and records every figure in `runs/long.txt`. `make decision-sweep` runs the extracted comparator's decision-time deck from 10 µV to 100 mV at tt and ss_cold and records it in `runs/decision_sweep.txt`. `make plots` draws the pictures in `doc/` from the last whole run, the long records and the sweep, and needs matplotlib, so it is not part of `make test`. The notes on runs outside CI and plots give their figures and say which run each picture comes from.
+
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. While rows or parts stand on `signoff/pending`, the run ends SIGNOFF OPEN, and every open item is printed with its reason.
 
 ## Layout of the project
@@ -106,14 +108,14 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | Folder | Contents |
 | --- | --- |
 | `cells/` | SPICE of the leaf blocks (`glosar_bootswitch`, `glosar_cdac`, and `glosar_comparator` with its pre-amplifier, latch and set-reset latch) and of the level above (`glosar_adc`) |
-| `scripts/` | `gen_cdac.py`, which writes `cells/glosar_cdac.spice`, `draw_comparator.py`, which draws the comparator core, `plot_layout.py` and `plot_converter.py` for the pictures, and `netlist_to_spice.py`, which turns the synthesized logic into a SPICE subcircuit |
+| `scripts/` | `gen_cdac.py`, which writes `cells/glosar_cdac.spice`, `draw_comparator.py`, which draws the comparator core, `plot_layout.py` and the `plot_*.py` scripts of the datasheet's pictures, and `netlist_to_spice.py`, which turns the synthesized logic into a SPICE subcircuit |
 | `rtl/`, `synth/`, `mk/` | SAR logic, its d_cosim wrapper, the Yosys script and the logic's make targets |
 | `benches/` | ngspice testbenches that `signoff` runs |
-| `glosar/` | measurement code in Python: the least-squares fit, the monotonic count, the converter figures, SNDR and SFDR of a tone (`spectrum.py`), DNL and INL from ramp and sine histograms (`histogram.py`), the reader of code records and the runner of the logic bench |
+| `glosar/` | measurement code in Python: the least-squares fit, the monotonic count, the converter figures, SNDR and SFDR of a tone (`spectrum.py`), DNL and INL from ramp and sine histograms (`histogram.py`), the reader of code records, the readers of signoff runs behind the pictures (`runs.py`) and the runner of the logic bench |
 | `tests/` | pytest tests, the logic bench and reset test in `tests/logic/`; their own inputs in `tests/cases/`, planted faults (patches that signoff applies to a copy) in `tests/faults/` |
 | `signoff/` | the two sign-off configurations (`glosar.toml` for the converter, `glosar_comparator.toml` for the drawn comparator), their locked limits and the pending list |
 | `crossings/` | the configuration of the crossings of the ranges, outside CI |
-| `runs/` | recorded results of the make targets that CI does not run (`runs/endpoints.txt`, `runs/crossings.txt`) |
-| `doc/` | block notes, the design review and notes on design failures |
+| `runs/` | recorded results of the make targets that CI does not run (`runs/endpoints.txt`, `runs/crossings.txt`, `runs/long.txt`, `runs/decision_sweep.txt`) |
+| `doc/` | block notes, the design review, notes on design failures, the notes on runs outside CI and plots, and the pictures |
 
 The block notes are `doc/comparator.md`, `doc/sampler_dac.md` and `doc/logic.md`. The review of the plan is `doc/design_review.rst`.

@@ -1,0 +1,71 @@
+# Runs outside CI and plots
+
+Two make targets run what CI does not, and a third draws the pictures of the datasheet. `make long` converts long records with the real-number model at tt, and `make decision-sweep` runs the extracted comparator's decision-time deck over four decades of input. Each writes one record in `runs/` with a heading, the date, the commit, every uncommitted change to its inputs, the command, and all that `signoff sim` printed, its exit status and its table. A record is written whatever the run shows, so a failure is kept as it is. `make plots` draws the five pictures in `doc/` from the last runs.
+
+## Long model records
+
+`make long` runs
+
+```
+signoff sim signoff/glosar.toml model --corner tt --at long=1 -j 1 --out build/long
+```
+
+which takes about 10 minutes on one core. The model bench makes its block runs (the extracted comparator and the schematic sampler and DAC), converts its 4096-point tone and its 20480-point ramp, and then, because `long` is set, a 2^18-point tone at bin 5243 (10.0 kHz) and a 2^18-point sine that overdrives both ends by 1%. `signoff sim` cuts its own line of figures short, so the record ends with the bench's whole output. The codes stay in `build/long/spec/model/tt_long_1.0/model/`.
+
+| Figure | Record | tt |
+| --- | --- | --- |
+| `sndr_db`, `sfdr_db` | tone, 4096 points at 248.9 kHz | 60.73 dB, 79.73 dB |
+| `sndr_10khz_db`, `sfdr_10khz_db` | tone, 2^18 points at 10.0 kHz | 60.69 dB, 79.53 dB |
+| `dnl_lsb`, `inl_lsb`, `missing_codes` | ramp, 20480 points | 0.29 LSB, 0.41 LSB, 0 |
+| `dnl_lsb_long`, `inl_lsb_long`, `missing_codes_long` | sine histogram, 2^18 points | 0.11 LSB, 0.19 LSB, 0 |
+
+The ramp gives each code 20 samples, and the sine about 256 on average, so the ramp's DNL and INL carry more of the model's noise and of the counting step. Read linearity from the sine. INL is end-point in both.
+
+## Decision time against input
+
+`make decision-sweep` runs the comparator_speed deck on the extracted comparator at tt and ss_cold with dvcm 0:
+
+```
+signoff sim signoff/glosar.toml comparator_speed --corner tt,ss_cold --at dvcm=0 --at vstep=10u,30u,100u,300u,1m,3m,10m,30m,100m -j 2 --out build/decision_sweep
+```
+
+The deck steps the input by +vstep in its first cycle (`t_pos`, cmp rises) and by −vstep in its second (`t_neg`, cmpb rises). The 18 runs take about 7 minutes on one core. Set `DECISION_CORES` to change `-j`.
+
+| vstep | tt, +vstep (ns) | tt, −vstep (ns) | ss_cold, +vstep (ns) | ss_cold, −vstep (ns) |
+| --- | --- | --- | --- | --- |
+| 10 µV | not measured | not measured | not measured | not measured |
+| 30 µV | 1.50 | 1.25 | 2.15 | 1.87 |
+| 100 µV | 1.33 | 1.22 | 1.94 | 1.81 |
+| 300 µV | 1.26 | 1.18 | 1.83 | 1.73 |
+| 1 mV | 1.19 | 1.12 | 1.72 | 1.64 |
+| 3 mV | 1.12 | 1.06 | 1.62 | 1.54 |
+| 10 mV | 1.06 | 1.00 | 1.50 | 1.42 |
+| 30 mV | 0.99 | 0.93 | 1.38 | 1.31 |
+| 100 mV | 0.88 | 0.84 | 1.21 | 1.17 |
+
+At 10 µV cmp stayed low after both steps at both corners (`cmp_after_pos` below 1 µV in each run log), so the +10 µV step decided the wrong way. The comparator's systematic offset is about 50 µV (`model_offset_v` is 53.7 µV at tt in the long run), and 10 µV does not overcome it. The −10 µV step decided the right way, but its time cannot be measured, because cmpb was already high from the first cycle and never rises. Both measures of each 10 µV run found nothing, so `signoff sim` voids those two runs, exits 1 and marks every row of its table as not measured. The rows hold at 1 mV and dvcm ±0.1, so that table is no verdict on them. At 30 µV both polarities decided the right way at both corners.
+
+Below 1 mV the positive decision, which works against the offset, slows by about 0.2 ns a decade at tt and 0.3 ns at ss_cold, and the negative one by about 0.1 ns. The slowest measured decision, 2.15 ns at 30 µV and ss_cold, is far inside the 62.5 ns that the logic gives each comparison.
+
+## Plots
+
+`make plots` needs matplotlib, which is not part of CI or of `make test` (`pip install matplotlib`). It runs `make layout-plot` and the four scripts below. Every picture is about 600 × 400 pixels, and its caption names its source and the command of its run.
+
+| Picture | Script | Drawn from | Source |
+| --- | --- | --- | --- |
+| `doc/converter.png` | `scripts/plot_converter.py` | the converter runs of the last whole run, every corner | transistor converter (schematic sampler and DAC, extracted comparator) and the model on the same levels |
+| `doc/model_spectrum.png` | `scripts/plot_model_spectrum.py` | the model runs of the last whole run, the corner with the lowest SNDR | model |
+| `doc/model_dnl.png` | `scripts/plot_model_dnl.py` | the long sine of `make long` if `build/long` holds it, or else the ramps of the last whole run, the corner with the largest INL | model |
+| `doc/decision_time.png` | `scripts/plot_decision_time.py` | `runs/decision_sweep.txt` | extracted comparator |
+| `doc/comparator_layout.png` | `scripts/plot_layout.py` | `build/gds/glosar_comparator.gds` | drawn layout |
+
+The converter picture shows each corner's error after the least-squares fit of offset and gain at the eight levels, with the model's codes under the same fit beside it, and below it the model's code less the transistor's at all ten levels. The scripts read the whole run's folder, `build/signoff/glosar/spec`, unless you give them another with the command that made it:
+
+```
+make plots PLOT_RUN=build/sim_model/spec PLOT_COMMAND="signoff sim signoff/glosar.toml model --corner tt --out build/sim_model"
+python3 scripts/plot_model_spectrum.py build/sim_model/spec --command "signoff sim ..."
+```
+
+A script refuses another folder without `--command`, and it fails on a missing or garbled record, a log whose table of levels disagrees with the ngspice log, or a tone that is not in its bin.
+
+The pictures in `doc/` now come from runs at tt alone, because no whole `signoff run` has been made since the converter and model benches gained their block runs. Each caption names its run: the converter from `signoff sim signoff/glosar.toml converter --corner tt -j 1 --out build/sim_converter`, the spectrum and the linearity from the run of `make long` recorded in `runs/long.txt`, and the decision time from `runs/decision_sweep.txt`. Run `make plots` after the next whole run to draw them at every corner.

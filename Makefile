@@ -112,7 +112,8 @@ long: layout
 	@echo "long: wrote runs/long.txt"
 
 # Decision time of the extracted comparator against its input step, recorded whatever it shows
-# At 10 and 30 uV the step is below the comparator's systematic offset, so one polarity may decide the wrong way.
+# At 10 uV the step is below the comparator's systematic offset of about 50 uV, so the positive step decides the wrong way,
+# both measures of that run find nothing and signoff sim exits 1. The record keeps it.
 DECISION_OUT := build/decision_sweep
 DECISION_CORNERS := tt,ss_cold
 DECISION_STEPS := 10u,30u,100u,300u,1m,3m,10m,30m,100m

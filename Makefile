@@ -17,7 +17,7 @@ CROSSING_CORES := 3
 
 .PHONY: all cells converter endpoints crossings long decision-sweep plots test pytest signoff-run clean layout layout-plot
 
-all: cells build/glosar_sar_cosim.vvp synth converter
+all: cells build/glosar_sar_cosim.vvp synth routed converter
 
 include mk/logic.mk
 
@@ -139,7 +139,7 @@ plots: layout-plot
 	$(PYTHON) scripts/plot_model_dnl.py $(DNL_RUN) --command "$(DNL_COMMAND)"
 	$(PYTHON) scripts/plot_decision_time.py runs/decision_sweep.txt
 
-test: cells build/glosar_sar_cosim.vvp synth pytest signoff-run
+test: cells build/glosar_sar_cosim.vvp synth routed pytest signoff-run
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

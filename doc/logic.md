@@ -115,7 +115,7 @@ You can synthesize the logic to sky130_fd_sc_hd with:
 make synth
 ```
 
-This runs Yosys on `synth/glosar_sar.ys` against the tt 25 °C 1.80 V liberty file and writes `build/synth/glosar_sar.v`. `scripts/netlist_to_spice.py` then converts that netlist to the subcircuit `glosar_sar_gates` in `build/synth/glosar_sar_gates.spice`. The subcircuit ports follow the module ports with buses MSB first, and end with `vdd` and `vss`. The kit cells are not copied, so your deck must include the PDK's `sky130_fd_sc_hd.spice` and the device models. The lpflow power-gating cells are excluded from mapping. `cmpclk` comes out as a single `nor2b` gate on the `evaluate` flop.
+This runs Yosys on `synth/glosar_sar.ys` against the tt 25 °C 1.80 V liberty file and writes `build/synth/glosar_sar.v`, for the counts below. The lpflow power-gating cells are excluded from mapping. `cmpclk` comes out as a single `nor2b` gate on the `evaluate` flop. The netlist that the current testbench simulates is the routed one from the flow below, not this one.
 
 The counts below are from `make synth` (Yosys `stat`).
 
@@ -126,6 +126,26 @@ The counts below are from `make synth` (Yosys `stat`).
 | Chip area | 2366 µm² |
 
 Yosys merges `evaluate` with `drive`, because the two registers are identical.
+
+## Place and route
+
+`flow/run_flow.sh WORK_DIR` takes `glosar_sar` through the kit's stock OpenROAD flow scripts (`$FLOW_HOME`, platform sky130hd) with the configuration `flow/config.mk` and the constraints `flow/glosar_sar.sdc`, in a folder under `build/`. `make routed` runs it and writes the routed netlist `build/routed/glosar_sar.spice` for the current testbench, and the `flow` bench of `signoff/glosar.toml` runs it again in its own folder and prints its figures.
+
+| Setting | Value | Reason |
+| --- | --- | --- |
+| Timing corners | `CORNERS = slow fast`: ss at 1.60 V and −40 °C, ff at 1.95 V and −40 °C | the kit's Liberty files nearest ss_cold, and the faster of the two 1.95 V files for hold |
+| Derate | 5% early and late on cells and nets | |
+| Hold margin | `HOLD_SLACK_MARGIN = 0.1` ns | the flow repairs hold with some margin over sign-off |
+| Clock | clkb at 125 ns; cmpclk a combinational generated clock of clkb at the `cmpclk` port | cmpclk is `~clkb & evaluate`, so its latency is the gate's alone |
+| Inputs | cmp and clks sampled by clkb, arriving up to 3 ns after clkb falls | the comparator decides within 3 ns of cmpclk rising, and clks rises on a falling edge of clkb |
+| Outputs | dp, dn, trk and drive settled within 62.5 ns of the clkb edge; dout and dvalid within 25 ns | the DAC settles in the other half period |
+| Reset | rst_n bounded to 10 ns, no hold check | it is released at any time against clkb |
+| Port buffers | `buf_2` | the flow's own choice, a delay buffer, gave slow edges on cmpclk and the DAC controls |
+| Clock tree | `clkbuf_2` | at 8 MHz a tree of larger buffers buys only current |
+
+`glosar/flow_reports.py` reads the routing and antenna violations from the flow's metrics and the worst setup and hold slack at each corner from the report that `flow/corner_slack.tcl` writes after the final stage, and prints `violations`, `slack_slow_ns` and `slack_fast_ns`. The rows flow_routed, flow_slack_slow and flow_slack_fast hold them.
+
+The routed netlist is written by OpenROAD's `write_cdl` with the kit's SPICE library of sky130_fd_sc_hd as its masters, so every instance is an X call of a kit cell in the kit's port order, and ngspice reads its bracketed bus names. `glosar/routed_ports.py` checks that the subcircuit's supply nets come out as ports and that its ports are those that `benches/current.sp` connects. The stock tool serves, so the project's own converter of the synthesised netlist to SPICE is retired.
 
 ## Co-simulation in ngspice
 

@@ -17,7 +17,7 @@ CROSSING_CORES := 3
 
 .PHONY: all cells converter endpoints crossings plots test pytest signoff-run clean layout layout-plot
 
-all: cells build/glosar_sar_cosim.vvp synth converter
+all: cells build/glosar_sar_cosim.vvp synth routed converter
 
 include mk/logic.mk
 
@@ -85,7 +85,7 @@ build/crossings/%.txt: $$($$(notdir $$*)_inputs) $(CROSSINGS_CONFIG) signoff/glo
 plots:
 	$(PYTHON) scripts/plot_converter.py build/signoff/glosar/spec/converter doc/converter.png
 
-test: cells build/glosar_sar_cosim.vvp synth pytest signoff-run
+test: cells build/glosar_sar_cosim.vvp synth routed pytest signoff-run
 	@echo "== signoff/pending"
 	@cat signoff/pending
 

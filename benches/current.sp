@@ -1,7 +1,7 @@
-glosar current, one conversion after a hold, logic as kit cells
+glosar current, one conversion after a hold, logic from the routed netlist
 
 .include ../cells/glosar_adc.spice
-.include ../build/synth/glosar_sar_gates.spice
+.include ../build/routed/glosar_sar.spice
 
 .param level=0.15 vcm=0.6
 
@@ -29,10 +29,12 @@ xadc vinp vinn ref trk drive cmpclk
 + dp16 dp15 dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn16 dn15 dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + cmp vdd 0 glosar_adc
-xsar clkb clks rst_n cmp trk cmpclk drive
-+ dp16 dp15 dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
-+ dn16 dn15 dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
-+ dout9 dout8 dout7 dout6 dout5 dout4 dout3 dout2 dout1 dout0 dvalid vdd 0 glosar_sar_gates
+* The routed netlist orders its ports by name, with the supplies last
+xsar clkb clks cmp cmpclk
++ dn0 dn10 dn11 dn12 dn13 dn14 dn15 dn16 dn1 dn2 dn3 dn4 dn5 dn6 dn7 dn8 dn9
++ dout0 dout1 dout2 dout3 dout4 dout5 dout6 dout7 dout8 dout9
++ dp0 dp10 dp11 dp12 dp13 dp14 dp15 dp16 dp1 dp2 dp3 dp4 dp5 dp6 dp7 dp8 dp9
++ drive dvalid rst_n trk 0 vdd glosar_sar
 
 * Output code, read from dout
 .include code_readout.spice

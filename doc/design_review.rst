@@ -90,5 +90,5 @@ The plan of glosar was reviewed twice before design work, and once more when the
    * - 16
      - The kit's CDL describes cells with bare M devices that the ngspice models do not define, and CI time grows with the extracted comparator, a second configuration, the model and the flow.
      - minor
-     - The two configurations run side by side under ``make test``. Taking the current bench's logic from the routed netlist waits for the flow.
-     - Open: the routed netlist stands on ``signoff/pending`` with the flow. CI time is recorded with each landing.
+     - The two configurations run side by side under ``make test``. The current bench takes the logic from the routed netlist, which OpenROAD's ``write_cdl`` writes with the kit's SPICE cells as masters and its supplies as ports.
+     - Row ``total_current`` on the routed netlist, built by ``make routed``, which also checks the bench's port order. CI time is recorded with each landing.

@@ -89,8 +89,8 @@ Two crossings are kept as corners of `signoff/glosar.toml`, each with its own ro
 You need the tools of the SKY130 analog flow on this machine: ngspice 45 with d_cosim and Icarus support, Icarus Verilog 13, Yosys with read_slang, KLayout with its Python module, Magic and Netgen, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest, and `signoff`, the project's sign-off command. Two commands do all the set-up and the work:
 
 ```
-make        # checks the DAC netlist, draws the comparator, builds the co-simulation image and the synthesis, then converts the eight levels at tt
-make test   # runs the Python and logic tests and signoff run on both configurations in signoff/ side by side, then prints signoff/pending
+make        # checks the DAC netlist, draws the comparator, builds the co-simulation image, the synthesis and the routed logic, then converts the eight levels at tt
+make test   # routes the logic, runs the Python and logic tests and signoff run on both configurations in signoff/ side by side, then prints signoff/pending
 ```
 
 `make` prints the eight codes, their errors after the offset and gain fit and the two end points. `make endpoints` converts ±1.19 V at tt and ff_hot and records the codes in `runs/endpoints.txt`, whatever they show.
@@ -106,8 +106,8 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | Folder | Contents |
 | --- | --- |
 | `cells/` | SPICE of the leaf blocks (`glosar_bootswitch`, `glosar_cdac`, and `glosar_comparator` with its pre-amplifier, latch and set-reset latch) and of the level above (`glosar_adc`) |
-| `scripts/` | `gen_cdac.py`, which writes `cells/glosar_cdac.spice`, `draw_comparator.py`, which draws the comparator core, `plot_layout.py` and `plot_converter.py` for the pictures, and `netlist_to_spice.py`, which turns the synthesized logic into a SPICE subcircuit |
-| `rtl/`, `synth/`, `mk/` | SAR logic, its d_cosim wrapper, the Yosys script and the logic's make targets |
+| `scripts/` | `gen_cdac.py`, which writes `cells/glosar_cdac.spice`, `draw_comparator.py`, which draws the comparator core, and `plot_layout.py` and `plot_converter.py` for the pictures |
+| `rtl/`, `synth/`, `flow/`, `mk/` | SAR logic, its d_cosim wrapper, the Yosys script, the configuration of the OpenROAD flow and the logic's make targets |
 | `benches/` | ngspice testbenches that `signoff` runs |
 | `glosar/` | measurement code in Python: the least-squares fit, the monotonic count and the converter figures |
 | `tests/` | pytest tests and the SAR sequence testbench; their own inputs in `tests/cases/`, planted faults (patches that signoff applies to a copy) in `tests/faults/` |

@@ -69,7 +69,7 @@ You can synthesize the logic to sky130_fd_sc_hd with:
 make synth
 ```
 
-This runs Yosys on `synth/glosar_sar.ys` against the tt 25 °C 1.80 V liberty file and writes `build/synth/glosar_sar.v`. `scripts/netlist_to_spice.py` then converts that netlist to the subcircuit `glosar_sar_gates` in `build/synth/glosar_sar_gates.spice`. The subcircuit ports follow the module ports with buses MSB first, and end with `vdd` and `vss`. The kit cells are not copied, so your deck must include the PDK's `sky130_fd_sc_hd.spice` and the device models. The lpflow power-gating cells are excluded from mapping. `cmpclk` comes out as a single `nor2b` gate on the `evaluate` flop.
+This runs Yosys on `synth/glosar_sar.ys` against the tt 25 °C 1.80 V liberty file and writes `build/synth/glosar_sar.v`, a quick check of the cell count. The lpflow power-gating cells are excluded from mapping. `cmpclk` comes out as a single `nor2b` gate on the `evaluate` flop. The benches do not use this netlist. The place-and-route flow synthesizes the logic again, and the current testbench takes the routed netlist (see below).
 
 The counts below are from `make synth` (Yosys `stat`).
 
@@ -80,6 +80,72 @@ The counts below are from `make synth` (Yosys `stat`).
 | Chip area | 2366 µm² |
 
 Yosys merges `evaluate` with `drive`, because the two registers are identical.
+
+## Place and route
+
+The logic is placed and routed by the stock OpenROAD flow scripts in `$FLOW_HOME` on the sky130hd platform. The design configuration is `flow/config.mk` and the constraints are in `flow/glosar_sar.sdc`. `flow/run_flow.sh` runs the flow, from the RTL to the routed netlist, in a work folder of its own, so nothing is written into the source tree:
+
+```
+flow/run_flow.sh build/flow
+python3 -m glosar.flow_reports build/flow
+```
+
+The run takes about 80 s on 2 cores (`NUM_CORES`, 2 by default). `make routed` does both steps in a fresh `build/flow` and then writes the routed netlist. The flow's logs, reports and results are under `build/flow/logs`, `reports` and `results`, each in `sky130hd/glosar_sar/base`.
+
+### Constraints
+
+`clkb` is the only clock. Every register is clocked on its rising edge.
+
+| Ports | Constraint | Reason |
+| --- | --- | --- |
+| `clkb` | clock, 125 ns, 0.1 ns edges | 8 MHz bit clock, edges as in the testbenches |
+| `cmpclk` | clock generated from `clkb`, inverted and combinational | `cmpclk` is `~clkb & evaluate`. Its latency then follows the gate alone and never the `evaluate` register. |
+| `cmp` | input, 0 to 3 ns after the `clkb` falling edge | The comparator is clocked in the low half of `clkb` and decides within 3 ns. |
+| `clks` | input, 0 to 3 ns after the `clkb` falling edge | The frame clock rises on a `clkb` falling edge. |
+| `dp`, `dn`, `trk`, `drive` | output, at most 62.5 ns and at least 0 ns after the `clkb` rising edge | The DAC needs its controls settled within half a period. |
+| `dout`, `dvalid` | output, at most 25 ns and at least 0 ns | ordinary outputs, with a fifth of the period left to the reader |
+| `rst_n` | at most 10 ns to every register, no removal check | Reset is asynchronous to `clkb`, so its paths are bounded in delay rather than timed against the clock. |
+
+Inputs are driven by an `inv_2` and every output carries 10 fF. Cells and nets are derated by 5%, early and late. The longest path into a register runs from `cmp` to `dout` and arrives at 69 ns at the slow corner, against a capture edge at 125 ns.
+
+### Flow settings
+
+| Setting | Value | Reason |
+| --- | --- | --- |
+| `CORNERS` | `slow fast` | The flow repairs timing at both corners in one session. |
+| `SLOW_LIB_FILES` | `sky130_fd_sc_hd__ss_n40C_1v60.lib` | the kit's file nearest ss_cold (1.62 V, −40 °C) |
+| `FAST_LIB_FILES` | `sky130_fd_sc_hd__ff_n40C_1v95.lib` | the faster of the kit's two 1.95 V files, for hold |
+| `HOLD_SLACK_MARGIN` | 0.1 ns | Hold is repaired to 0.1 ns, not to zero. |
+| `CORE_UTILIZATION`, `PLACE_DENSITY` | 40%, 0.6 | room for the clock tree, the port buffers and the routing |
+| `BUFFER_PORTS_ARGS` | `-buffer_cell sky130_fd_sc_hd__buf_2` | The default port buffer was the delay cell `clkdlybuf4s15_1`. |
+| `CTS_BUF_LIST` | `sky130_fd_sc_hd__clkbuf_2` | The default `clkbuf_16` tree doubled the converter's current. |
+| `OR_SEED` | 1 | fixed seed of the detailed router |
+| `MAX_REPAIR_ANTENNAS_ITER_DRT` | 5 | antenna repair after detailed routing |
+| `POST_FINAL_REPORT_TCL` | `flow/corner_slack.tcl` | Writes the worst setup and hold end points of each corner, which the stock reports give only over both corners. |
+
+### Figures
+
+`glosar.flow_reports` reads two of the flow's reports. The violations are the routing DRC errors plus the nets with antenna violations, from the detailed router's metrics (`logs/.../5_2_route.json`). The slack at each corner is the worst of setup and hold in `reports/.../6_corner_slack.rpt`, which is timed on the flow's own extracted parasitics with the 5% derate. A missing or unreadable report, or a corner without a setup or a hold figure, is an error. The bench `flow` in `signoff/glosar.toml` runs both steps in its own folder and prints the three figures, which the rows flow_routed, flow_slack_slow and flow_slack_fast judge.
+
+The figures below are from `signoff sim signoff/glosar.toml flow --corner tt -j 2 --out build/sim_flow`, on the routed layout with the flow's extracted parasitics.
+
+| Figure | Slow | Fast |
+| --- | --- | --- |
+| Routing DRC and antenna violations | 0 | |
+| Worst slack (`slack_slow_ns`, `slack_fast_ns`) | 0.900 ns | 0.291 ns |
+| Worst hold slack (`dp[6]`) | 0.900 ns | 0.291 ns |
+| Worst setup slack, `rst_n` bound | 8.319 ns | 9.529 ns |
+| Worst setup slack to `clkb` (`cmp` to `dout[7]`) | 56.717 ns | 58.783 ns |
+
+The routed block is 83.5 µm square, with 364 instances (287 cells and 77 taps, 3070 µm² in all) and a clock tree of 12 `clkbuf_2` with 7 small dummy loads that the tree builder adds for balance.
+
+## Routed netlist
+
+The current testbench takes the logic from the routed netlist. The flow's own `6_final.cdl` step runs OpenROAD's `write_cdl`, and `flow/run_flow.sh` gives it the kit's `sky130_fd_sc_hd.spice` as its masters (`CDL_FILE`), so every cell is an X instance of the kit's SPICE subcircuit in the kit's port order. The kit's CDL itself describes the cells with bare M devices, which the ngspice models do not define. `make routed` copies the netlist to `build/routed/glosar_sar.spice`, which `benches/current.sp` includes. `make`, `make all` and `make test` build it first.
+
+The subcircuit is `glosar_sar`. Its ports are sorted by name, with bus bits written as `dn[0]`, and the supplies `VSS` and `VDD` come last. They are ports because the power grid has its pins on met5. The tap cells are included and hold no devices, and the fill cells are not written. The netlist carries no wiring capacitance. Because the port order comes from the tool, `make routed` runs `glosar.routed_ports`, which fails when the `xsar` line of the current testbench does not connect every port in that order.
+
+`signoff sim signoff/glosar.toml current --corner tt -j 1 --out build/sim_current` gives total_ua = 15.88 µA at tt (14.87 µA from the supply, 1.01 µA from the reference, code 574), with the sampler and DAC from their schematics, the comparator extracted and the logic routed but without its wiring. The synthesized netlist gave 11.5 µA. The routed one adds a clock tree, port buffers and the resizer's changes to the synthesized cells. The run took 9 min 32 s on one core, against about 286 s with the synthesized netlist, which counts against CI time.
 
 ## Co-simulation in ngspice
 
@@ -103,3 +169,5 @@ Set `delay` and the bridge edges explicitly, because their defaults are 1 ns. Th
 - abc first mapped part of the logic, the `cmpclk` gate among it, onto lpflow power-gating cells. The synthesis script now excludes `sky130_fd_sc_hd__lpflow_*`.
 - In Icarus 13, `$isunknown` of a concatenation that holds a net returned 1 with every bit known, so the testbench flagged false unknowns. It tests for X and Z with an XOR reduction instead.
 - Yosys cannot expand `$PDK_ROOT` inside a script, so `make synth` links the Liberty file into `build/synth` first.
+- The first routed netlist took the converter's total current at tt from 11.5 µA to 22.7 µA (`signoff sim signoff/glosar.toml current --corner tt -j 1`). The stock clock tree had twelve `clkbuf_16` for 62 flip-flops at 8 MHz. `CTS_BUF_LIST` now names `clkbuf_2`.
+- The stock flow buffered every port with the delay cell `clkdlybuf4s15_1`, which slows the edges of `cmpclk` and of the DAC controls. `BUFFER_PORTS_ARGS` now names `buf_2`.

@@ -2,12 +2,11 @@
 # glosar_sar through the stock OpenROAD flow
 set -euo pipefail
 
-if (($# < 1)); then
+if (($# != 1)); then
   echo "usage: flow/run_flow.sh WORK_DIR" >&2
   exit 2
 fi
 work=$(mkdir -p "$1" && cd "$1" && pwd)
-shift
 source_dir=$(cd "$(dirname "$0")" && pwd)
 
 # Refuse to run without the flow and its tools
@@ -19,6 +18,7 @@ for tool in openroad yosys klayout make; do
 done
 
 # Run the flow, then write the routed netlist against the kit's SPICE cells
+# CDL_FILE goes on the command line, because the platform's configuration sets it after the design's.
 echo "run_flow: glosar_sar on sky130hd in $work (log in $work/flow.log)"
 make -C "$work" -f "$FLOW_HOME/Makefile" \
   DESIGN_CONFIG="$source_dir/config.mk" WORK_HOME="$work" NUM_CORES="${NUM_CORES:-2}" \

@@ -69,7 +69,7 @@ The planted fault `tests/faults/pair_finger_wrong_drain.patch` is a deliberate s
 
 ## Measured figures
 
-The extracted figures are from the CI run that the README's results come from (`.ci/run` on a fresh clone, `signoff run signoff/glosar.toml`). Once the core has its layout, `signoff run` simulates the extracted netlist only, so the schematic figures come from `signoff sim signoff/glosar.toml comparator_speed --schematic` and `comparator_offset --schematic` runs of the same design, outside CI. The schematic carries no wire loads. Energy is from the comparator's own supply over the +1 mV cycle (clock rise to the next clock rise), clock buffer included. Decision time is given as +1 mV / −1 mV. In both testbenches each input source is coupled onto a floating node through 1.9 pF, with 70 fF to ground, as the DAC drives its top plate, so kickback stays on the node between clock cycles.
+The extracted figures are from the CI run that the README's results come from (`.ci/run` on a fresh clone, `signoff run signoff/glosar.toml`). Once the core has its layout, `signoff run` simulates the extracted netlist only, so the schematic figures come from `signoff sim signoff/glosar.toml comparator_speed --schematic` and `comparator_offset --schematic` runs of the same design, outside CI. The schematic carries no wire loads. Energy is from the comparator's own supply over the +1 mV cycle (clock rise to the next clock rise), clock buffer included. Decision time is given as +1 mV / −1 mV. In both testbenches each input source is coupled onto a floating node through 1.9 pF, with 70 fF to ground, as the DAC drives its top plate, so kickback stays on the node between clock cycles. The offset search steps at most 50 ps and comparator_speed at most 10 ps. At ff_hot the offsets of three samples came out within 0.03 mV of a 10 ps and a 20 ps run, and at tt, ss_cold and ff_hot the decision times within 0.3 ps and the energies within 0.05 fJ of a 2 ps run (`signoff sim` runs of both testbenches), at a half and a quarter of the time.
 
 | Figure | Corner | Schematic, dvcm −0.1 / 0 / +0.1 | Extracted, dvcm −0.1 / 0 / +0.1 | Limit |
 | --- | --- | --- | --- | --- |

@@ -1,6 +1,6 @@
 # glosar
 
-glosar is a 10-bit, 500 kS/s differential SAR ADC on SKY130 for the telemetry channel of a power-management chip. It converts divided rail voltages and current-sense outputs over ±1.2 V differential from a 1.2 V bench reference, from 1.62 to 1.98 V and from −40 to 125 °C. Each input is sampled on the top plate of a 512-unit MIM capacitor DAC through a bootstrapped NMOS switch, and the H5 and H6 halves also sample it on their bottom plates to restore the full scale. A dynamic-bias comparator decides each bit. Its pre-amplifier has a tail capacitor in place of a tail transistor, and the capacitor is cut off early once the latch has decided. Synchronous SAR logic in SystemVerilog steps the DAC, and in the transistor transient it runs in Icarus through ngspice's d_cosim.
+glosar is a 10-bit, 500 kS/s differential SAR ADC on SKY130 for the telemetry channel of a power-management chip. It converts divided rail voltages and current-sense outputs over ±1.2 V differential from a 1.2 V bench reference, from 1.62 to 1.98 V and from −40 to 125 °C. Each input is sampled on the top plate of a 512-unit MIM capacitor DAC through a bootstrapped NMOS switch, and the H5 and H6 halves also sample it on their bottom plates to restore the full scale. A dynamic-bias comparator decides each bit. Its pre-amplifier has a tail capacitor in place of a tail transistor, and the capacitor is cut off early once the latch has decided. Synchronous SAR logic in SystemVerilog steps the DAC, and in the transistor transient it runs in Icarus through ngspice's d_cosim. A real-number SystemVerilog model around the same logic takes its parameters from block runs at each corner and gives the SNDR and linearity that transistor runs are too long for.
 
 ```
  vinp -1k-+-[glosar_bootswitch]-- topp --[glosar_cdac P: 512 Cu, 17 drivers]-- vref
@@ -16,57 +16,63 @@ glosar is a 10-bit, 500 kS/s differential SAR ADC on SKY130 for the telemetry ch
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a fresh clone of this design (`make test`, 15 min 53 s on 8 cores), which ran `signoff run` on both configurations. The comparator is drawn, so every figure that involves it is from its extracted layout (capacitance only). The sampler and the DAC are not drawn, so their figures, and the converter's, are from their schematics, with the extracted comparator inside the converter. Rows on `signoff/pending` are listed as open.
+Every figure below comes from one `.ci/run` on a fresh clone of this design (`make test`, 19 min 42 s on 8 cores), which ran `signoff run` on both configurations. The comparator is drawn, so every figure that involves it is from its extracted layout (capacitance only). The sampler and the DAC are not drawn, so their figures, and the transistor converter's, are from their schematics, with the extracted comparator inside the converter. The model's figures come from the real-number model with its parameters from block runs at the same corner on those netlists. Rows on `signoff/pending` are listed as open.
 
 | Row | Limit | Figure | Worst corner | Source |
 | --- | --- | --- | --- | --- |
 | comp_offset_sigma | at most 5 mV | 3.91 mV (sigma of 20 samples) | ff_hot, dvcm −0.1 | extracted |
-| comp_offset_sigma_lowv (own row) | at most 5 mV | 4.09 mV (sigma of 20 samples) | ff_hot_lowv, dvcm +0.1 | extracted |
-| comp_offset_sigma_stretch | at most 3 mV (stretch) | 4.09 mV, missed | ff_hot_lowv, dvcm +0.1 | extracted |
+| comp_offset_sigma_lowv (own row) | at most 5 mV | 4.10 mV (sigma of 20 samples) | ff_hot_lowv, dvcm +0.1 | extracted |
+| comp_offset_sigma_stretch | at most 3 mV (stretch) | 4.10 mV, missed | ff_hot_lowv, dvcm +0.1 | extracted |
 | comp_decision_time | at most 3 ns | 2.15 ns | ss_cold, dvcm −0.1 | extracted |
 | comp_decision_time_caplow (own row) | at most 3 ns | 2.57 ns | ss_cold_caplow, dvcm −0.1 | extracted |
 | comp_energy | at most 250 fJ | 273 fJ, missed, open | tt, dvcm +0.1 | extracted |
 | comp_hold (own row) | decision held | held | every corner and dvcm | extracted |
+| comp_noise (own row) | at most 500 µV rms | 345 µV, a .noise estimate | ff_hot, dvcm −0.1 | extracted |
 | comp_decision_time (glosar_comparator.toml) | at most 3 ns | 2.15 ns | ss_cold, dvcm −0.1 | extracted |
 | sampler_startup | boost ratio at least 0.9 | 1.001 | tt | schematic |
 | sampler_droop (own row) | at most 1.17 mV | 0.36 mV | ff_hot | schematic |
 | dac_parasitic (own row) | at most 45 Cu | 40.4 Cu, padding included | ff_hot_lowv | schematic |
 | dac_settling (own row) | at most 0.25 LSB | 0.0013 LSB | ff_hot | schematic |
+| dac_mid_dnl (own row) | at most 0.5 LSB | 0.093 LSB (5 samples a corner) | ss_cold_caplow | schematic |
 | converter_typical | at most 2 LSB | 0.43 LSB | tt | schematic, extracted comparator |
 | converter_corners | at most 4 LSB | 0.68 LSB | ff_hot_lowv | schematic, extracted comparator |
 | converter_monotonic | 0 steps | 0 | every corner | schematic, extracted comparator |
 | converter_reach (own row) | ±1.19 V not on a rail | 1004 to 1014 and 9 to 19 | every corner | schematic, extracted comparator |
 | converter_lsb (own row) | 2.344 to 2.44 mV | 2.368 to 2.416 mV | ff_hot, ss_cold | schematic, extracted comparator |
 | comparator_cm (own row) | 0.91 to 0.97 V | 0.927 to 0.935 V | ff_hot, ss_cold | schematic, extracted comparator |
-| total_current | at most 100 µA | 11.5 µA | tt | schematic, extracted comparator |
-| total_current_stretch | at most 50 µA (stretch) | 11.5 µA | tt | schematic, extracted comparator |
-| model_agreement | at most 1 LSB | open, no model yet | | |
-| model_sndr | at least 57 dB | open, no model yet | | |
-| logic_bench, logic_reset | 0 failed checks, 0 unknown outputs | 0 and 0, from `signoff sim signoff/glosar.toml logic --corner tt`, not yet in a CI run | tt | RTL around the ideal model, Icarus |
-| flow_routed, flow_slack_slow, flow_slack_fast | 0, 0 ns | open, no flow script yet | | |
+| model_agreement | at most 1 LSB | 1 LSB | ff_hot_lowv (0 at the other four) | model against the transistor converter |
+| model_sndr | at least 57 dB | 60.11 dB | ff_hot | model |
+| total_current | at most 100 µA | 15.9 µA | tt | schematic, extracted comparator, routed logic |
+| total_current_stretch | at most 50 µA (stretch) | 15.9 µA | tt | schematic, extracted comparator, routed logic |
+| logic_bench | 0 failed checks | 0 | | RTL around the ideal model, Icarus |
+| logic_reset | 0 unknown outputs | 0 | | RTL around the ideal model, Icarus |
+| flow_routed | 0 violations | 0 | | routed by the stock OpenROAD flow |
+| flow_slack_slow | at least 0 ns | 0.900 ns | slow Liberty corner, 5% derate | routed, flow's extraction |
+| flow_slack_fast | at least 0 ns | 0.291 ns | fast Liberty corner, 5% derate | routed, flow's extraction |
 
-`signoff run signoff/glosar_comparator.toml` ends SIGNOFF PASS: KLayout and Magic DRC, Magic and netgen LVS, the extraction, its decision-time row and the planted layout fault. The drawn core is 12.67 × 37.41 µm (474 µm²) with 47.1 fF of extracted wiring. `signoff run signoff/glosar.toml` ends SIGNOFF OPEN, because the energy row and the rows of the model, the logic bench and the flow stand on `signoff/pending`. The comparator misses its energy limit by 9% after the attempts recorded in `doc/comparator.md`, and the wiring of the drawn core is the whole gap.
+`signoff run signoff/glosar_comparator.toml` ends SIGNOFF PASS: KLayout and Magic DRC, Magic and netgen LVS, the extraction, its decision-time row and the planted layout fault. The drawn core is 12.67 × 37.41 µm (474 µm²) with 47.1 fF of extracted wiring. `signoff run signoff/glosar.toml` ends SIGNOFF OPEN, because the energy row stands on `signoff/pending`, and its three planted faults (DAC drivers unscaled, H5 and H6 drivers on vdd, the LSB unit cleared on the wrong side) are caught. The comparator misses its energy limit by 9% after the attempts recorded in `doc/comparator.md`, and the wiring of the drawn core is the whole gap. The datasheet, `doc/datasheet.md`, gives every figure with its conditions, the power and the figure of merit.
 
-The converter bench's codes in that run, with each code's error after the least-squares fit of offset and gain:
+The converter bench's codes in that run, with each code's error after the least-squares fit of offset and gain, and the model's codes on the same levels where they differ:
 
 | Level (V) | tt | ss_cold | ff_hot | ss_cold_caplow | ff_hot_lowv |
 | --- | --- | --- | --- | --- | --- |
-| −1.05 | 73 (0.00) | 77 (+0.17) | 68 (0.00) | 68 (0.00) | 68 (−0.17) |
+| −1.05 | 73 (0.00) | 77 (+0.17) | 68 (0.00) | 68 (0.00) | 68 (−0.17), model 69 |
 | −0.75 | 198 (−0.29) | 201 (−0.02) | 195 (+0.29) | 195 (+0.29) | 195 (+0.20) |
-| −0.45 | 324 (+0.43) | 325 (−0.21) | 321 (−0.43) | 321 (−0.43) | 321 (−0.43) |
+| −0.45 | 324 (+0.43) | 325 (−0.21) | 321 (−0.43) | 321 (−0.43) | 321 (−0.43), model 322 |
 | −0.15 | 449 (+0.14) | 449 (−0.40) | 448 (−0.14) | 448 (−0.14) | 448 (−0.06) |
 | +0.15 | 574 (−0.14) | 574 (+0.40) | 575 (+0.14) | 575 (+0.14) | 575 (+0.31) |
-| +0.45 | 699 (−0.43) | 698 (+0.21) | 702 (+0.43) | 702 (+0.43) | 702 (+0.68) |
+| +0.45 | 699 (−0.43) | 698 (+0.21) | 702 (+0.43) | 702 (+0.43) | 702 (+0.68), model 701 |
 | +0.75 | 825 (+0.29) | 822 (+0.02) | 828 (−0.29) | 828 (−0.29) | 828 (+0.05) |
 | +1.05 | 950 (0.00) | 946 (−0.17) | 955 (0.00) | 955 (0.00) | 954 (−0.58) |
 | +1.19 | 1008 | 1004 | 1014 | 1014 | 1013 |
-| −1.19 | 15 | 19 | 9 | 9 | 9 |
+| −1.19 | 15 | 19 | 9 | 9 | 9, model 10 |
 | Fitted LSB (mV) | 2.395 | 2.416 | 2.368 | 2.368 | 2.369 |
 | Comparator common mode (V) | 0.932 | 0.935 | 0.927 | 0.929 | 0.928 |
+| Model SNDR (dB) | 60.73 | 61.00 | 60.11 | 60.90 | 60.14 |
 
-![Converter errors after the fit and the model's codes on the same levels](doc/converter.png)
+![Converter codes and their errors after the fit at every corner, with the model's codes](doc/converter.png)
 
-`make plots` draws this picture from the converter runs of the last `signoff run`, with the model's codes beside the transistor's. Its caption names the run. The picture now in place is from one run at tt (`signoff sim signoff/glosar.toml converter --corner tt -j 1 --out build/sim_converter`), in which the model's codes equal the transistor's at all ten levels, and the next whole run redraws it at every corner.
+The plot is drawn by `make plots` (`scripts/plot_converter.py`, which needs matplotlib) from the converter runs of the same CI run.
 
 Without padding, the top-plate parasitic alone left the reach near 1.27 V and the code about 5% wider than 2.34 mV (converter runs with the schematic comparator, before the padding). Fifteen grounded padding units on each top plate bring the reach to 1.21 to 1.24 V at every corner (512 times the fitted LSB of the CI run above), and `doc/sampler_dac.md` says how their number is set. The comparator common mode is the top plates' mean level as each evaluation starts.
 
@@ -86,14 +92,14 @@ Two crossings are kept as corners of `signoff/glosar.toml`, each with its own ro
 
 ## Getting started
 
-You need the tools of the SKY130 analog flow on this machine: ngspice 45 with d_cosim and Icarus support, Icarus Verilog 13, Yosys with read_slang, KLayout with its Python module, Magic and Netgen, the sky130A PDK under `$PDK_ROOT`, Python 3 with numpy, scipy and pytest (and matplotlib for `make plots`), and `signoff`, the project's sign-off command. Two commands do all the set-up and the work:
+You need the tools of the SKY130 analog flow on this machine: ngspice 45 with d_cosim and Icarus support, Icarus Verilog 13, Yosys with read_slang, KLayout with its Python module, Magic and Netgen, the sky130A PDK under `$PDK_ROOT`, OpenROAD with the OpenROAD flow scripts under `$FLOW_HOME` (platform sky130hd), Python 3 with numpy, scipy and pytest (and matplotlib for `make plots`), and `signoff`, the project's sign-off command. Two commands do all the set-up and the work:
 
 ```
-make        # checks the DAC netlist, draws the comparator, builds the co-simulation image, the synthesis and the routed logic, then converts the eight levels at tt
+make        # checks the DAC netlist, draws the comparator, builds the co-simulation image, the synthesis and the routed logic, then runs the converter bench at tt
 make test   # routes the logic, runs the Python and logic tests and signoff run on both configurations in signoff/ side by side, then prints signoff/pending
 ```
 
-`make` prints the eight codes, their errors after the offset and gain fit and the two end points. `make endpoints` converts ±1.19 V at tt and ff_hot and records the codes in `runs/endpoints.txt`, whatever they show.
+`make` runs the converter bench at tt: its block runs, the transistor converter on the eight levels and the two end points, and the model on the same levels. It prints the converter's figures after the offset and gain fit, the transistor and model codes of each level, and their largest difference. `make endpoints` converts ±1.19 V at tt and ff_hot and records the codes in `runs/endpoints.txt`, whatever they show.
 
 `make layout` draws the comparator core into `build/gds/glosar_comparator.gds` with `$PYTHON_EXE` (or `python3`), and `make layout-plot` redraws `doc/comparator_layout.png`. Both signoff configurations read the GDS, so `make` and `make test` draw it first.
 
@@ -110,12 +116,12 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | `cells/` | SPICE of the leaf blocks (`glosar_bootswitch`, `glosar_cdac`, and `glosar_comparator` with its pre-amplifier, latch and set-reset latch) and of the level above (`glosar_adc`) |
 | `scripts/` | `gen_cdac.py`, which writes `cells/glosar_cdac.spice`, `draw_comparator.py`, which draws the comparator core, and `plot_layout.py` and the `plot_*.py` scripts of the datasheet's pictures |
 | `rtl/`, `synth/`, `flow/`, `mk/` | SAR logic, the real-number model, the d_cosim wrapper, the Yosys script, the configuration of the OpenROAD flow and the logic's make targets |
-| `benches/` | ngspice testbenches that `signoff` runs |
-| `glosar/` | measurement code in Python: the least-squares fit, the monotonic count, the converter figures, SNDR and SFDR of a tone (`spectrum.py`), DNL and INL from ramp and sine histograms (`histogram.py`), the reader of code records, the readers of signoff runs behind the pictures (`runs.py`) and the runner of the logic bench |
+| `benches/` | ngspice testbenches that `signoff` runs, the block run of each side's gain (`side_gain.sp`), and the model's driver in Icarus (`model_run.sv`) |
+| `glosar/` | the converter and model benches and their block runs (`converter_bench.py`, `model_bench.py`, `model_blocks.py`, `blockruns.py`, `model_params.py`, `model_sim.py`), and measurement code in Python: the least-squares fit, the monotonic count, the converter figures, SNDR and SFDR of a tone (`spectrum.py`), DNL and INL from ramp and sine histograms (`histogram.py`), the reader of code records, the readers of the flow's reports and of the routed netlist's ports, the readers of signoff runs behind the pictures (`runs.py`) and the runner of the logic bench |
 | `tests/` | pytest tests, the logic bench and reset test in `tests/logic/`; their own inputs in `tests/cases/`, planted faults (patches that signoff applies to a copy) in `tests/faults/` |
 | `signoff/` | the two sign-off configurations (`glosar.toml` for the converter, `glosar_comparator.toml` for the drawn comparator), their locked limits and the pending list |
 | `crossings/` | the configuration of the crossings of the ranges, outside CI |
 | `runs/` | recorded results of the make targets that CI does not run (`runs/endpoints.txt`, `runs/crossings.txt`, `runs/long.txt`, `runs/decision_sweep.txt`) |
 | `doc/` | block notes, the design review, notes on design failures, the notes on runs outside CI and plots, and the pictures |
 
-The block notes are `doc/comparator.md`, `doc/sampler_dac.md` and `doc/logic.md`. The review of the plan is `doc/design_review.rst`.
+The datasheet is `doc/datasheet.md`. The block notes are `doc/comparator.md`, `doc/sampler_dac.md`, `doc/logic.md` and `doc/model.md`, and `doc/plots.md` covers the runs outside CI and the pictures. The review of the plan is `doc/design_review.rst`.

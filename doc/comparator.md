@@ -84,9 +84,9 @@ The extracted figures are from the CI run that the README's results come from (`
 | Lowest dip/din (V) | ff_hot | 0.60 / 0.58 / 0.59 | 0.65 / 0.60 / 0.60 | |
 | Decision held 10 ns after clk falls | every corner | yes | yes | |
 | Offset sigma, 20 samples (mV) | tt | 3.61 / 3.64 / 3.67 | 3.52 / 3.53 / 3.55 | 5 |
-| Offset sigma, 20 samples (mV) | ss_cold | 3.46 / 3.46 / 3.48 | 3.47 / 3.48 / 3.52 | 5 |
+| Offset sigma, 20 samples (mV) | ss_cold | 3.46 / 3.46 / 3.48 | 3.46 / 3.48 / 3.51 | 5 |
 | Offset sigma, 20 samples (mV) | ff_hot | 4.14 / 4.17 / 4.21 | 3.91 / 3.89 / 3.90 | 5 |
-| Offset sigma, 20 samples (mV) | ff_hot_lowv | 4.24 / 4.28 / 4.33 | 4.07 / 4.07 / 4.09 | 5 (own row) |
+| Offset sigma, 20 samples (mV) | ff_hot_lowv | 4.24 / 4.28 / 4.33 | 4.07 / 4.07 / 4.10 | 5 (own row) |
 
 The extracted and schematic offsets come from different sample draws, because extraction renumbers the devices. Both meet 5 mV everywhere and miss the 3 mV stretch everywhere. The wiring costs about 73 fJ at tt and 0.9 ns at ss_cold_caplow, and it is why the energy misses its limit.
 
@@ -114,7 +114,7 @@ The input-referred noise is a .noise estimate. ngspice has no periodic noise ana
 
 The estimate leaves out the latch's own noise while it regenerates, and it takes the bias at T/2 for the whole window although the pair's current falls as Ctail fills. In a scratch run of the same deck with ngspice's summary per device (ss_cold, dvcm 0), each of the eight input-pair fingers gave 12.5% of the output noise, and no other device more than 0.01%. The input-referred density there is white at 7.7 nV/√Hz above about 1 MHz, and flicker noise below that adds about 1% to the integrated figure.
 
-The figures below come from the extracted core, with `signoff sim signoff/glosar.toml comparator_noise --corner CORNER -j 2` at each corner. The row comp_noise holds them to 500 µV at every corner for dvcm −0.1, 0 and +0.1.
+The figures below come from the extracted core, with `signoff sim signoff/glosar.toml comparator_noise --corner CORNER -j 2` at each corner. The row comp_noise holds them to 500 µV at every corner for dvcm −0.1, 0 and +0.1. The CI run that the README's results come from gave the same figures to the last digit shown.
 
 | Corner | Noise, .noise estimate (µV), dvcm −0.1 / 0 / +0.1 | T (ns), dvcm −0.1 / 0 / +0.1 |
 | --- | --- | --- |

@@ -44,13 +44,35 @@ The step is scaled to the block run's codes because the comparator's evaluations
 
 The converter bench (`glosar/converter_bench.py`) runs the block runs without mismatch or noise, the transistor converter on its eight levels and the two end points, then the model on the same ten levels with no mismatch and no noise. It prints the converter's own figures and `model_difference_lsb`, the largest raw-code difference, which the row `model_agreement` holds to 1 LSB at every corner.
 
-The model bench (`glosar/model_bench.py`) runs every block run, mismatch and noise included, and prints `sndr_db` for 4096 points of a tone at bin 2039 (fin = 2039/4096 · fs) at −0.5 dB of the model's measured full scale (`full_scale_v`, 512 LSB), held by the row `model_sndr` at every corner. It also converts a ramp of 20480 points 2% beyond both ends and prints `dnl_lsb`, `inl_lsb` (end-point) and `missing_codes`. The records are in the run's `model/` folder. `make long` adds a 2^18-point tone near 10 kHz and a 2^18-point sine histogram at tt and records them in `runs/long.txt`.
+The model bench (`glosar/model_bench.py`) runs every block run, mismatch and noise included, and prints `sndr_db` for 4096 points of a tone at bin 2039 (fin = 2039/4096 · fs) at −0.5 dB of the model's measured full scale (`full_scale_v`, 512 LSB), held by the row `model_sndr` at every corner. It also converts a ramp of 20480 points 5% beyond both ends and prints `dnl_lsb`, `inl_lsb` (end-point) and `missing_codes`. The records are in the run's `model/` folder. `make long` adds a 2^18-point tone near 10 kHz and a 2^18-point sine histogram at tt and records them in `runs/long.txt`.
 
 You can run either bench at one corner with:
 
 ```
 signoff sim signoff/glosar.toml model --corner tt
 ```
+
+## Figures
+
+The CI run that the README's results come from (`.ci/run` on a fresh clone, `signoff run signoff/glosar.toml`) gave the following. Every figure is the model's, with its parameters from block runs on the extracted comparator and the schematic sampler and DAC at the same corner.
+
+| Figure | tt | ss_cold | ff_hot | ss_cold_caplow | ff_hot_lowv |
+| --- | --- | --- | --- | --- | --- |
+| model_difference_lsb | 0 | 0 | 0 | 0 | 1 |
+| sndr_db | 60.73 | 61.00 | 60.11 | 60.90 | 60.14 |
+| sfdr_db | 79.7 | 80.8 | 77.9 | 79.7 | 77.8 |
+| dnl_lsb, ramp | 0.26 | 0.21 | 0.26 | 0.21 | 0.26 |
+| inl_lsb, ramp, end-point | 0.34 | 0.26 | 0.31 | 0.29 | 0.31 |
+| full_scale_v | 1.227 | 1.237 | 1.212 | 1.212 | 1.214 |
+| gain_p | 0.9127 | 0.9117 | 0.9140 | 0.9135 | 0.9138 |
+| cpar_p (units) | 21.8 | 17.7 | 27.4 | 27.8 | 26.7 |
+| step_scale | 0.9952 | 0.9951 | 0.9957 | 0.9949 | 0.9971 |
+| offset_v (µV) | 54 | 34 | 112 | 24 | 103 |
+| noise_v, .noise estimate (µV) | 235 | 174 | 333 | 179 | 333 |
+| sigma_unit (%) | 0.361 | 0.337 | 0.388 | 0.388 | 0.388 |
+| droop_v (µV) | 17 | −2 | 362 | 3 | 381 |
+
+At ff_hot_lowv the model's codes differ from the transistors' by one code at −1.05 V, −0.45 V, +0.45 V and −1.19 V, and agree at the other six levels. The P and N sides' gains agree within 0.005% at every corner. At the cold corners the droop is a few microvolts of either sign.
 
 ## Planted fault
 

@@ -12,14 +12,14 @@ signoff sim signoff/glosar.toml model --corner tt --at long=1 -j 1 --out build/l
 
 which takes about 10 minutes on one core. The model bench makes its block runs (the extracted comparator and the schematic sampler and DAC), converts its 4096-point tone and its 20480-point ramp, and then, because `long` is set, a 2^18-point tone at bin 5243 (10.0 kHz) and a 2^18-point sine that overdrives both ends by 1%. `signoff sim` cuts its own line of figures short, so the record ends with the bench's whole output. The codes stay in `build/long/spec/model/tt_long_1.0/model/`.
 
-| Figure | Record | tt |
+| Figure | Record | tt (`runs/long.txt`) |
 | --- | --- | --- |
 | `sndr_db`, `sfdr_db` | tone, 4096 points at 248.9 kHz | 60.73 dB, 79.73 dB |
 | `sndr_10khz_db`, `sfdr_10khz_db` | tone, 2^18 points at 10.0 kHz | 60.69 dB, 79.53 dB |
-| `dnl_lsb`, `inl_lsb`, `missing_codes` | ramp, 20480 points | 0.29 LSB, 0.41 LSB, 0 |
+| `dnl_lsb`, `inl_lsb`, `missing_codes` | ramp, 20480 points | 0.26 LSB, 0.34 LSB, 0 |
 | `dnl_lsb_long`, `inl_lsb_long`, `missing_codes_long` | sine histogram, 2^18 points | 0.11 LSB, 0.19 LSB, 0 |
 
-The ramp gives each code 20 samples, and the sine about 256 on average, so the ramp's DNL and INL carry more of the model's noise and of the counting step. Read linearity from the sine. INL is end-point in both.
+The ramp runs 5% beyond both ends and gives each code about 19 samples, and the sine about 256 on average, so the ramp's DNL and INL carry more of the model's noise and of the counting step. Read linearity from the sine. INL is end-point in both.
 
 ## Decision time against input
 

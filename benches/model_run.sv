@@ -13,15 +13,7 @@ module model_run;
     wire       trk, cmpclk, dvalid;
     wire [9:0] dout;
 
-    glosar_model model (
-        .clkb(clkb),
-        .clks(clks),
-        .rst_n(rst_n),
-        .trk(trk),
-        .cmpclk(cmpclk),
-        .dout(dout),
-        .dvalid(dvalid)
-    );
+    glosar_model model (.*);
 
     // Clocks as in the transistor converter: clks rises on a clkb falling edge
     always #(BIT_PERIOD / 2) clkb = ~clkb;

@@ -14,6 +14,8 @@ module glosar_model (
     localparam real BOLTZMANN = 1.380649e-23;
     localparam int  SWITCHED = 17;
     localparam logic [16:0] FIRST = 17'h001FF;
+    localparam int P = 0;
+    localparam int N = 1;
 
     // Differential input, set by the bench; vcm_in is the input common mode
     real vinp = 0.6;
@@ -23,9 +25,9 @@ module glosar_model (
     // Block-run parameters, nominal values until a file is read
     real vref = 1.2;
     real pad_units = 15;
-    real gain_p = 0.913, gain_n = 0.913;          // top-plate volts per input volt, each side
-    real cpar_p = 24.0, cpar_n = 24.0;            // top-plate capacitance beyond the units, in units
-    real vcm_p = 0.935, vcm_n = 0.935;            // top plates at the first evaluation, input at vcm_in
+    real gain[2] = '{0.913, 0.913};               // top-plate volts per input volt, P and N
+    real cpar[2] = '{24.0, 24.0};                 // top-plate capacitance beyond the units, in units
+    real vcm[2] = '{0.935, 0.935};                // top plates at the first evaluation, input at vcm_in
     real unit_f = 2.9e-15;                        // unit capacitance
     real sigma_unit = 0.0;                        // unit mismatch, relative
     real offset_v = 0.0;                          // comparator offset, referred to its input
@@ -58,14 +60,13 @@ module glosar_model (
     );
 
     // Units of each switched plate, drawn once: index 0 is the LSB unit, 1 to 8 are H1 to H8, 9 to 16 are L1 to L8
-    real units_p[SWITCHED];
-    real units_n[SWITCHED];
-    real fixed_p, fixed_n;     // dummy and padding units, never switched
+    real units[2][SWITCHED];
+    real fixed[2];             // dummy and padding units, never switched
 
     // Sampled state of each side
-    real sample_p, sample_n;
+    real sample[2];
+    real vin_held[2];
     real sample_time;
-    real vin_held_p, vin_held_n;
 
     // Gaussian numbers from the fixed seed (Box-Muller on $random)
     function automatic real uniform();
@@ -93,12 +94,11 @@ module glosar_model (
     endfunction
 
     task automatic draw_units();
-        for (int index = 0; index < SWITCHED; index++) begin
-            units_p[index] = drawn_units(nominal_units(index));
-            units_n[index] = drawn_units(nominal_units(index));
-        end
-        fixed_p = drawn_units(1 + $rtoi(pad_units));
-        fixed_n = drawn_units(1 + $rtoi(pad_units));
+        for (int index = 0; index < SWITCHED; index++)
+            for (int side = P; side <= N; side++)
+                units[side][index] = drawn_units(nominal_units(index));
+        for (int side = P; side <= N; side++)
+            fixed[side] = drawn_units(1 + $rtoi(pad_units));
     endtask
 
     // Read "name value" lines; every name must be known
@@ -123,12 +123,12 @@ module glosar_model (
         if      (name == "vref")           vref = value;
         else if (name == "vcm_in")         vcm_in = value;
         else if (name == "pad_units")      pad_units = value;
-        else if (name == "gain_p")         gain_p = value;
-        else if (name == "gain_n")         gain_n = value;
-        else if (name == "cpar_p")         cpar_p = value;
-        else if (name == "cpar_n")         cpar_n = value;
-        else if (name == "vcm_p")          vcm_p = value;
-        else if (name == "vcm_n")          vcm_n = value;
+        else if (name == "gain_p")         gain[P] = value;
+        else if (name == "gain_n")         gain[N] = value;
+        else if (name == "cpar_p")         cpar[P] = value;
+        else if (name == "cpar_n")         cpar[N] = value;
+        else if (name == "vcm_p")          vcm[P] = value;
+        else if (name == "vcm_n")          vcm[N] = value;
         else if (name == "unit_f")         unit_f = value;
         else if (name == "sigma_unit")     sigma_unit = value;
         else if (name == "offset_v")       offset_v = value;
@@ -151,68 +151,50 @@ module glosar_model (
         draw_units();
     end
 
-    // Total capacitance of each side in units
-    function automatic real total_p();
-        real total = fixed_p + cpar_p;
+    // Total capacitance of a side in units
+    function automatic real total(int side);
+        real sum = fixed[side] + cpar[side];
         for (int index = 0; index < SWITCHED; index++)
-            total += units_p[index];
-        total_p = total;
+            sum += units[side][index];
+        total = sum;
     endfunction
 
-    function automatic real total_n();
-        real total = fixed_n + cpar_n;
+    // Units that a side has switched since the first evaluation, signed: a plate raised to vref counts +1
+    function automatic real switched(int side);
+        logic [16:0] state;
+        real sum = 0.0;
+        state = (side == P) ? dp : dn;
         for (int index = 0; index < SWITCHED; index++)
-            total += units_n[index];
-        total_n = total;
-    endfunction
-
-    // Units switched since the first evaluation, signed: a plate raised to vref counts +1
-    function automatic real switched_p();
-        real total = 0.0;
-        for (int index = 0; index < SWITCHED; index++)
-            total += units_p[index] * (real'(dp[index]) - real'(FIRST[index]));
-        switched_p = total;
-    endfunction
-
-    function automatic real switched_n();
-        real total = 0.0;
-        for (int index = 0; index < SWITCHED; index++)
-            total += units_n[index] * (real'(dn[index]) - real'(FIRST[index]));
-        switched_n = total;
+            sum += units[side][index] * (real'(state[index]) - real'(FIRST[index]));
+        switched = sum;
     endfunction
 
     // Sample, with kT/C on each side's total capacitance
     always @(negedge trk) begin
-        real ktc_p, ktc_n;
-        ktc_p = ktc_on ? $sqrt(BOLTZMANN * (temperature_c + 273.15) / (total_p() * unit_f)) : 0.0;
-        ktc_n = ktc_on ? $sqrt(BOLTZMANN * (temperature_c + 273.15) / (total_n() * unit_f)) : 0.0;
-        vin_held_p = vinp;
-        vin_held_n = vinn;
-        sample_p = vinp + ktc_p * gaussian();
-        sample_n = vinn + ktc_n * gaussian();
+        real ktc[2];
+        for (int side = P; side <= N; side++)
+            ktc[side] = ktc_on ? $sqrt(BOLTZMANN * (temperature_c + 273.15) / (total(side) * unit_f)) : 0.0;
+        vin_held[P] = vinp;
+        vin_held[N] = vinn;
+        for (int side = P; side <= N; side++)
+            sample[side] = vin_held[side] + ktc[side] * gaussian();
         sample_time = $realtime;
     end
 
-    // Top plates: the sampled input through each side's gain, the charge that the switched plates
-    // move onto the total capacitance, and droop towards the input in proportion to the voltage
-    // across the open switch
-    function automatic real top_p();
-        real top;
-        top = vcm_p + gain_p * (sample_p - vcm_in) + vref * switched_p() / total_p();
-        top_p = top - droop_v * ($realtime - sample_time) / droop_time_ns * (top - vin_held_p) / droop_across_v;
-    endfunction
-
-    function automatic real top_n();
-        real top;
-        top = vcm_n + gain_n * (sample_n - vcm_in) + vref * switched_n() / total_n();
-        top_n = top - droop_v * ($realtime - sample_time) / droop_time_ns * (top - vin_held_n) / droop_across_v;
+    // Top plate of a side: the sampled input through the side's gain, the charge that the switched
+    // plates move onto the total capacitance, and droop towards the input in proportion to the
+    // voltage across the open switch
+    function automatic real top(int side);
+        real plate;
+        plate = vcm[side] + gain[side] * (sample[side] - vcm_in) + vref * switched(side) / total(side);
+        top = plate - droop_v * ($realtime - sample_time) / droop_time_ns * (plate - vin_held[side]) / droop_across_v;
     endfunction
 
     // Comparator: offset, noise and a decision time that grows as the log of the input falls
     // A decision later than the next clkb rising edge leaves the previous one in the SR latch.
     always @(posedge cmpclk) begin
         real input_v, delay_ns;
-        input_v = top_p() - top_n() - offset_v + noise_v * gaussian();
+        input_v = top(P) - top(N) - offset_v + noise_v * gaussian();
         delay_ns = delay_1mv_ns + delay_tau_ns * $ln(1.0e-3 / ((input_v == 0.0) ? 1.0e-18 : $abs(input_v)));
         if (delay_ns < 0.0)
             delay_ns = 0.0;
@@ -221,7 +203,7 @@ module glosar_model (
 
     // Input-referred LSB and the code that an ideal converter with this LSB gives
     function automatic real lsb_v();
-        lsb_v = vref * (1.0 / total_p() + 1.0 / total_n()) / (gain_p + gain_n);
+        lsb_v = vref * (1.0 / total(P) + 1.0 / total(N)) / (gain[P] + gain[N]);
     endfunction
 
     function automatic int ideal_code(real vdiff);

@@ -55,3 +55,12 @@ def save(figure, output, caption, source):
         small = picture.convert("RGB").quantize(colors=64)
     small.save(output, optimize=True)
     print(f"wrote {output}")
+
+
+def run(main, name):
+    """Run a plot script, and turn a missing or unreadable input into a message and exit status 1."""
+    try:
+        sys.exit(main(sys.argv[1:]))
+    except (OSError, ValueError) as failure:
+        print(f"{name}: {failure}", file=sys.stderr)
+        sys.exit(1)

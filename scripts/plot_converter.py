@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 """Converter error plot."""
 
-import sys
-
 import numpy as np
 
-from datasheet_plot import arguments, command_of, figure, save
+from datasheet_plot import arguments, command_of, figure, run, save
 from glosar import linearity, runs
 
 SOURCE = ("Transistor converter: schematic sampler and DAC, extracted comparator. Model: block runs at the same corner, "
@@ -45,8 +43,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except (OSError, ValueError) as failure:
-        print(f"plot_converter: {failure}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "plot_converter")

@@ -2,12 +2,11 @@
 """Comparator decision time against input."""
 
 import argparse
-import sys
 from pathlib import Path
 
 from matplotlib.ticker import FuncFormatter
 
-from datasheet_plot import figure, save
+from datasheet_plot import figure, run, save
 from glosar import runs
 
 SOURCE = "Extracted comparator (capacitance only), comparator_speed at dvcm 0"
@@ -57,8 +56,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except (OSError, ValueError) as failure:
-        print(f"plot_decision_time: {failure}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "plot_decision_time")

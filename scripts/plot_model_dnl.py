@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 """Model DNL and INL plot."""
 
-import sys
-
 import numpy as np
 
-from datasheet_plot import arguments, command_of, figure, save
+from datasheet_plot import arguments, command_of, figure, run, save
 from glosar import histogram, records, runs
 
 SOURCE = "Real-number model in Icarus, parameters from block runs on the extracted comparator and the schematic sampler and DAC"
@@ -51,8 +49,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except (OSError, ValueError) as failure:
-        print(f"plot_model_dnl: {failure}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "plot_model_dnl")

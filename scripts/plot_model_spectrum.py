@@ -1,11 +1,9 @@
 #!/usr/bin/env python3
 """Model tone spectrum."""
 
-import sys
-
 import numpy as np
 
-from datasheet_plot import arguments, command_of, figure, save
+from datasheet_plot import arguments, command_of, figure, run, save
 from glosar import model_bench, records, runs, spectrum
 
 SOURCE = "Real-number model in Icarus, parameters from block runs on the extracted comparator and the schematic sampler and DAC"
@@ -56,8 +54,4 @@ def main(argv):
 
 
 if __name__ == "__main__":
-    try:
-        sys.exit(main(sys.argv[1:]))
-    except (OSError, ValueError) as failure:
-        print(f"plot_model_spectrum: {failure}", file=sys.stderr)
-        sys.exit(1)
+    run(main, "plot_model_spectrum")

@@ -18,15 +18,7 @@ module glosar_logic_tb;
     wire       trk, cmpclk, dvalid;
     wire [9:0] dout;
 
-    glosar_model model (
-        .clkb(clkb),
-        .clks(clks),
-        .rst_n(rst_n),
-        .trk(trk),
-        .cmpclk(cmpclk),
-        .dout(dout),
-        .dvalid(dvalid)
-    );
+    glosar_model model (.*);
 
     integer sent = 0;
     integer failures = 0;

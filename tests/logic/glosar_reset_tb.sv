@@ -14,15 +14,7 @@ module glosar_reset_tb;
     wire       trk, cmpclk, dvalid;
     wire [9:0] dout;
 
-    glosar_model model (
-        .clkb(clkb),
-        .clks(clks),
-        .rst_n(rst_n),
-        .trk(trk),
-        .cmpclk(cmpclk),
-        .dout(dout),
-        .dvalid(dvalid)
-    );
+    glosar_model model (.*);
 
     integer failures = 0;
     integer unknown = 0;

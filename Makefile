@@ -100,7 +100,7 @@ endef
 # Long model records at tt, recorded whatever they show
 LONG_OUT := build/long
 LONG_COMMAND := $(SIGNOFF) sim signoff/glosar.toml model --corner tt --at long=1 -j 1 --out $(LONG_OUT)
-LONG_INPUTS := glosar rtl benches/model_run.sv benches/side_gain.sp benches/comparator_offset.sp benches/comparator_speed.sp \
+LONG_INPUTS := glosar rtl benches/model_run.sv benches/frame_clocks.sv benches/side_gain.sp benches/comparator_offset.sp benches/comparator_speed.sp \
   benches/comparator_noise.sp benches/sampler_startup.sp benches/dac_weights.sp cells scripts/draw_comparator.py \
   signoff/glosar.toml signoff/glosar.limits.toml
 

@@ -6,8 +6,7 @@ module model_run;
     localparam real BIT_PERIOD = 125.0;
     localparam real FRAME_PERIOD = 2000.0;
 
-    reg clkb = 1'b0;
-    reg clks = 1'b0;
+    wire clkb, clks;
     reg rst_n = 1'b0;
 
     wire       trk, cmpclk, dvalid;
@@ -15,17 +14,8 @@ module model_run;
 
     glosar_model model (.*);
 
-    // Clocks as in the transistor converter: clks rises on a clkb falling edge
-    always #(BIT_PERIOD / 2) clkb = ~clkb;
-
-    initial begin
-        #(FRAME_PERIOD);
-        forever begin
-            clks = 1'b1;
-            #(FRAME_PERIOD / 2) clks = 1'b0;
-            #(FRAME_PERIOD / 2);
-        end
-    end
+    // Run the bit and frame clocks
+    frame_clocks #(.BIT_PERIOD(BIT_PERIOD), .FRAME_PERIOD(FRAME_PERIOD)) clocks (.clkb(clkb), .clks(clks));
 
     // Read every level first, then convert one a frame
     real levels[$];

@@ -9,8 +9,8 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parents[1]
 SOURCES = ["rtl/glosar_model.sv", "rtl/glosar_sar.sv"]
 BENCHES = {
-    "logic": "tests/logic/glosar_logic_tb.sv",
-    "reset": "tests/logic/glosar_reset_tb.sv",
+    "logic": ["tests/logic/glosar_logic_tb.sv"],
+    "reset": ["tests/logic/glosar_reset_tb.sv", "benches/frame_clocks.sv"],
 }
 
 # A hung simulation is stopped here and counts as a crash; both benches end by themselves within a few seconds.
@@ -69,8 +69,8 @@ def reset_figures(text):
 def simulate(name, folder):
     """Compile one bench with the model and the logic, and run it."""
     image = folder / f"{name}.vvp"
-    print(f"compiling {BENCHES[name]}")
-    run(["iverilog", "-g2012", "-o", str(image), BENCHES[name], *SOURCES], folder / f"{name}_compile.log")
+    print(f"compiling {' '.join(BENCHES[name])}")
+    run(["iverilog", "-g2012", "-o", str(image), *BENCHES[name], *SOURCES], folder / f"{name}_compile.log")
     print(f"running {name}")
     text = run(["vvp", "-n", str(image)], folder / f"{name}.log")
     for line in text.splitlines():

@@ -9,7 +9,7 @@ import numpy as np
 from . import model_params
 
 ROOT = Path(__file__).resolve().parent.parent
-SOURCES = ["benches/model_run.sv", "rtl/glosar_model.sv", "rtl/glosar_sar.sv"]
+SOURCES = ["benches/model_run.sv", "benches/frame_clocks.sv", "rtl/glosar_model.sv", "rtl/glosar_sar.sv"]
 
 
 class ModelError(RuntimeError):

@@ -45,19 +45,7 @@ module glosar_model (
     wire [16:0] dp, dn;
     reg         cmp = 1'b0;
 
-    glosar_sar sar (
-        .clkb(clkb),
-        .clks(clks),
-        .rst_n(rst_n),
-        .cmp(cmp),
-        .trk(trk),
-        .cmpclk(cmpclk),
-        .drive(drive),
-        .dp(dp),
-        .dn(dn),
-        .dout(dout),
-        .dvalid(dvalid)
-    );
+    glosar_sar sar (.*);
 
     // Units of each switched plate, drawn once: index 0 is the LSB unit, 1 to 8 are H1 to H8, 9 to 16 are L1 to L8
     real units[2][SWITCHED];

@@ -7,8 +7,7 @@ module glosar_reset_tb;
     localparam real FRAME_PERIOD = 2000.0;
     localparam logic [16:0] TRACK = 17'h000FF;
 
-    reg clkb = 1'b0;
-    reg clks = 1'b0;
+    wire clkb, clks;
     reg rst_n = 1'bx;
 
     wire       trk, cmpclk, dvalid;
@@ -28,18 +27,8 @@ module glosar_reset_tb;
         end
     endtask
 
-    // Run the clocks
-    // clks rises on a clkb falling edge, 16 clkb periods a frame.
-    always #(BIT_PERIOD / 2) clkb = ~clkb;
-
-    initial begin
-        #(FRAME_PERIOD);
-        forever begin
-            clks = 1'b1;
-            #(FRAME_PERIOD / 2) clks = 1'b0;
-            #(FRAME_PERIOD / 2);
-        end
-    end
+    // Run the bit and frame clocks
+    frame_clocks #(.BIT_PERIOD(BIT_PERIOD), .FRAME_PERIOD(FRAME_PERIOD)) clocks (.clkb(clkb), .clks(clks));
 
     // Count unknown outputs one by one
     // Each output is reduced with XOR on its own, because Icarus 13 reports $isunknown of a concatenation holding a net as 1.

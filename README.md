@@ -116,7 +116,7 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | `cells/` | SPICE of the leaf blocks (`glosar_bootswitch`, `glosar_cdac`, and `glosar_comparator` with its pre-amplifier, latch and set-reset latch) and of the level above (`glosar_adc`) |
 | `scripts/` | `gen_cdac.py`, which writes `cells/glosar_cdac.spice`, `draw_comparator.py`, which draws the comparator core, and `plot_layout.py` and the `plot_*.py` scripts of the datasheet's pictures |
 | `rtl/`, `synth/`, `flow/`, `mk/` | SAR logic, the real-number model, the d_cosim wrapper, the Yosys script, the configuration of the OpenROAD flow and the logic's make targets |
-| `benches/` | ngspice testbenches that `signoff` runs, the block run of each side's gain (`side_gain.sp`), and the model's driver in Icarus (`model_run.sv`) |
+| `benches/` | ngspice testbenches that `signoff` runs, the block run of each side's gain (`side_gain.sp`), and the model's driver in Icarus with its clocks (`model_run.sv`, `frame_clocks.sv`) |
 | `glosar/` | the converter and model benches and their block runs (`converter_bench.py`, `model_bench.py`, `model_blocks.py`, `blockruns.py`, `model_params.py`, `model_sim.py`), and measurement code in Python: the least-squares fit, the monotonic count, the converter figures, SNDR and SFDR of a tone (`spectrum.py`), DNL and INL from ramp and sine histograms (`histogram.py`), the reader of code records, the readers of the flow's reports and of the routed netlist's ports, the readers of signoff runs behind the pictures (`runs.py`) and the runner of the logic bench |
 | `tests/` | pytest tests, the logic bench and reset test in `tests/logic/`; their own inputs in `tests/cases/`, planted faults (patches that signoff applies to a copy) in `tests/faults/` |
 | `signoff/` | the two sign-off configurations (`glosar.toml` for the converter, `glosar_comparator.toml` for the drawn comparator), their locked limits and the pending list |

@@ -16,7 +16,7 @@ glosar is a 10-bit, 500 kS/s differential SAR ADC on SKY130 for the telemetry ch
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a fresh clone of this design (`make test`, 22 min 26 s on 8 cores), which ran `signoff run` on both configurations. The comparator is drawn, so every figure that involves it is from its extracted layout (capacitance only). The sampler and the DAC are not drawn, so their figures, and the transistor converter's, are from their schematics, with the extracted comparator inside the converter. The model's figures come from the real-number model with its parameters from block runs at the same corner on those netlists. Rows on `signoff/pending` are listed as open.
+Every figure below comes from one `.ci/run` on a fresh clone of this design (`make test`, 24 min 58 s on 8 cores), which ran `signoff run` on both configurations. The comparator is drawn, so every figure that involves it is from its extracted layout (capacitance only). The sampler and the DAC are not drawn, so their figures, and the transistor converter's, are from their schematics, with the extracted comparator inside the converter. The model's figures come from the real-number model with its parameters from block runs at the same corner on those netlists. Rows on `signoff/pending` are listed as open.
 
 | Row | Limit | Figure | Worst corner | Source |
 | --- | --- | --- | --- | --- |

@@ -47,7 +47,7 @@ While rst_n is low the sampler is held in hold so that the bootstrap capacitors 
 
 ## Results
 
-The figures below come from one `.ci/run` on a fresh clone of this design (`make test`, which ran `signoff run` on `signoff/glosar.toml` and `signoff/glosar_comparator.toml`, 22 min 26 s on 8 cores). Each gives the worst case over the corners and conditions that its row covers. "Extracted" is the comparator's drawn layout with its capacitance, "schematic" the sampler and DAC as drawn in SPICE with the extracted comparator inside, and "model" the real-number model with its parameters from block runs at the same corner. Rows of the project's own are marked. Comparator noise is a .noise estimate.
+The figures below come from one `.ci/run` on a fresh clone of this design (`make test`, which ran `signoff run` on `signoff/glosar.toml` and `signoff/glosar_comparator.toml`, 24 min 58 s on 8 cores). Each gives the worst case over the corners and conditions that its row covers. "Extracted" is the comparator's drawn layout with its capacitance, "schematic" the sampler and DAC as drawn in SPICE with the extracted comparator inside, and "model" the real-number model with its parameters from block runs at the same corner. Rows of the project's own are marked. Comparator noise is a .noise estimate.
 
 ### Comparator
 

@@ -15,7 +15,7 @@ CROSSING_BLOCKS := comparator sampler_dac offset
 CROSSING_SAMPLES := 6
 CROSSING_CORES := 3
 
-.PHONY: all cells converter endpoints crossings long decision-sweep plots test pytest signoff-run clean layout layout-plot
+.PHONY: all cells converter endpoints crossings long decision-sweep energy-split plots test pytest signoff-run clean layout layout-plot
 
 all: cells build/glosar_sar_cosim.vvp synth routed converter
 
@@ -125,6 +125,34 @@ decision-sweep: layout
 	$(call record_run,runs/decision_sweep.txt,$(DECISION_COMMAND),$(DECISION_OUT),$(DECISION_INPUTS),Decision time of the extracted comparator against its input step$(comma) run by make decision-sweep outside CI: comparator_speed at dvcm 0$(comma) t_pos for +vstep and t_neg for -vstep. Rows are judged at each step$(comma) though their limits hold at 1 mV.)
 	@grep -E '^comparator_speed|exit status' runs/decision_sweep.txt || true
 	@echo "decision-sweep: wrote runs/decision_sweep.txt"
+
+# Energy of the extracted comparator by block and by net at tt, dvcm +0.1, recorded whatever it shows
+# The record fails the target unless the split ran and its blocks added up to the deck's own energy.
+ENERGY_SPLIT_OUT := build/energy_split/run
+ENERGY_SPLIT_COMMAND := $(SIGNOFF) sim signoff/glosar.toml comparator_speed --corner tt --at dvcm=0.1 --out $(ENERGY_SPLIT_OUT)
+ENERGY_SPLIT_SCRIPT := $(PYTHON) -m glosar.energy_split $(ENERGY_SPLIT_OUT) --work build/energy_split/metered
+ENERGY_SPLIT_INPUTS := cells/glosar_comparator.spice benches/comparator_speed.sp scripts/draw_comparator.py \
+  glosar/energy_split.py signoff/glosar.toml signoff/glosar.limits.toml
+
+energy-split: layout
+	@mkdir -p runs
+	@echo "energy_split: $(ENERGY_SPLIT_COMMAND)"
+	@{ echo "Energy split of the comparator core, run by make energy-split outside CI: comparator_speed on the extracted layout at tt, dvcm +0.1, then the same deck with a 0 V meter on each block's supply"; \
+	  echo "The first part is signoff sim's own output, the second the split's."; \
+	  echo; \
+	  echo "ran $$(date -u '+%Y-%m-%d %H:%M UTC') from commit $$(git rev-parse --short HEAD)"; \
+	  git status --porcelain -- $(ENERGY_SPLIT_INPUTS) | sed 's/^/changed: /'; \
+	  echo "\$$ $(ENERGY_SPLIT_COMMAND)"; \
+	  $(ENERGY_SPLIT_COMMAND) 2>&1; \
+	  echo "signoff sim exit status $$?"; \
+	  echo; \
+	  echo "\$$ $(ENERGY_SPLIT_SCRIPT)"; \
+	  $(ENERGY_SPLIT_SCRIPT) 2>&1; \
+	  echo "energy split exit status $$?"; } > runs/energy_split.txt.part
+	@mv runs/energy_split.txt.part runs/energy_split.txt
+	@cat runs/energy_split.txt
+	@grep -qx "energy split exit status 0" runs/energy_split.txt || { echo "energy-split: the split failed" >&2; exit 1; }
+	@echo "energy-split: wrote runs/energy_split.txt"
 
 # Datasheet plots from the last runs: the whole signoff run, make long's records and the decision sweep
 # PLOT_RUN and PLOT_COMMAND name another run, for example one bench at one corner with --out.

@@ -332,6 +332,14 @@ def read_raw(path):
     return {name.lower(): values[:, index].copy() for index, name in enumerate(names)}
 
 
+def lookup(waves, name):
+    """A saved vector by the name given to .save; ngspice drops the v() of a node voltage in some raw files."""
+    for key in (name.lower(), re.sub(r"^v\((.*)\)$", r"\1", name.lower())):
+        if key in waves:
+            return waves[key]
+    raise SplitError(f"the raw file holds no {name}")
+
+
 def window(time, values, start, stop):
     """Samples inside [start, stop], with the values at both ends interpolated."""
     if start < time[0] or stop > time[-1] or stop <= start:
@@ -512,14 +520,12 @@ def main(argv=None):
 
         # Read the run back
         waves = read_raw(work / "split.raw")
-        missing = [vector for vector in vectors if re.sub(r"^[vi]\((.*)\)$", r"\1", vector) not in waves
-                   and vector not in waves]
-        if missing:
-            raise SplitError(f"the raw file lacks {', '.join(missing)}")
-        time = waves["time"]
+        for name in vectors:
+            lookup(waves, name)
+        time = lookup(waves, "time")
 
         def vector(name):
-            return waves[name] if name in waves else waves[re.sub(r"^[vi]\((.*)\)$", r"\1", name)]
+            return lookup(waves, name)
 
         vdd = float(np.median(vector(f"v({deck.connections[SUPPLY]})")))
         meters = {block: vdd * integral(time, vector(f"i(v.{deck.instance}.vmeter_{block})"), deck.start, deck.stop)
@@ -530,11 +536,13 @@ def main(argv=None):
         table = wiring(capacitors, net_waves, time, vdd, deck.start, deck.stop)
         metered_total = read_energy(work / "run.log")
     except SplitError as error:
+        sys.stdout.flush()
         print(f"energy split: FAILED, {error}", file=sys.stderr)
         return 1
 
     split = report(deck, blocks, meters, rest, total, metered_total, table, capacitors, vdd)
     if abs(femto(split) - total) > CHECK_FJ:
+        sys.stdout.flush()
         print(f"energy split: FAILED, the blocks and the wiring to vdd add up to {femto(split):.2f} fJ, "
               f"not the deck's {total:.2f} fJ", file=sys.stderr)
         return 1

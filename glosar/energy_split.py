@@ -462,7 +462,10 @@ def report(deck, blocks, meters, rest, total, metered_total, nets, capacitors, v
           f"by {femto(split) - total:+.3f} fJ (at most {CHECK_FJ} fJ allowed).")
     print()
     print(f"Wiring by net, sorted by energy: vdd x C x the swing of the voltage across each capacitor over the cycle, "
-          f"split half to each net where both switch (swing at least {SWITCHING_FRACTION * vdd:.2f} V)")
+          f"split half to each net where both switch (swing at least {SWITCHING_FRACTION * vdd:.2f} V). "
+          f"Nets marked quiet swing less in this cycle. These figures estimate what the wiring costs the blocks "
+          f"that drive it, so they overlap the block energies above, and clk's own share is paid by its driver "
+          f"outside the core.")
     print()
     print("| Net | Wiring (fF) | To vss (fF) | To vdd (fF) | Swing (V) | Energy (fJ) | To other nets (fF) |")
     print("| --- | --- | --- | --- | --- | --- | --- |")

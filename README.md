@@ -105,7 +105,7 @@ make test   # routes the logic, runs the Python and logic tests and signoff run 
 
 `make crossings` runs each block's shortest bench once at the crossings of the ranges, which CI does not run: comparator_speed, sampler_startup with dac, and comparator_offset with 6 samples. The crossings are ss_cold_caplow (ss, 1.62 V, −40 °C, res and cap low), ff_hot_lowv (ff, 1.62 V, 125 °C), ff_cold_highv (ff, 1.98 V, −40 °C), both with res and cap low as at ff_hot, and ss at 1.62 V and 125 °C with res and cap high (ss_hot_caphigh) and low (ss_hot_caplow). They are defined in `crossings/glosar_crossings.toml`, which includes `signoff/glosar.toml`, and ss_cold_caplow and ff_hot_lowv are corners of the project's configuration itself. Each row is judged at the crossing in place of its own corners, so a row held at one corner only (comp_energy at tt, for example) is printed against a limit that does not apply there. Every figure, row and table that `signoff sim` prints goes to `runs/crossings.txt`, failures too. A block is simulated again only when its cells, decks or the configurations change, so after a change to the comparator `make crossings` reruns the comparator alone. To run everything again, remove `build/crossings` first.
 
-`make long` converts a 2^18-point tone near 10 kHz and a 2^18-point sine histogram with the real-number model at tt (about 10 minutes on one core) and records every figure in `runs/long.txt`. `make decision-sweep` runs the extracted comparator's decision-time deck from 10 µV to 100 mV at tt and ss_cold and records it in `runs/decision_sweep.txt`. `make plots` draws the pictures in `doc/` from the last whole run, the long records and the sweep, and needs matplotlib, so it is not part of `make test`. The notes on runs outside CI and plots give their figures and say which run each picture comes from.
+`make long` converts a 2^18-point tone near 10 kHz and a 2^18-point sine histogram with the real-number model at tt (about 10 minutes on one core) and records every figure in `runs/long.txt`. `make decision-sweep` runs the extracted comparator's decision-time deck from 10 µV to 100 mV at tt and ss_cold and records it in `runs/decision_sweep.txt`. `make energy-split` runs comparator_speed on the extracted comparator at tt, dvcm +0.1, then the same deck again with a 0 V meter on each block's supply, and records the energy of each block and the wiring energy of each net in `runs/energy_split.txt`. It fails unless the blocks and the wiring on vdd add up to the deck's own energy within 0.5 fJ. `make plots` draws the pictures in `doc/` from the last whole run, the long records and the sweep, and needs matplotlib, so it is not part of `make test`. The notes on runs outside CI and plots give their figures and say which run each picture comes from.
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. While rows or parts stand on `signoff/pending`, the run ends SIGNOFF OPEN, and every open item is printed with its reason.
 

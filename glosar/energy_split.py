@@ -478,9 +478,8 @@ def report(deck, blocks, meters, rest, total, metered_total, nets, capacitors, v
               f"{femto(entry['to'].get(SUPPLY, 0.0)):.3f} | {entry['swing']:.3f} | {femto(entry['joules']):.2f} | "
               f"{coupling} |")
     print()
-    switching = sum(capacitor.farads for capacitor in capacitors
-                    if any(net in {entry["net"] for entry in nets if entry["switching"]}
-                           for net in (capacitor.first, capacitor.second)))
+    movers = {entry["net"] for entry in nets if entry["switching"]}
+    switching = sum(capacitor.farads for capacitor in capacitors if {capacitor.first, capacitor.second} & movers)
     print(f"Wiring energy of every net: {femto(sum(entry['joules'] for entry in nets)):.2f} fJ")
     print(f"Wiring capacitance touching a switching net: {femto(switching):.2f} fF, "
           f"of {femto(sum(capacitor.farads for capacitor in capacitors)):.2f} fF in all")

@@ -5,10 +5,10 @@
 * Invert the latch outputs for the tail and the set-reset latch
 * The stop switches take the latch outputs through one inverter each, so integration stops
 * two gate delays after either side fires. The same inverters drive the set-reset latch.
-xmrunp_p runp outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: light load on outp
-xmrunp_n runp outp vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ 0.7u: the falling edge stops the tail and sets the latch
-xmrunn_p runn outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xmrunp_p
-xmrunn_n runn outn vss vss sky130_fd_pr__nfet_01v8 w=0.7 l=0.15 ad=0.203 as=0.203 pd=1.98 ps=1.98  $ as xmrunp_n
+xmrunp_p runp outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: light load on outp, 3 fJ less than 0.5u
+xmrunp_n runp outp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: the falling edge stops the tail and sets the latch; 0.7u cost 3 fJ more
+xmrunn_p runn outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmrunp_p
+xmrunn_n runn outn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xmrunp_n
 
 * Precharge dip and din
 xmpre_p dip clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: 62 ns of reset, small drain on dip
@@ -31,9 +31,9 @@ xmin_n4 din inn cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.435 p
 xmtail_rst tail clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: empties Ctail well within reset
 
 * Tail switch, opened by clk low or by either latch output
-xmtail_clk cs clk tailclk vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ 1.5u: 1u saved 17 fJ but took the offset at ff_hot to 4.9 mV
-xmtail_runp tailclk runp tailrun vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as xmtail_clk
-xmtail_runn tailrun runn tail vss sky130_fd_pr__nfet_01v8 w=1.5 l=0.15 ad=0.435 as=0.435 pd=3.58 ps=3.58  $ as xmtail_clk
+xmtail_clk cs clk tailclk vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1u/0.15u lvt: less gate on clkc and the stop nets than 1.5u regular, at about the same series resistance
+xmtail_runp tailclk runp tailrun vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmtail_clk
+xmtail_runn tailrun runn tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmtail_clk
 
 * Tail capacitor
 xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5  $ 9.5u x 9.5u: decision at ss, cold, cap low with the 0.42u latch inputs
@@ -47,7 +47,7 @@ xmin_p np dip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.42 ad=0.58 as=0.58 pd=
 xmin_n nn din vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.42 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xmin_p
 
 * Cross-coupled pair
-xmcp_p outp outn np vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1u/0.35u lvt: a second full threshold in the stack was too slow
+xmcp_p outp outn np vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1u/0.35u lvt: a second full threshold in the stack was too slow; 0.6u saved 6 fJ but took the offset at ff_hot_lowv to 5.0 mV
 xmcp_n outn outp nn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmcp_p
 xmcn_p outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u/0.3u lvt: 0.3u took 0.5 mV off the offset at ff_hot
 xmcn_n outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xmcn_p

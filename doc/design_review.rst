@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of glosar was reviewed twice before design work, and once more when the whole converter first converted on the schematic, by reading and hand calculation only. Cases 11 to 16 come from that third reading. Each case below held for the plan or the design as it then stood. The table gives the failing case, its severity, the fix that the design carries (or the reason for none) and the test or run that covers it now. A case whose covering part is not built yet says so and stands on ``signoff/pending``.
+The plan of glosar was reviewed twice before design work, once more when the whole converter first converted on the schematic, and once more when the comparator had been drawn and the plan gained the energy redraw, the offset trim and the foreground calibration, each time by reading and hand calculation only. Cases 11 to 16 come from the third reading and cases 17 to 21 from the fourth. Case 19 belongs to the calibration, which is not built yet, and is left out of the table until it is. Each case below held for the plan or the design as it then stood. The table gives the failing case, its severity, the fix that the design carries (or the reason for none) and the test or run that covers it now. A case whose covering part is not built yet says so and stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -92,3 +92,23 @@ The plan of glosar was reviewed twice before design work, and once more when the
      - minor
      - The two configurations run side by side under ``make test``. The current bench takes the logic from the routed netlist, which OpenROAD's ``write_cdl`` writes with the kit's SPICE library as masters and the supplies as ports.
      - Row ``total_current`` on the routed netlist; the flow's rows ``flow_routed``, ``flow_slack_slow`` and ``flow_slack_fast``. CI time is recorded with each landing.
+   * - 17
+     - The wiring of the drawn comparator costs about 2.1 fJ/fF on the nets that switch every cycle, not 3.2, and the devices alone draw 197 fJ, so 225 fJ cannot be reached by placing wires alone.
+     - serious
+     - The energy is split by block and by net on the extracted core, and the wiring of each net is costed in femtojoules from its own swing. The swing and load of dip and din were tried first on the first drawing's extracted netlist, then ten attempts were drawn and extracted. The design draws 256.2 fJ at tt, dvcm +0.1, 16.5 fJ less than the first drawing, and still misses 250 fJ. The runs set per-net wiring targets for a new floorplan, which is not drawn yet.
+     - ``comp_energy`` on the extracted core (open on ``signoff/pending``); ``make energy-split``, recorded in ``runs/energy_split_first_drawing.txt`` and ``runs/energy_split.txt``; the attempts in the comparator's notes.
+   * - 18
+     - A trim acting through the pair's I/gm grows 1.7 times from −40 C to 125 C, so six magnitude bits cannot give a 0.5 mV step at the fast, hot corner and an 18 mV range at the slow, cold one, and a code found at 27 C is wrong by a third at 125 C.
+     - serious
+     - Seven magnitude bits and a sign. A first cut of a capacitive trim on dip and din met the step and the range at every corner on the schematic but was not monotonic at four corners, and a current trim beside the pair held no ratio across corners. The charge trim at the top plates, whose step holds over temperature, is chosen and is not built yet.
+     - The first cut's figures in the comparator's notes; the trim rows stand on ``signoff/pending`` until the charge trim is built.
+   * - 20
+     - At the largest trim code the trip point moves by 18 to 25 mV, so a speed bench that steps ±1 mV about zero measures a saturated comparator.
+     - serious
+     - The speed and energy figures at the largest code are to be measured about the trip point found at that code first.
+     - Not built: the rows ``comp_energy_trim`` and ``comp_decision_time_trim`` come with the trim and stand on ``signoff/pending``.
+   * - 21
+     - A trim sweep with a reset at each code, and a calibration of twelve frames at transistor level, add tens of CPU-minutes to a CI of 25 minutes.
+     - serious
+     - Every code of a corner and dvcm is measured in one deck that changes the code between transients, as the first cut's trim bench did, and the transistor calibration is built with one vote a bit. The current bench simulates only what its row needs, and the longest benches start first.
+     - CI's run time, recorded with each landing.

@@ -25,8 +25,8 @@ Each latch reset device is in series with an NMOS gated by its own side's dip or
 | --- | --- | --- |
 | Input pair (nfet_01v8_lvt) | 4 x 3u/0.45u a side, ABBA over BAAB | offset, see the measured figures |
 | Ctail (cap_mim_m3_1) | 9.5u x 9.5u, 186 fF at nominal | decision time at ss, −40 C, 1.62 V with cap low, see below |
-| Tail switches (nfet_01v8) | 1.5u/0.15u, three in series | clk, runp and runn each open the tail; 1u saved 17 fJ but took the offset at ff_hot to 4.9 mV (extracted, see the margin attempts) |
-| Stop inverters | pfet 0.5u, nfet 0.7u | fast falling edge, also drive the set-reset latch |
+| Tail switches (nfet_01v8_lvt) | 1u/0.15u, three in series | clk, runp and runn each open the tail. The three in series degenerate the pair, so their resistance sets the gain where the stop comes early: regular 1u devices took the offset at ff_hot to 4.9 mV. The low-threshold 1u devices have about the series resistance of 1.5u regular ones with a third less gate on clkc and the stop nets (see the energy attempts on the drawn core) |
+| Stop inverters | pfet 0.42u, nfet 0.5u | falling edge stops the tail and drives the set-reset latch; 0.5u and 0.7u cost 4 fJ more at tt |
 | Precharge (pfet_01v8) | 0.42u/0.15u | least drain on dip, reset lasts 62 ns |
 | Latch inputs (pfet_01v8_lvt) | 2u/0.42u | offset at ff, 1.62 V, 125 C, where 0.35u gave 5.8 mV (extracted, 6 samples, make crossings); 0.5u was too slow at cap low |
 | Latch cross pair | pfet lvt 1u/0.35u, nfet lvt 0.5u/0.3u | regeneration at 1.62 V and −40 C; the longer nfet took 0.5 mV off the offset at ff_hot (schematic, see the margin attempts) |
@@ -125,6 +125,77 @@ The figures below come from the extracted core, with `signoff sim signoff/glosar
 | ff_hot_lowv | 339 / 333 / 334 | 0.75 / 0.66 / 0.61 |
 
 The noise is largest at fast transistors and 125 C, where the thermal noise is highest and the early stop gives the shortest window. The schematic, which carries no wire loads and decides sooner, gives 280 / 272 / 267 µV at tt (`--schematic`).
+
+## Energy on the drawn core
+
+The energy row is judged at tt, dvcm +0.1, on the extracted core. `make energy-split` runs comparator_speed there and then the same deck with a 0 V meter on each block's supply, and lists the wiring of every net with the energy it costs (vdd × C × the swing across each capacitor, half to each net where both switch). Its records are `runs/energy_split_first_drawing.txt`, for the first drawing, and `runs/energy_split.txt`, for the design as it stands. The wiring figures overlap the block figures, because each wire is charged by the block that drives it.
+
+| Block | First drawing (fJ) | Now (fJ) |
+| --- | --- | --- |
+| Clock buffer | 46.8 | 44.9 |
+| Precharge of dip and din | 105.1 | 97.8 |
+| Latch | 61.7 | 58.8 |
+| Stop inverters | 26.3 | 21.8 |
+| Set-reset latch | 32.1 | 32.1 |
+| Wiring to vdd | 0.9 | 0.9 |
+| Total | 272.7 | 256.2 |
+
+| Net | First drawing: wiring (fF), energy (fJ) | Now: wiring (fF), energy (fJ) |
+| --- | --- | --- |
+| clkn | 3.54, 11.3 | 3.57, 11.4 |
+| dip, din | 4.60, 10.2 and 10.0 | 4.56, 9.8 and 9.7 |
+| s_n | 3.12, 10.1 | 3.07, 9.9 |
+| clkc | 2.11, 7.2 | 2.11, 7.2 |
+| outp | 2.42, 6.9 | 2.42, 6.9 |
+| cmp, cmpb | 1.84, 6.1 each | 1.84, 6.1 each |
+| common source | 3.93, 4.6 | 3.91, 4.5 |
+| outn | 2.44, 4.3 | 2.44, 4.2 |
+
+The precharge energy is vdd·Ctail·Vtail, since every coulomb that dip and din lose ends on Ctail and leaves through its reset switch. A scratch ngspice run of the comparator_speed deck on the first drawing's extracted netlist, with the inner nodes saved, shows how Vtail builds up at tt, dvcm +0.1. The common source floats near 0.90 V through the reset phase and drops its charge onto Ctail as the clock rises, which takes the tail to 0.08 V before dip and din have moved. dip and din then fall from 1.9 V (the precharge devices' gate feedthrough) to 1.0 V in 0.3 ns, and only then do the latch outputs begin to rise, with the tail at 0.23 V. The stop inverters fire 0.35 ns later, at 0.30 V. About a quarter of the precharge energy is therefore the common source's reset charge, half is the charge that takes dip and din down to the latch's firing level, and a quarter is spent while the latch regenerates. The early cut-off can only act on the last quarter.
+
+### Swing and load, on the first drawing
+
+Each change below was made in the first drawing's extracted netlist and run with the comparator_speed deck in scratch ngspice runs at tt, dvcm +0.1 (energy) and at ss_cold_caplow, dvcm −0.1 (decision time, the slower sign). The offset of these netlist edits was not run. The scratch limits were 2.7 ns and an offset sigma of 4.3 mV at ff_hot_lowv.
+
+| Change | Energy (fJ) | Decision, cap low (ns) |
+| --- | --- | --- |
+| None (the first drawing) | 272.7 | 2.57 |
+| Every wire capacitance removed | 201.4 | 1.64 |
+| Wiring of dip and din removed | 263.1 | 2.04 |
+| Wiring of outp and outn removed | 246.9 | 2.27 |
+| Wiring of s_n and r_n removed | 253.2 | 2.40 |
+| Wiring of clkn and clkc removed | 250.2 | 2.44 |
+| Wiring of cmp and cmpb removed | 263.2 | 2.51 |
+| Latch input pfets halved to 1u | 274.3 | 2.75 |
+| Stop inverters skewed to fire early (1u lvt nfet, 0.42u pfet) | 279.6 | 2.47 |
+| Two more tail switches, gated by dip and din, so that integration stops on the fall itself | 254.5 | 3.76 |
+| Tail switches 1u | 257.3 | 2.82 |
+| Cross-coupled pfets 0.6u | 268.7 | 2.61 |
+| Stop inverters 0.42u and 0.5u | 269.7 | 2.60 |
+
+On attempt 7's extracted netlist (below), one stop switch driven by a NOR of outp and outn in place of the two stop switches gave 259 to 285 fJ against 269.0 fJ, and 2.53 to 2.89 ns, over its sizes.
+
+A latch that fires on a smaller fall was the lever that the plan named. The skewed stop inverters and the NOR stop both fire as the latch starts, but the stop comes at most 0.2 ns earlier and the tail is by then at 0.27 V, so neither saves more than it adds. The switches on dip and din stop the integration at a fall of 1 V at tt but choke it at cold, where dip and din must fall as far to fire the latch. Shrinking the load on dip and din alone makes them fall further for the same charge. The wiring on the latch outputs, the stop nets and the clocks costs far more than its own C·V², because it delays the stop and every picosecond of delay is charge on Ctail.
+
+### Attempts on the drawn core
+
+Each attempt below changed the schematic, was drawn by `scripts/draw_comparator.py` and extracted by signoff. Energy is from `signoff sim signoff/glosar.toml comparator_speed --corner tt` at dvcm +0.1, decision time from the same bench at ss_cold_caplow, dvcm −0.1, and offset from `comparator_offset --corner ff_hot_lowv --samples 20` (the worst dvcm). Extraction numbers the devices anew whenever a size changes, so each drawing's 20 samples are new draws. That alone scatters the sigma by about 16%, so offset differences of under 0.7 mV between drawings are not resolved.
+
+| Attempt | Change from the first drawing | Energy (fJ) | Decision, cap low (ns) | Offset (mV) |
+| --- | --- | --- | --- | --- |
+| 4 | Stop inverters 0.42u and 0.5u, tail switches 1.2u, cross-coupled pfets 0.6u | 253.9 | 2.72 | 5.04, missed |
+| 5 | As 4, with the set-reset latch moved into the latch rows beside the stop inverters | 263.7 | 2.84 | not run |
+| 6 | Stop inverters 0.42u and 0.5u, tail switches 1.2u | 260.0 | 2.72 | 4.55 |
+| 7 | Stop inverters 0.42u and 0.5u | 269.0 | 2.60 | 3.94 |
+| 8 | As 7, with 1.2u low-threshold tail switches | 263.2 | 2.64 | 4.06 |
+| 9 | As 7, with 1u low-threshold tail switches | 256.2 | 2.75 | 3.28 |
+| 10 | As 9, with 0.8u cross-coupled pfets | 252.9 | 2.74 | 4.52 |
+
+Attempt 9 is the design. Attempt 5 shortened the s_n and r_n risers by 4.6 µm but gained less than 0.2 fF on them, while q and qb, now crossing the latch channel, coupled to the latch outputs (cmp 2.8 fF, outp 2.95 fF), so it was dropped. Two more drawing changes on attempt 10 gave nothing: the set-reset latch halves moved to the axis took 0.4 fF off cmp and cmpb and put it on s_n and r_n (252.9 fJ), and the clkn, s_n and r_n risers on metal3 raised their capacitance by 0.1 fF each and failed DRC (254.5 fJ).
+
+On attempt 10's extracted netlist, scratch runs that scaled one net's wiring by 0.6 gave the following: clkn 246.0 fJ, dip and din 248.8 fJ (and 0.25 ns faster at cap low, which would allow a 5% smaller Ctail), s_n and r_n 245.2 fJ, outp and outn 242.8 fJ. These set the wiring targets for the next drawing: outp and outn at most 1.5 fF, s_n and r_n at most 1.8 fF, clkn at most 2.1 fF and dip and din at most 2.8 fF, about 28 fJ if the savings add, with Ctail then trimmed to the same decision time. The present floorplan cannot reach them by moving single nets, because the stop nets must join the latch rows, the tail switches in the band below and the set-reset latch above, and the clock buffer in the band must reach the latch resets at the top of the latch. A floorplan that puts the stop inverters, the tail's stop switches and the set-reset latch side by side, with the latch resets beside the clock buffer, is the next step.
+
+The energy row stays open at 256.2 fJ, 2.5% over its limit, on `signoff/pending`.
 
 ## Margin attempts
 

@@ -22,7 +22,7 @@ cparn inn 0 70f
 rbiasp inp_src inp 1g
 rbiasn inn_src inn 1g
 vclk clk 0 pulse(0 {vdd} 10n 100p 100p 62.4n 125n)
-xdut inp inn cmp cmpb clk vdd 0 glosar_comparator
+xdut inp inn cmp cmpb clk 0 0 0 0 0 0 0 0 vdd 0 glosar_comparator
 cloadp cmp 0 5f
 cloadn cmpb 0 5f
 .ic v(cmp)=0 v(cmpb)={vdd}
@@ -36,7 +36,7 @@ vhold_cm hold_cm 0 0
 vhold_diff hold_diff 0 dc 0 ac 1
 ehold_p hold_inp hold_cm hold_diff 0 0.5
 ehold_n hold_inn hold_cm hold_diff 0 -0.5
-xhold hold_inp hold_inn hold_cmp hold_cmpb hold_vdd hold_vdd 0 glosar_comparator
+xhold hold_inp hold_inn hold_cmp hold_cmpb hold_vdd 0 0 0 0 0 0 0 0 hold_vdd 0 glosar_comparator
 choldp hold_cmp 0 5f
 choldn hold_cmpb 0 5f
 

@@ -23,7 +23,7 @@ rbiasn inn_src inn 1g
 * Clock at 8 MHz, two evaluations a transient
 vclk clk 0 pulse(0 {vdd} 2n 100p 100p 62.4n 125n)
 
-xdut inp inn cmp cmpb clk vdd 0 glosar_comparator
+xdut inp inn cmp cmpb clk 0 0 0 0 0 0 0 0 vdd 0 glosar_comparator
 
 * Load the outputs with the logic input
 cloadp cmp 0 5f

@@ -5,6 +5,7 @@
 .subckt glosar_adc vinp vinn vref trk drive cmpclk
 + dp16 dp15 dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn16 dn15 dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0
 + cmp vdd vss
 
 * Sampling switches
@@ -18,7 +19,7 @@ xdacn topn vinn dn16 dn15 dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 d
 + trk drive vref vdd vss glosar_cdac
 
 * Comparator
-xcomparator topp topn cmp cmpb cmpclk vdd vss glosar_comparator
+xcomparator topp topn cmp cmpb cmpclk trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss glosar_comparator
 
 * Wire estimates between the blocks
 cwire_trk trk vss 10f

@@ -79,7 +79,29 @@ xmqb_n2 qbmid q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 
 .ends glosar_srlatch
 
-.subckt glosar_comparator inp inn cmp cmpb clk vdd vss
+.subckt glosar_trim dip din trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
+
+* Invert the code at the block's edge
+xminv7_p sign_n trim7 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: static input
+xminv7_n sign_n trim7 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: static input
+xminv6_p bit6_n trim6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xminv7_p
+xminv6_n bit6_n trim6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xminv7_n
+xminv5_p bit5_n trim5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xminv7_p
+xminv5_n bit5_n trim5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xminv7_n
+xminv4_p bit4_n trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xminv7_p
+xminv4_n bit4_n trim4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xminv7_n
+xminv3_p bit3_n trim3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xminv7_p
+xminv3_n bit3_n trim3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xminv7_n
+xminv2_p bit2_n trim2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xminv7_p
+xminv2_n bit2_n trim2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xminv7_n
+xminv1_p bit1_n trim1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xminv7_p
+xminv1_n bit1_n trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xminv7_n
+xminv0_p bit0_n trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xminv7_p
+xminv0_n bit0_n trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xminv7_n
+
+.ends glosar_trim
+
+.subckt glosar_comparator inp inn cmp cmpb clk trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss
 
 * Buffer the clock
 * clkn resets the latch and Ctail, and clkc then releases the precharge and closes the tail switch.
@@ -92,6 +114,7 @@ xmclk2_n clkc clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.1
 * The preamp's stop inverters also provide s_n and r_n.
 xpreamp inp inn dip din clkc clkn outp outn s_n r_n vdd vss glosar_preamp
 xlatch dip din outp outn clkn vdd vss glosar_latch
+xtrim dip din trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss glosar_trim
 
 * Hold the decision
 xsr s_n r_n cmp cmpb vdd vss glosar_srlatch

@@ -7,7 +7,8 @@ from pathlib import Path
 import klayout.db as db
 
 SCHEMATIC = Path(__file__).resolve().parent.parent / "cells" / "glosar_comparator.spice"
-PREFIX = {"glosar_preamp": "xpreamp.", "glosar_latch": "xlatch.", "glosar_srlatch": "xsr.", "glosar_comparator": ""}
+PREFIX = {"glosar_preamp": "xpreamp.", "glosar_latch": "xlatch.", "glosar_srlatch": "xsr.", "glosar_trim": "xtrim.",
+          "glosar_comparator": ""}
 CAP_BOTTOM = 0.6
 
 

@@ -99,6 +99,126 @@ xminv1_n bit1_n trim1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=
 xminv0_p bit0_n trim0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xminv7_p
 xminv0_n bit0_n trim0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xminv7_n
 
+* Buffer the sign
+xmsign_p sign sign_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: static
+xmsign_n sign sign_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: static
+
+* Select each bit's side, low to switch its capacitance in
+* sel_p adds to dip for codes of sign 0, sel_n adds to din for codes of sign 1. Each select line ends
+* in an inverter, so that it is held by one device whatever the sign. Behind a NAND, the unselected
+* side's lines were held high by two devices and the chosen side's by one, and the difference in
+* how they rode the fall of dip and din moved the offset by 0.1 mV with the sign alone.
+xmsel_p6_pb nor_p6 bit6_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: static
+xmsel_p6_ps en_p6 sign nor_p6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: static
+xmsel_p6_nb en_p6 bit6_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: static
+xmsel_p6_ns en_p6 sign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: static
+xmsel_p6_p sel_p6 en_p6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: static
+xmsel_p6_n sel_p6 en_p6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: static
+xmsel_n6_pb nor_n6 bit6_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_pb
+xmsel_n6_ps en_n6 sign_n nor_n6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ps
+xmsel_n6_nb en_n6 bit6_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_nb
+xmsel_n6_ns en_n6 sign_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ns
+xmsel_n6_p sel_n6 en_n6 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_p
+xmsel_n6_n sel_n6 en_n6 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_n
+xmsel_p5_pb nor_p5 bit5_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_pb
+xmsel_p5_ps en_p5 sign nor_p5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ps
+xmsel_p5_nb en_p5 bit5_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_nb
+xmsel_p5_ns en_p5 sign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ns
+xmsel_p5_p sel_p5 en_p5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_p
+xmsel_p5_n sel_p5 en_p5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_n
+xmsel_n5_pb nor_n5 bit5_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_pb
+xmsel_n5_ps en_n5 sign_n nor_n5 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ps
+xmsel_n5_nb en_n5 bit5_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_nb
+xmsel_n5_ns en_n5 sign_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ns
+xmsel_n5_p sel_n5 en_n5 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_p
+xmsel_n5_n sel_n5 en_n5 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_n
+xmsel_p4_pb nor_p4 bit4_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_pb
+xmsel_p4_ps en_p4 sign nor_p4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ps
+xmsel_p4_nb en_p4 bit4_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_nb
+xmsel_p4_ns en_p4 sign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ns
+xmsel_p4_p sel_p4 en_p4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_p
+xmsel_p4_n sel_p4 en_p4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_n
+xmsel_n4_pb nor_n4 bit4_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_pb
+xmsel_n4_ps en_n4 sign_n nor_n4 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ps
+xmsel_n4_nb en_n4 bit4_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_nb
+xmsel_n4_ns en_n4 sign_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ns
+xmsel_n4_p sel_n4 en_n4 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_p
+xmsel_n4_n sel_n4 en_n4 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_n
+xmsel_p3_pb nor_p3 bit3_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_pb
+xmsel_p3_ps en_p3 sign nor_p3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ps
+xmsel_p3_nb en_p3 bit3_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_nb
+xmsel_p3_ns en_p3 sign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ns
+xmsel_p3_p sel_p3 en_p3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_p
+xmsel_p3_n sel_p3 en_p3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_n
+xmsel_n3_pb nor_n3 bit3_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_pb
+xmsel_n3_ps en_n3 sign_n nor_n3 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ps
+xmsel_n3_nb en_n3 bit3_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_nb
+xmsel_n3_ns en_n3 sign_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ns
+xmsel_n3_p sel_n3 en_n3 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_p
+xmsel_n3_n sel_n3 en_n3 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_n
+xmsel_p2_pb nor_p2 bit2_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_pb
+xmsel_p2_ps en_p2 sign nor_p2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ps
+xmsel_p2_nb en_p2 bit2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_nb
+xmsel_p2_ns en_p2 sign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ns
+xmsel_p2_p sel_p2 en_p2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_p
+xmsel_p2_n sel_p2 en_p2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_n
+xmsel_n2_pb nor_n2 bit2_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_pb
+xmsel_n2_ps en_n2 sign_n nor_n2 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ps
+xmsel_n2_nb en_n2 bit2_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_nb
+xmsel_n2_ns en_n2 sign_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ns
+xmsel_n2_p sel_n2 en_n2 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_p
+xmsel_n2_n sel_n2 en_n2 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_n
+xmsel_p1_pb nor_p1 bit1_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_pb
+xmsel_p1_ps en_p1 sign nor_p1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ps
+xmsel_p1_nb en_p1 bit1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_nb
+xmsel_p1_ns en_p1 sign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ns
+xmsel_p1_p sel_p1 en_p1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_p
+xmsel_p1_n sel_p1 en_p1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_n
+xmsel_n1_pb nor_n1 bit1_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_pb
+xmsel_n1_ps en_n1 sign_n nor_n1 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ps
+xmsel_n1_nb en_n1 bit1_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_nb
+xmsel_n1_ns en_n1 sign_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ns
+xmsel_n1_p sel_n1 en_n1 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_p
+xmsel_n1_n sel_n1 en_n1 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_n
+xmsel_p0_pb nor_p0 bit0_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_pb
+xmsel_p0_ps en_p0 sign nor_p0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ps
+xmsel_p0_nb en_p0 bit0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_nb
+xmsel_p0_ns en_p0 sign vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ns
+xmsel_p0_p sel_p0 en_p0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_p
+xmsel_p0_n sel_p0 en_p0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_n
+xmsel_n0_pb nor_n0 bit0_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_pb
+xmsel_n0_ps en_n0 sign_n nor_n0 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ps
+xmsel_n0_nb en_n0 bit0_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_nb
+xmsel_n0_ns en_n0 sign_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_ns
+xmsel_n0_p sel_n0 en_n0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_p
+xmsel_n0_n sel_n0 en_n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_n
+
+* Capacitance on dip and din
+* Each unit is an nfet whose gate is dip or din and whose source and drain its select line drives.
+* Low, the channel adds the gate's capacitance, high, only the overlap and depletion remain.
+* Bits 0 and 1 add a wider device to the chosen side and a minimum one to the other, so that
+* only the difference in width acts.
+xmcap_p6 sel_p6 dip sel_p6 vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 ad=0.4785 as=0.4785 pd=3.88 ps=3.88  $ 1.65u/0.5u: 64 steps, less the shortfall of the codes below
+xmcap_n6 sel_n6 din sel_n6 vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 ad=0.4785 as=0.4785 pd=3.88 ps=3.88  $ as xmcap_p6
+xmcap_p5 sel_p5 dip sel_p5 vss sky130_fd_pr__nfet_01v8 w=0.82 l=0.5 ad=0.2378 as=0.2378 pd=2.22 ps=2.22  $ 0.82u/0.5u: 32 steps, less the shortfall of the codes below
+xmcap_n5 sel_n5 din sel_n5 vss sky130_fd_pr__nfet_01v8 w=0.82 l=0.5 ad=0.2378 as=0.2378 pd=2.22 ps=2.22  $ as xmcap_p5
+xmcap_p4 sel_p4 dip sel_p4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ 0.42u/0.5u: 16 steps
+xmcap_n4 sel_n4 din sel_n4 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.5 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xmcap_p4
+xmcap_p3a sel_p3 dip sel_p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ two minimum units: 8 steps
+xmcap_p3b sel_p3 dip sel_p3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xmcap_p3a
+xmcap_n3a sel_n3 din sel_n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xmcap_p3a
+xmcap_n3b sel_n3 din sel_n3 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xmcap_p3a
+xmcap_p2 sel_p2 dip sel_p2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum unit: 4 steps
+xmcap_n2 sel_n2 din sel_n2 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xmcap_p2
+xmcap_p1w sel_p1 dip sel_p1 vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  $ 0.63u against 0.42u: 2 steps
+xmcap_p1m sel_n1 dip sel_n1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: the other side's reference
+xmcap_n1w sel_n1 din sel_n1 vss sky130_fd_pr__nfet_01v8 w=0.63 l=0.15 ad=0.1827 as=0.1827 pd=1.84 ps=1.84  $ as xmcap_p1w
+xmcap_n1m sel_p1 din sel_p1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xmcap_p1m
+xmcap_p0w sel_p0 dip sel_p0 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62  $ 0.52u against 0.42u: 1 step
+xmcap_p0m sel_n0 dip sel_n0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ minimum: the other side's reference
+xmcap_n0w sel_n0 din sel_n0 vss sky130_fd_pr__nfet_01v8 w=0.52 l=0.15 ad=0.1508 as=0.1508 pd=1.62 ps=1.62  $ as xmcap_p0w
+xmcap_n0m sel_p0 din sel_p0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42  $ as xmcap_p0m
+
 .ends glosar_trim
 
 .subckt glosar_comparator inp inn cmp cmpb clk trim7 trim6 trim5 trim4 trim3 trim2 trim1 trim0 vdd vss

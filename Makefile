@@ -15,7 +15,7 @@ CROSSING_BLOCKS := comparator sampler_dac offset
 CROSSING_SAMPLES := 6
 CROSSING_CORES := 3
 
-.PHONY: all cells converter endpoints crossings long decision-sweep plots test pytest signoff-run clean layout layout-plot
+.PHONY: all cells converter endpoints crossings long decision-sweep trim-drift plots test pytest signoff-run clean layout layout-plot
 
 all: cells build/glosar_sar_cosim.vvp synth routed converter
 
@@ -125,6 +125,17 @@ decision-sweep: layout
 	$(call record_run,runs/decision_sweep.txt,$(DECISION_COMMAND),$(DECISION_OUT),$(DECISION_INPUTS),Decision time of the extracted comparator against its input step$(comma) run by make decision-sweep outside CI: comparator_speed at dvcm 0$(comma) t_pos for +vstep and t_neg for -vstep. Rows are judged at each step$(comma) though their limits hold at 1 mV.)
 	@grep -E '^comparator_speed|exit status' runs/decision_sweep.txt || true
 	@echo "decision-sweep: wrote runs/decision_sweep.txt"
+
+# Residual offset of a trim code found at 27 C and held at -40 C and 125 C, recorded whatever it shows
+# The trim is not drawn yet, so the schematic is simulated.
+DRIFT_OUT := build/trim_drift
+DRIFT_COMMAND := $(PYTHON) -m glosar.trim_drift $(DRIFT_OUT)
+DRIFT_INPUTS := cells/glosar_comparator.spice benches/trim_drift.sp glosar/trim_drift.py signoff/glosar.toml
+
+trim-drift:
+	$(call record_run,runs/trim_drift.txt,$(DRIFT_COMMAND),$(DRIFT_OUT)/held,$(DRIFT_INPUTS),Drift of the offset trim over temperature on the comparator's schematic$(comma) run by make trim-drift outside CI: trim_drift at tt and 1.8 V finds the code that cancels an 18 mV offset applied at the input at 27 C$(comma) then holds it at -40 C and 125 C and measures the residual offset.)
+	@grep -E '^\| [-0-9]|exit status' runs/trim_drift.txt || true
+	@echo "trim-drift: wrote runs/trim_drift.txt"
 
 # Datasheet plots from the last runs: the whole signoff run, make long's records and the decision sweep
 # PLOT_RUN and PLOT_COMMAND name another run, for example one bench at one corner with --out.

@@ -4,7 +4,7 @@ from pathlib import Path
 
 import pytest
 
-from glosar import trim
+from glosar import trim, trim_drift
 
 CASES = Path(__file__).parent / "cases"
 
@@ -56,3 +56,16 @@ def test_incomplete_logs_fail(name):
 
 def test_main_fails_without_a_log(tmp_path):
     assert trim.main([str(tmp_path)]) == 1
+
+
+def test_drift_run_reads_code_and_residual():
+    values = trim_drift.read_run(CASES / "trim_drift_search.log")
+    assert values["trim_code"] == 79
+    assert values["held_code"] == 79
+    assert values["residual_mv"] == pytest.approx(-0.49805)
+
+
+@pytest.mark.parametrize("name", ["trim_drift_missing.log", "trim_drift_fraction.log", "no_such_run.log"])
+def test_drift_run_without_its_figures_fails(name):
+    with pytest.raises(ValueError):
+        trim_drift.read_run(CASES / name)

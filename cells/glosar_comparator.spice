@@ -104,10 +104,10 @@ xmsign_p sign sign_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0
 xmsign_n sign sign_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: static
 
 * Select each bit's side, low to switch its capacitance in
-* sel_p adds to dip for codes of sign 0, sel_n adds to din for codes of sign 1. Each select line ends
-* in an inverter, so that it is held by one device whatever the sign. Behind a NAND, the unselected
-* side's lines were held high by two devices and the chosen side's by one, and the difference in
-* how they rode the fall of dip and din moved the offset by 0.1 mV with the sign alone.
+* sel_p adds to dip for codes of sign 0, sel_n adds to din for codes of sign 1. Each line ends in an
+* inverter so that one device holds it whatever the sign, because a line held by two devices rides
+* the fall of dip or din less than one held by one, and behind NAND gates the sign alone moved the
+* offset by 0.1 mV.
 xmsel_p6_pb nor_p6 bit6_n vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: static
 xmsel_p6_ps en_p6 sign nor_p6 vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: static
 xmsel_p6_nb en_p6 bit6_n vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: static
@@ -194,10 +194,10 @@ xmsel_n0_p sel_n0 en_n0 vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 a
 xmsel_n0_n sel_n0 en_n0 vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmsel_p6_n
 
 * Capacitance on dip and din
-* Each unit is an nfet whose gate is dip or din and whose source and drain its select line drives.
-* Low, the channel adds the gate's capacitance, high, only the overlap and depletion remain.
-* Bits 0 and 1 add a wider device to the chosen side and a minimum one to the other, so that
-* only the difference in width acts.
+* Each device is an nfet whose gate is dip or din and whose source and drain its select line drives.
+* A low line adds the gate capacitance through the channel, and a high one leaves the overlap and
+* depletion capacitance. A minimum device is four steps, so bits 0 and 1 add a wider device to the
+* chosen side and a minimum one to the other, and only the difference in width acts.
 xmcap_p6 sel_p6 dip sel_p6 vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 ad=0.4785 as=0.4785 pd=3.88 ps=3.88  $ 1.65u/0.5u: 64 steps, less the shortfall of the codes below
 xmcap_n6 sel_n6 din sel_n6 vss sky130_fd_pr__nfet_01v8 w=1.65 l=0.5 ad=0.4785 as=0.4785 pd=3.88 ps=3.88  $ as xmcap_p6
 xmcap_p5 sel_p5 dip sel_p5 vss sky130_fd_pr__nfet_01v8 w=0.82 l=0.5 ad=0.2378 as=0.2378 pd=2.22 ps=2.22  $ 0.82u/0.5u: 32 steps, less the shortfall of the codes below

@@ -6,6 +6,7 @@ The comparator is a dynamic-bias pre-amplifier followed by a regenerative latch 
 | --- | --- | --- |
 | inp, inn | in | DAC top plates, common mode 0.94 V |
 | clk | in | comparator clock from the logic, high to evaluate |
+| trim7 to trim0 | in | offset trim, sign and magnitude: trim7 chooses the side, trim6 to trim0 the magnitude, static during conversion |
 | cmp, cmpb | out | held decision, cmp = 1 when inp > inn |
 | vdd, vss | supply | |
 
@@ -125,6 +126,91 @@ The figures below come from the extracted core, with `signoff sim signoff/glosar
 | ff_hot_lowv | 339 / 333 / 334 | 0.75 / 0.66 / 0.61 |
 
 The noise is largest at fast transistors and 125 C, where the thermal noise is highest and the early stop gives the shortest window. The schematic, which carries no wire loads and decides sooner, gives 280 / 272 / 267 µV at tt (`--schematic`).
+
+## Offset trim
+
+The trim is the subcircuit glosar_trim inside the comparator. It is not drawn yet, so every figure in this section comes from the schematic. Each of the eight trim inputs enters through a minimum inverter. For each magnitude bit and each side a NOR gate and an inverter drive a select line, which is low when the bit is set and the sign chooses that side. A code of sign 0 adds capacitance to dip and moves the offset positive, a code of sign 1 adds it to din and moves it negative. Both zero codes leave every select line high, so nothing is switched in.
+
+Each trim capacitor is an nfet whose gate is dip or din and whose source and drain are its select line. With the line low, the channel adds the gate capacitance to dip or din for as long as they stay above a threshold. With the line high, only the overlap and the depletion capacitance remain, and that residue is the trim's cost at code zero. The same devices stand on din as on dip, mirrored.
+
+| Bit | Device on the chosen side | Device on the other side |
+| --- | --- | --- |
+| 6 | 1.65u/0.5u | |
+| 5 | 0.82u/0.5u | |
+| 4 | 0.42u/0.5u | |
+| 3 | two 0.42u/0.15u | |
+| 2 | 0.42u/0.15u | |
+| 1 | 0.63u/0.15u | 0.42u/0.15u |
+| 0 | 0.52u/0.15u | 0.42u/0.15u |
+
+A minimum device moves the offset by about 1.5 mV at ff_hot_lowv, four times the step, so bits 0 and 1 switch a wider device in on the chosen side and a minimum one on the other, and only the difference in width acts. Bits 4 to 6 are sized below twice the bit beneath them, because a code's capacitance on one side moves the offset less than the sum of its bits (by 8% at code 31 and 10% at code 63 at ff_hot_lowv, dvcm +0.1).
+
+Each select line ends in an inverter so that it is held by one device whatever the sign. With NAND gates in that place the unselected side's lines were held high by two devices and the chosen side's by one, and the sign alone moved the offset by 0.1 mV (−0.05 mV at code +0 and +0.05 mV at code −0, ff_hot_lowv, dvcm +0.1, a scratch run of the trim bench).
+
+### Trim bench
+
+comparator_trim measures, in one ngspice run at one corner and dvcm, the offset at code zero, at each magnitude bit alone on each side, at 31 and 63 on each side and at ±127. Each offset is a bisection of the differential input as in comparator_offset, read from the second evaluation of a transient, to 0.03 mV. The code is changed between transients by altering the trim sources, without a reset. Each bisection starts at the offset that the codes measured before predict, the negative side from the positive one, and a result at the edge of its window moves the window to that edge and doubles it, at most three times. The evaluation phase is cut to 10 ns and the reset keeps its 62.4 ns, so that a transient costs half as much. The code-zero offset agrees with comparator_offset's within 0.03 mV at every corner and dvcm (`signoff sim signoff/glosar.toml comparator_offset --corner tt,ss_cold,ff_hot,ss_cold_caplow,ff_hot_lowv --schematic --samples 0 --at dvcm=-0.1,0,0.1 -j 2`). One run takes 2.1 CPU-minutes at ss_cold_caplow, dvcm −0.1, and about 2.5 at ff_hot_lowv.
+
+`python3 -m glosar.trim` reads the run's log and prints the figures below. It fails when a code is missing or was lost outside its window.
+
+| Figure | Meaning |
+| --- | --- |
+| step_mv | largest of the 254 steps between neighbouring codes from −127 to +127 |
+| range_mv | smaller of the shifts of +127 and −127 from code zero, negative if the trim acts the wrong way |
+| nonmonotonic | count of steps that move the wrong way or by more than twice the median step |
+| median_step_mv | median of the 254 steps |
+| zero_offset_mv | offset at code zero |
+
+A step whose lowest changing bit is 5 or 6 is the measured difference of 31 and 32 or of 63 and 64. The others are taken from the bits measured alone, as the bit's weight less the weights of the bits below it. The figures of the ss_cold_caplow, dvcm −0.1 run below were checked by hand against its printed offsets.
+
+### Candidates
+
+Two trims were compared in a first cut. The capacitive one is the design above. The current one placed lvt devices beside each side of the input pair, gate on inp or inn and source on the common source, with each bit's drain switched onto dip or din. A capacitor on dip moves the offset by 3.7 mV/fF at ss_cold_caplow, dvcm −0.1, and by 5.4 mV/fF at ff_hot, dvcm +0.1, so the step needs about 0.07 fF and the range about 6 fF (scratch runs of the comparator_offset deck with an ideal capacitor added on dip). The current trim was stopped at its largest units, because a unit moves the offset by its drain capacitance on dip as well as by its current, and the two act against each other.
+
+| Unit on the dip side, schematic | tt, +0.1 | ff_hot, +0.1 | ff_hot_lowv, +0.1 | ss_cold_caplow, −0.1 |
+| --- | --- | --- | --- | --- |
+| 2.6u/0.45u lvt, drain on dip (mV) | −2.98 | −4.44 | −3.92 | −1.34 |
+| 1.3u/0.45u lvt, drain on dip (mV) | −1.08 | −2.55 | −2.29 | +0.24 |
+| 0.42u/0.15u switch, off (mV) | +1.55 | +1.47 | +1.38 | +1.22 |
+
+The two units hold no ratio across corners, and the smaller one turns the wrong way at ss_cold_caplow. The binary units would also load each input with about as much gate area again as the pair's 5.4 µm², and seven switches a side would leave about 2 fF on dip and din. The capacitive trim is therefore kept. The table comes from scratch runs of the comparator_offset deck at code zero with the one device added.
+
+### Measured figures
+
+The figures below come from `signoff sim signoff/glosar.toml comparator_trim --corner tt,ss_cold,ff_hot,ss_cold_caplow,ff_hot_lowv --schematic -j 2`.
+
+| Corner | step_mv, dvcm −0.1 / 0 / +0.1 | range_mv | nonmonotonic | median step (mV) |
+| --- | --- | --- | --- | --- |
+| tt | 0.34 / 0.34 / 0.33 | 24.2 / 26.1 / 28.0 | 0 / 0 / 0 | 0.24 / 0.27 / 0.29 |
+| ss_cold | 0.47 / 0.48 / 0.50 | 19.9 / 21.7 / 23.3 | 6 / 6 / 4 | 0.21 / 0.22 / 0.23 |
+| ff_hot | 0.37 / 0.36 / 0.44 | 25.9 / 27.9 / 29.7 | 2 / 2 / 2 | 0.27 / 0.28 / 0.30 |
+| ss_cold_caplow | 0.49 / 0.50 / 0.50 | 19.3 / 20.9 / 22.5 | 2 / 6 / 3 | 0.21 / 0.22 / 0.24 |
+| ff_hot_lowv | 0.31 / 0.37 / 0.35 | 24.0 / 25.4 / 26.7 | 2 / 2 / 2 | 0.24 / 0.26 / 0.27 |
+
+The step and the range are met at every corner, the range by 7% at ss_cold_caplow, dvcm −0.1. The trim is monotonic at tt alone. At ss_cold and ss_cold_caplow the steps from 31 to 32 and from 63 to 64 reach 0.42 to 0.50 mV, more than twice the median, and at ff_hot and ff_hot_lowv the step from 63 to 64 goes the wrong way, by 0.17 mV at dvcm −0.1 to 0.58 mV at dvcm +0.1. Measured alone, bit 5 weighs 1.83 times bit 4 at ff_hot_lowv, dvcm +0.1 and 1.94 times at ss_cold_caplow, dvcm −0.1, and bit 6 weighs 3.29 and 3.63 times. The offset is not linear in the added capacitance, its curvature follows the corner, and the short devices of the lower bits do not track the 0.5u devices of the upper ones. Bit 6 must stay within one step of the bits below, 1.6% of its weight, and its error moves by about 1.1 mV between ff_hot and ss_cold_caplow, so no single sizing of this first cut meets trim_monotonic at every corner. The charge trim at the top plates acts on the input, linearly and with no load on dip and din, and is the better path.
+
+The bench takes the lower bits' steps from their weights at code zero. Near the largest codes the bits 0 and 1 act less, because dip or din already carries several femtofarads more than the other side. With an 18 mV offset applied at tt, codes +78 to +81 left −0.42, −0.50, +0.28 and +0.21 mV (`signoff sim signoff/glosar.toml trim_drift --corner tt --schematic --at search=0 --at code=78,79,80,81`), so bit 0 moves the wrong way there, and the bench does not see it.
+
+### Cost
+
+| Figure, schematic | Before the trim | Code zero | Codes −127 / +127 | Limit |
+| --- | --- | --- | --- | --- |
+| Energy, tt, dvcm +0.1 (fJ) | 199.8 | 208.5 | 217.6 / 217.0 | 250 |
+| Decision, tt, dvcm +0.1 (ns) | 0.76 / 0.73 | 0.86 / 0.82 | 0.97 / 0.98, 0.97 / 0.90 | |
+| Decision, ss_cold_caplow, dvcm −0.1 (ns) | 1.64 / 1.47 | 2.38 / 2.06 | 3.54 / 3.04, 3.55 / 2.89 | 3 |
+| Trip point of the largest codes (mV) | | | −27.3 / +27.3 at tt, +0.1; −18.6 / +18.6 at ss_cold_caplow, −0.1 | |
+
+Decision times are given as +1 mV / −1 mV about the trip point. The columns come from `signoff sim signoff/glosar.toml comparator_speed --corner tt,ss_cold_caplow --schematic -j 2` before and after the trim was added. The speed testbench gives the same figures to the printed digit with trim = 0 as it did before it had the parameter, on the same schematic.
+
+The residue of the switched-off devices costs 8.7 fJ at tt and 0.74 ns at ss_cold_caplow for the +1 mV step. The decision time is the binding cost, because Ctail is sized to let dip and din fall just past the latch's trigger at ss_cold_caplow, and each femtofarad more on them takes that fall closer to the trigger. At the largest codes the row comp_decision_time_trim fails on the schematic already, and the extracted core decides 0.9 ns later than the schematic.
+
+At code zero the decision is still held 10 ns after the clock falls at every corner and dvcm (`signoff sim signoff/glosar.toml comparator_speed --corner tt,ss_cold,ff_hot,ss_cold_caplow,ff_hot_lowv --schematic --at trim=0 -j 2`), and the noise, a .noise estimate, is at most 370 µV, at ff_hot, dvcm −0.1 (`signoff sim signoff/glosar.toml comparator_noise --corner tt,ss_cold,ff_hot,ss_cold_caplow,ff_hot_lowv --schematic -j 2`). At tt it fell from 280 / 272 / 267 µV to 264 / 256 / 250 µV, because dip and din integrate longer.
+
+Offset sigma at code zero, 20 samples at ff_hot_lowv (`signoff sim signoff/glosar.toml comparator_offset --corner ff_hot_lowv --schematic --samples 20 -j 2`), dvcm −0.1 / 0 / +0.1: 4.26 / 4.30 / 4.36 mV before the trim was added and 4.50 / 4.51 / 4.54 mV with it at code zero. The offset row holds 5 mV on the extracted core, where the drawn core without the trim gave 4.07 to 4.10 mV.
+
+### Drift over temperature
+
+`make trim-drift` finds, on the tt process at 1.8 V and 27 C, the code that cancels an 18 mV offset applied at the input, by the calibration's own search, and holds it at −40 C and 125 C. It records the residual offsets in runs/trim_drift.txt. On the schematic the code is +79, and the residual is −0.50 mV at 27 C, −1.69 mV at −40 C and +0.07 mV at 125 C.
 
 ## Margin attempts
 

@@ -202,7 +202,7 @@ The bench takes the lower bits' steps from their weights at code zero. Near the 
 
 Decision times are given as +1 mV / −1 mV about the trip point. The columns come from `signoff sim signoff/glosar.toml comparator_speed --corner tt,ss_cold_caplow --schematic -j 2` before and after the trim was added. The speed testbench gives the same figures to the printed digit with trim = 0 as it did before it had the parameter, on the same schematic.
 
-The residue of the switched-off devices costs 8.7 fJ at tt and 0.74 ns at ss_cold_caplow for the +1 mV step. The decision time is the binding cost, because Ctail is sized to let dip and din fall just past the latch's trigger at ss_cold_caplow, and each femtofarad more on them takes that fall closer to the trigger. At the largest codes the row comp_decision_time_trim fails on the schematic already, and the extracted core decides 0.9 ns later than the schematic.
+The residue of the switched-off devices costs 8.7 fJ at tt and 0.74 ns at ss_cold_caplow for the +1 mV step. The decision time is the binding cost, because Ctail is sized to let dip and din fall just past the latch's trigger at ss_cold_caplow, and each femtofarad more on them takes that fall closer to the trigger. At the largest codes the row comp_decision_time_trim fails on the schematic already, and the extracted core decides 0.9 ns later than the schematic. At ss_cold, ff_hot and ff_hot_lowv the largest codes decide within 2.51 ns, the slowest at ss_cold, dvcm −0.1, and hold their decision (`signoff sim signoff/glosar.toml comparator_speed --corner ss_cold,ff_hot,ff_hot_lowv --schematic --at trim=-127,127 --at dvcm=-0.1,0.1 -j 2`).
 
 At code zero the decision is still held 10 ns after the clock falls at every corner and dvcm (`signoff sim signoff/glosar.toml comparator_speed --corner tt,ss_cold,ff_hot,ss_cold_caplow,ff_hot_lowv --schematic --at trim=0 -j 2`), and the noise, a .noise estimate, is at most 370 µV, at ff_hot, dvcm −0.1 (`signoff sim signoff/glosar.toml comparator_noise --corner tt,ss_cold,ff_hot,ss_cold_caplow,ff_hot_lowv --schematic -j 2`). At tt it fell from 280 / 272 / 267 µV to 264 / 256 / 250 µV, because dip and din integrate longer.
 

@@ -38,7 +38,7 @@ Ctail is sized for the slowest case, slow transistors at −40 C and 1.62 V with
 
 ## Layout
 
-The core is drawn by `scripts/draw_comparator.py`, which places rectangles on the PDK's layers with klayout.db and writes `build/gds/glosar_comparator.gds`. Run it with `make layout`, and `make layout-plot` to redraw the picture below. The script reads every device's W, L and finger count and Ctail's size from `cells/glosar_comparator.spice`, so the schematic is the one place to change a size. The GDS is never committed. The cell is 12.67 um wide and 37.41 um tall (474.0 um², tail capacitor included).
+The core is drawn by `scripts/draw_comparator.py`, which places rectangles on the PDK's layers with klayout.db and writes `build/gds/glosar_comparator.gds`. Run it with `make layout`, and `make layout-plot` to redraw the picture below. The script reads every device's W, L and finger count and Ctail's size from `cells/glosar_comparator.spice`, so the schematic is the one place to change a size. The GDS is never committed. The cell is 12.67 um wide and 36.71 um tall (465.1 um², tail capacitor included).
 
 ![Comparator core layout](comparator_layout.png)
 
@@ -54,16 +54,16 @@ From the bottom up the cell holds the following.
 
 Everything that couples to dip and din, outp and outn is mirrored about the vertical axis, and the clock nets run on the axis or in mirrored pairs. The outputs cross once, at the bottom of the latch channel, each on li1 under the other's metal1, with a short vss line between the crossing and clkn.
 
-signoff checks the drawing in both configurations: KLayout's and Magic's DRC, Magic and netgen LVS, and capacitance-only extraction. The extracted netlist, not the schematic, is what every comparator row and the converter and current testbenches simulate. In the CI run that the README's results come from, the extraction gives 47.1 fF of wiring in all. The switching nets carry the following.
+signoff checks the drawing in both configurations: KLayout's and Magic's DRC, Magic and netgen LVS, and capacitance-only extraction. The extracted netlist, not the schematic, is what every comparator row and the converter and current testbenches simulate. In the CI run that the README's results come from, the extraction gives 47.0 fF of wiring in all. The switching nets carry the following.
 
 | Net | Wiring (fF) | Net | Wiring (fF) |
 | --- | --- | --- | --- |
-| dip, din | 4.60, 4.60 | outp, outn | 2.42, 2.44 |
-| clkn | 3.54 | clkc | 2.11 |
-| s_n, r_n | 3.12, 2.99 | cmp, cmpb | 1.84, 1.82 |
-| common source | 3.93 | tail | 2.17 |
+| dip, din | 4.56, 4.56 | outp, outn | 2.42, 2.44 |
+| clkn | 3.57 | clkc | 2.11 |
+| s_n, r_n | 3.07, 2.95 | cmp, cmpb | 1.84, 1.82 |
+| common source | 3.91 | tail | 2.14 |
 
-With the sample mismatch off, the extracted core's offset is 0.03 to 0.07 mV at tt for dvcm −0.1 to +0.1 (`signoff sim signoff/glosar.toml comparator_offset --corner tt --samples 0`).
+With the sample mismatch off, the extracted core's offset is 0.04 to 0.07 mV at tt for dvcm −0.1 to +0.1 (`signoff sim signoff/glosar.toml comparator_offset --corner tt --samples 0`).
 
 The planted fault `tests/faults/pair_finger_wrong_drain.patch` is a deliberate slip in the script: one finger of the quad has its drain written as din instead of dip and joined to the din track. The drawing stays DRC-clean, and `signoff run signoff/glosar_comparator.toml` expects LVS to fail on it.
 
@@ -73,22 +73,23 @@ The extracted figures are from the CI run that the README's results come from (`
 
 | Figure | Corner | Schematic, dvcm −0.1 / 0 / +0.1 | Extracted, dvcm −0.1 / 0 / +0.1 | Limit |
 | --- | --- | --- | --- | --- |
-| Energy (fJ) | tt | 176 / 189 / 200 | 244 / 258 / 273 | 250 |
-| Energy (fJ) | ss_cold | 137 / 150 / 161 | 190 / 205 / 219 | |
-| Energy (fJ) | ff_hot | 517 / 530 / 543 | 614 / 629 / 644 | |
-| Decision time (ns) | ss_cold | 1.44 / 1.34, 1.18 / 1.13, 1.07 / 1.03 | 2.15 / 1.98, 1.72 / 1.64, 1.56 / 1.50 | 3 |
-| Decision time (ns) | ss_cold_caplow | 1.64 / 1.47, 1.26 / 1.19, 1.11 / 1.07 | 2.57 / 2.28, 1.88 / 1.75, 1.63 / 1.56 | 3 (own row) |
-| Decision time (ns) | tt | 0.98 / 0.91, 0.83 / 0.79, 0.76 / 0.73 | 1.40 / 1.30, 1.19 / 1.12, 1.08 / 1.02 | |
-| Decision time (ns) | ff_hot | 0.76 / 0.72, 0.67 / 0.65, 0.62 / 0.60 | 1.06 / 1.01, 0.94 / 0.90, 0.86 / 0.83 | |
-| Lowest dip/din (V) | ss_cold | 0.32 / 0.31 / 0.31 | 0.35 / 0.32 / 0.31 | |
-| Lowest dip/din (V) | ff_hot | 0.60 / 0.58 / 0.59 | 0.65 / 0.60 / 0.60 | |
+| Energy (fJ) | tt | 164 / 174 / 184 | 232 / 244 / 256 | 250 |
+| Energy (fJ) | ss_cold | 129 / 139 / 149 | 183 / 195 / 208 | |
+| Energy (fJ) | ff_hot | 496 / 507 / 517 | 591 / 605 / 617 | |
+| Decision time (ns) | ss_cold | 1.55 / 1.43, 1.26 / 1.20, 1.13 / 1.08 | 2.31 / 2.15, 1.85 / 1.75, 1.65 / 1.58 | 3 |
+| Decision time (ns) | ss_cold_caplow | 1.76 / 1.58, 1.35 / 1.26, 1.18 / 1.12 | 2.75 / 2.46, 2.02 / 1.87, 1.74 / 1.65 | 3 (own row) |
+| Decision time (ns) | tt | 1.06 / 0.98, 0.90 / 0.85, 0.81 / 0.77 | 1.52 / 1.41, 1.28 / 1.20, 1.16 / 1.10 | |
+| Decision time (ns) | ff_hot | 0.81 / 0.78, 0.72 / 0.69, 0.66 / 0.64 | 1.13 / 1.08, 1.00 / 0.96, 0.92 / 0.89 | |
+| Lowest dip/din (V) | ss_cold | 0.35 / 0.34 / 0.34 | 0.37 / 0.34 / 0.33 | |
+| Lowest dip/din (V) | ff_hot | 0.67 / 0.63 / 0.64 | 0.72 / 0.65 / 0.64 | |
 | Decision held 10 ns after clk falls | every corner | yes | yes | |
-| Offset sigma, 20 samples (mV) | tt | 3.61 / 3.64 / 3.67 | 3.52 / 3.53 / 3.55 | 5 |
-| Offset sigma, 20 samples (mV) | ss_cold | 3.46 / 3.46 / 3.48 | 3.46 / 3.48 / 3.51 | 5 |
-| Offset sigma, 20 samples (mV) | ff_hot | 4.14 / 4.17 / 4.21 | 3.91 / 3.89 / 3.90 | 5 |
-| Offset sigma, 20 samples (mV) | ff_hot_lowv | 4.24 / 4.28 / 4.33 | 4.07 / 4.07 / 4.10 | 5 (own row) |
+| Offset sigma, 20 samples (mV) | tt | 2.69 / 2.69 / 2.69 | 2.79 / 2.78 / 2.79 | 5 |
+| Offset sigma, 20 samples (mV) | ss_cold | 2.87 / 2.88 / 2.88 | 2.81 / 2.82 / 2.84 | 5 |
+| Offset sigma, 20 samples (mV) | ff_hot | 2.29 / 2.27 / 2.29 | 3.09 / 3.04 / 3.01 | 5 |
+| Offset sigma, 20 samples (mV) | ss_cold_caplow | 2.86 / 2.87 / 2.88 | 2.81 / 2.82 / 2.83 | |
+| Offset sigma, 20 samples (mV) | ff_hot_lowv | 2.22 / 2.23 / 2.24 | 3.28 / 3.23 / 3.22 | 5 (own row) |
 
-The extracted and schematic offsets come from different sample draws, because extraction renumbers the devices. Both meet 5 mV everywhere and miss the 3 mV stretch everywhere. The wiring costs about 73 fJ at tt and 0.9 ns at ss_cold_caplow, and it is why the energy misses its limit.
+The extracted and schematic offsets come from different sample draws, because extraction numbers the devices in its own order, and any change of size can reorder them. A 20-sample sigma scatters by about 16%, and the drawings of the energy attempts read from 3.28 to 5.04 mV at ff_hot_lowv with sizes that differ little, so the 5 mV row keeps less margin than these figures suggest. Every figure meets 5 mV, and the 3 mV stretch is met at tt, ss_cold and ss_cold_caplow on the extracted core. The wiring costs about 73 fJ at tt and 1.0 ns at ss_cold_caplow, and it is why the energy misses its limit.
 
 At ff_hot the comparator draws more than 500 fJ a cycle. Most of it is subthreshold leakage of the low-threshold latch devices through the reset phase. No row bounds the energy at ff_hot.
 
@@ -197,6 +198,41 @@ On attempt 10's extracted netlist, scratch runs that scaled one net's wiring by 
 
 The energy row stays open at 256.2 fJ, 2.5% over its limit, on `signoff/pending`.
 
+## Offset trim
+
+The comparator has no trim yet. The plan gives it seven magnitude bits and a sign (trim[7:0]), a step of at most 0.5 mV where the step is largest, a range of at least 18 mV where it is smallest, and no step that moves the wrong way or by more than twice the median. Two trims inside the core were compared in a first cut on the schematic of the first drawing's sizes, and the charge trim at the top plates is chosen. The first cut is kept in the project's history at commit 7215c32 (cells, benches and measurement code), not in the design, and every figure in this section comes from `signoff sim` runs of that commit on the schematic.
+
+The capacitive candidate put, for each bit and side, an nfet with its gate on dip or din and its source and drain on a select line, which a NOR gate and an inverter drive from the sign and the bit behind the trim inputs' own inverters. With the line low the channel adds its gate capacitance to dip or din. Bits 4 to 6 were 0.42u, 0.82u and 1.65u wide at 0.5u, bit 3 two minimum devices and bit 2 one, and bits 0 and 1 switched a 0.52u or 0.63u device onto the chosen side and a 0.42u one onto the other, because a minimum device alone moves the offset by about four steps. A capacitor on dip moves the offset by 3.7 mV/fF at ss_cold_caplow, dvcm −0.1, and by 5.4 mV/fF at ff_hot, dvcm +0.1 (scratch runs of the offset deck with an ideal capacitor on dip), so the step needs about 0.07 fF.
+
+The current candidate put low-threshold devices beside each side of the pair, gate on the input and source on the common source, with each bit's drain switched onto dip or din. It was stopped at its two largest units, because a unit moves the offset by its drain capacitance as well as by its current and the two act against each other.
+
+| Unit on the dip side, schematic, code zero | tt, +0.1 | ff_hot, +0.1 | ff_hot_lowv, +0.1 | ss_cold_caplow, −0.1 |
+| --- | --- | --- | --- | --- |
+| 2.6u/0.45u lvt, drain on dip (mV) | −2.98 | −4.44 | −3.92 | −1.34 |
+| 1.3u/0.45u lvt, drain on dip (mV) | −1.08 | −2.55 | −2.29 | +0.24 |
+| 0.42u/0.15u switch, off (mV) | +1.55 | +1.47 | +1.38 | +1.22 |
+
+The two units hold no ratio across corners, and the smaller one turns the wrong way at ss_cold_caplow.
+
+The capacitive candidate was measured by a trim bench that finds, in one ngspice run, the offset at code zero, at each bit alone on each side, at 31 and 63 on each side and at ±127, each by a bisection as in the offset bench, changing the code between transients without a reset (about 2.5 CPU-minutes a corner and dvcm).
+
+| Corner, schematic | Largest step (mV), dvcm −0.1 / 0 / +0.1 | Range (mV) | Steps out of order |
+| --- | --- | --- | --- |
+| tt | 0.34 / 0.34 / 0.33 | 24.2 / 26.1 / 28.0 | 0 / 0 / 0 |
+| ss_cold | 0.47 / 0.48 / 0.50 | 19.9 / 21.7 / 23.3 | 6 / 6 / 4 |
+| ff_hot | 0.37 / 0.36 / 0.44 | 25.9 / 27.9 / 29.7 | 2 / 2 / 2 |
+| ss_cold_caplow | 0.49 / 0.50 / 0.50 | 19.3 / 20.9 / 22.5 | 2 / 6 / 3 |
+| ff_hot_lowv | 0.31 / 0.37 / 0.35 | 24.0 / 25.4 / 26.7 | 2 / 2 / 2 |
+
+| Cost, schematic | Without the trim | Code zero | Codes −127 / +127 |
+| --- | --- | --- | --- |
+| Energy, tt, dvcm +0.1 (fJ) | 199.8 | 208.5 | 217.6 / 217.0 |
+| Decision, ss_cold_caplow, dvcm −0.1, +1 mV / −1 mV (ns) | 1.64 / 1.47 | 2.38 / 2.06 | 3.54 / 3.04, 3.55 / 2.89 |
+
+The step and the range were met at every corner, but the trim was monotonic at tt alone. The offset is not linear in the added capacitance and its curve follows the corner: bit 6 weighs 3.29 times bit 4 at ff_hot_lowv and 3.63 times at ss_cold_caplow, while it must stay within one step (1.6% of its weight) of the bits below it, so the step from 63 to 64 goes the wrong way at the hot corners and is more than twice the median at the cold ones. The switched-off devices cost 8.7 fJ at tt and 0.74 ns at ss_cold_caplow at code zero, because Ctail lets dip and din fall only just past the latch's trigger there, and at the largest codes the decision took 3.55 ns on the schematic, against 3 ns. The extracted core has neither the energy nor the decision time to spare (see the energy on the drawn core). A code found at 27 C for an 18 mV offset (+79) left −0.50 mV at 27 C, −1.69 mV at −40 C and +0.07 mV at 125 C.
+
+The charge trim at the top plates puts small capacitors on the two top plates that the code switches to vref after the sampling instant. Its step, vref·Ct/Ctot, does not depend on the pair's bias or the temperature, it is linear in the code, and it loads neither dip nor din. It needs sub-unit capacitors outside the drawn core and is the next part to be built.
+
 ## Margin attempts
 
 The comparator was first brought to about 10% margin on the schematic, with wire-load capacitors raised to what the floorplan was expected to extract (33 fF in all, 3 fF on dip and din, 5 fF on clkn). Each attempt was measured with comparator_speed and comparator_offset in `signoff sim` runs. Energy is at tt, dvcm +0.1, decision time the slower sign at ss_cold_caplow, dvcm −0.1, and offset the sigma of 20 samples at ff_hot, dvcm +0.1. The targets were 225 fJ, 2.7 ns and 4.0 mV.
@@ -252,3 +288,8 @@ The figures in these notes come from `signoff sim` runs of comparator_speed and 
 - The first noise testbench held its second copy at fixed levels through the inductors during the transient as well. At ss_cold, dvcm −0.1 the transient stopped at its first step with a time step too small on that copy's outn. The copy is now unpowered, with every level at 0 V, until the transient is over.
 - The raised wire estimates (33 fF) fell short of the extraction (47 fF), and couplings between two switching nets cost more than the same capacitance to ground. The 10% energy margin on the schematic was gone once the core was drawn.
 - With 2u/0.35u latch inputs the crossing at fast transistors, 125 C and 1.62 V gave an offset sigma of 5.8 mV (6 samples), because the early stop leaves the least pre-amplifier gain there and the short latch inputs match worst. The inputs are now 0.42u long, and that crossing is kept as the corner ff_hot_lowv with its own offset row.
+- Cross-coupled pfets of 0.6u saved 6 fJ on the drawn core but took the offset sigma at ff_hot_lowv to 5.04 mV (20 samples), because the early stop leaves the least pre-amplifier gain there and the latch's own mismatch counts most. They are back at 1u.
+- The set-reset latch moved into the latch rows beside the stop inverters shortened the s_n and r_n risers, but q and qb then crossed the latch channel next to outp and outn, and the energy rose from 253.9 to 263.7 fJ. The latch stays at the top of the cell.
+- The clkn, s_n and r_n risers moved to metal3 gained capacitance from the via stacks and the wider metal, and the drawing failed DRC. They stay on metal2.
+- Tail switches gated by dip and din stopped the integration on the fall itself and saved 18 fJ at tt, but at ss_cold_caplow they choked the integration before the latch fired (3.76 ns). They were dropped.
+- The first-cut capacitive trim on dip and din was not monotonic at four corners and slowed the decision at ss_cold_caplow by 0.74 ns at code zero. The charge trim at the top plates replaces it.

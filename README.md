@@ -82,13 +82,13 @@ Without padding, the top-plate parasitic alone left the reach near 1.27 V and th
 
 | Crossing | Decision (ns) | Energy (fJ) | Offset (mV) | Decision held | Boost | Droop (mV) | Cpar (Cu) | Settling (LSB) |
 | --- | --- | --- | --- | --- | --- | --- | --- | --- |
-| ss_cold_caplow | 2.57 | 207 | 4.21 | yes | 1.00 | 0.00295 | 40.27 | 0.00044 |
-| ff_hot_lowv | 1.27 | 435 | 5.12, missed | yes | 1.00 | 0.38 | 40.40 | 0.00129 |
-| ff_cold_highv | 1.04 | 311 | 4.09 | yes | 1.00 | 0.02 | 40.21 | 0.000258 |
-| ss_hot_caphigh | 1.92 | 247 | 4.65 | yes | 1.00 | 0.03 | 30.47 | 0.000456 |
-| ss_hot_caplow | 2.06 | 236 | 4.70 | yes | 1.00 | 0.05 | 40.42 | 0.00129 |
+| ss_cold_caplow | 2.75 | 197 | 2.63 | yes | 1.00 | 0.00295 | 40.27 | 0.00044 |
+| ff_hot_lowv | 1.33 | 420 | 3.95 | yes | 1.00 | 0.38 | 40.40 | 0.00129 |
+| ff_cold_highv | 1.12 | 292 | 2.65 | yes | 1.00 | 0.02 | 40.21 | 0.000258 |
+| ss_hot_caphigh | 2.11 | 231 | 3.24 | yes | 1.00 | 0.03 | 30.47 | 0.000456 |
+| ss_hot_caplow | 2.26 | 222 | 3.26 | yes | 1.00 | 0.05 | 40.43 | 0.00129 |
 
-Two crossings are kept as corners of `signoff/glosar.toml`, each with its own row: ss_cold_caplow for the decision time, where the tail capacitor is smallest against the slowest transistors, and ff_hot_lowv for the offset, which read 5.8 mV there (6 samples) before the latch inputs were lengthened. At ff_hot_lowv the 6 samples of the crossing run still give 5.12 mV, which `runs/crossings.txt` prints as missed. The row that holds this corner takes 20 samples in CI and reads 4.07 to 4.09 mV, so it is met, but the margin there is the thinnest of any offset figure. The energy figures at the crossings are printed against a limit that holds at tt alone.
+Two crossings are kept as corners of `signoff/glosar.toml`, each with its own row: ss_cold_caplow for the decision time, where the tail capacitor is smallest against the slowest transistors, and ff_hot_lowv for the offset, which read 5.8 mV there (6 samples) before the latch inputs were lengthened. The offset is still largest at ff_hot_lowv, 3.95 mV in the 6 samples of the crossing run. The energy figures at the crossings are printed against a limit that holds at tt alone.
 
 ## Getting started
 

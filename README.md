@@ -22,7 +22,7 @@ Every figure below comes from one `.ci/run` on a fresh clone of this design (`ma
 | --- | --- | --- | --- | --- |
 | comp_offset_sigma | at most 5 mV | 3.91 mV (sigma of 20 samples) | ff_hot, dvcm −0.1 | extracted |
 | comp_offset_sigma_lowv (own row) | at most 5 mV | 4.10 mV (sigma of 20 samples) | ff_hot_lowv, dvcm +0.1 | extracted |
-| comp_offset_sigma_stretch | at most 3 mV (stretch) | 4.10 mV, missed | ff_hot_lowv, dvcm +0.1 | extracted |
+| comp_offset_sigma_stretch | at most 3 mV (stretch) | 3.91 mV, missed | ff_hot, dvcm −0.1 | extracted |
 | comp_decision_time | at most 3 ns | 2.15 ns | ss_cold, dvcm −0.1 | extracted |
 | comp_decision_time_caplow (own row) | at most 3 ns | 2.57 ns | ss_cold_caplow, dvcm −0.1 | extracted |
 | comp_energy | at most 250 fJ | 273 fJ, missed, open | tt, dvcm +0.1 | extracted |
@@ -88,7 +88,7 @@ Without padding, the top-plate parasitic alone left the reach near 1.27 V and th
 | ss_hot_caphigh | 1.92 | 247 | 4.65 | yes | 1.00 | 0.03 | 30.47 | 0.000456 |
 | ss_hot_caplow | 2.06 | 236 | 4.70 | yes | 1.00 | 0.05 | 40.42 | 0.00129 |
 
-Two crossings are kept as corners of `signoff/glosar.toml`, each with its own row: ss_cold_caplow for the decision time, where the tail capacitor is smallest against the slowest transistors, and ff_hot_lowv for the offset, which read 5.8 mV there (6 samples) before the latch inputs were lengthened. At ff_hot_lowv the 6 samples of the crossing run still give 5.12 mV, which `runs/crossings.txt` prints as missed. The row that holds this corner takes 20 samples in CI and reads 4.07 to 4.09 mV, so it is met, but the margin there is the thinnest of any offset figure. The energy figures at the crossings are printed against a limit that holds at tt alone.
+Two crossings are kept as corners of `signoff/glosar.toml`, each with its own row: ss_cold_caplow for the decision time, where the tail capacitor is smallest against the slowest transistors, and ff_hot_lowv for the offset, which read 5.8 mV there (6 samples) before the latch inputs were lengthened. At ff_hot_lowv the 6 samples of the crossing run still give 5.12 mV, which `runs/crossings.txt` prints as missed. The row that holds this corner takes 20 samples in CI and reads 4.07 to 4.10 mV, so it is met, but the margin there is the thinnest of any offset figure. The energy figures at the crossings are printed against a limit that holds at tt alone.
 
 ## Getting started
 

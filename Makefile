@@ -28,8 +28,12 @@ cells: cells/glosar_cdac.spice
 	cmp build/cells/glosar_cdac.spice cells/glosar_cdac.spice
 
 # Transistor converter on its eight levels and two end points at tt, then the model on the same levels
+# signoff sim prints figures only, so the codes of each level are printed from the bench's own log, whatever the run showed.
 converter: build/glosar_sar_cosim.vvp layout
-	$(SIGNOFF) sim signoff/glosar.toml converter --corner tt
+	$(SIGNOFF) sim signoff/glosar.toml converter --corner tt; status=$$?; \
+	  echo "== codes of each level at tt, from $(CONVERTER_RUN)/tt/command.log"; \
+	  sed -n '/^level (V)/,/^model_difference_lsb/p' $(CONVERTER_RUN)/tt/command.log | grep . || status=1; \
+	  exit $$status
 
 # End points at +-1.19 V, recorded whatever they show
 endpoints: build/glosar_sar_cosim.vvp layout

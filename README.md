@@ -99,7 +99,7 @@ make        # checks the DAC netlist, draws the comparator, builds the co-simula
 make test   # routes the logic, runs the Python and logic tests and signoff run on both configurations in signoff/ side by side, then prints signoff/pending
 ```
 
-`make` runs the converter bench at tt: its block runs, the transistor converter on the eight levels and the two end points, and the model on the same levels. It prints the converter's figures after the offset and gain fit, the transistor and model codes of each level, and their largest difference. `make endpoints` converts ±1.19 V at tt and ff_hot and records the codes in `runs/endpoints.txt`, whatever they show.
+`make` runs the converter bench at tt: its block runs, the transistor converter on the eight levels and the two end points, and the model on the same levels. `signoff sim` prints the converter's figures after the offset and gain fit and the largest difference between the transistor and model codes, and the target then prints the table of both codes at each level from the bench's log, `build/signoff/glosar.sim.converter/spec/converter/tt/command.log`. The table is printed even when the run fails, and `make` fails if the log holds none. `make endpoints` converts ±1.19 V at tt and ff_hot and records the codes in `runs/endpoints.txt`, whatever they show.
 
 `make layout` draws the comparator core into `build/gds/glosar_comparator.gds` with `$PYTHON_EXE` (or `python3`), and `make layout-plot` redraws `doc/comparator_layout.png`. Both signoff configurations read the GDS, so `make` and `make test` draw it first.
 

@@ -14,9 +14,12 @@ creference refcap 0 100n
 vreferencemeter refcap ref 0
 
 * Clocks and reset
+* Reset is released 10 ns after the supply is up, and clks rises one clkb cycle later, so the frame
+* starts at the clkb edge at 0.4375 us. Nothing before it is measured, and the bootstrap capacitors
+* charge within 10 ns of the supply in hold, so a longer hold only costs run time.
 vbitclock clkb 0 pulse(0 {vdd} 62.5n 100p 100p 62.4n 125n)
-vframeclock clks 0 pulse(0 {vdd} 1u 100p 100p 0.9999u 2u)
-vreset rst_n 0 pwl(0 0 0.53u 0 0.5301u {vdd})
+vframeclock clks 0 pulse(0 {vdd} 0.375u 100p 100p 0.9999u 2u)
+vreset rst_n 0 pwl(0 0 0.21u 0 0.2101u {vdd})
 
 * Input
 vsourcep sourcep 0 {vcm+level/2}
@@ -40,12 +43,14 @@ xsar clkb clks cmp cmpclk
 .include code_readout.spice
 
 .save i(vsupplymeter) i(vreferencemeter) v(code)
-.tran 1n 3.1u
+* A 1 ns step limit holds in the idle parts too. Steps of 10 ns skipped the tail of the sampler's gate
+* discharge at the start of hold and read the frame's current up to 3.5% low.
+.tran 1n 2.45u
 
 * Average over the frame from cycle 0 to the next frame's cycle 0
-.meas tran supply_amps avg i(vsupplymeter) from=1.0625u to=3.0625u
-.meas tran reference_amps avg i(vreferencemeter) from=1.0625u to=3.0625u
-.meas tran code find v(code) at=3.0u
+.meas tran supply_amps avg i(vsupplymeter) from=0.4375u to=2.4375u
+.meas tran reference_amps avg i(vreferencemeter) from=0.4375u to=2.4375u
+.meas tran code find v(code) at=2.375u
 .meas tran supply_ua param='supply_amps*1e6'
 .meas tran reference_ua param='reference_amps*1e6'
 .meas tran total_ua param='(supply_amps+reference_amps)*1e6'

@@ -110,5 +110,5 @@ The plan of glosar was reviewed twice before design work, once more when the who
    * - 21
      - A trim sweep with a reset at each code, and a calibration of twelve frames at transistor level, add tens of CPU-minutes to a CI of 25 minutes.
      - serious
-     - Every code of a corner and dvcm is measured in one deck that changes the code between transients, as the first cut's trim bench did, and the transistor calibration is built with one vote a bit. The current bench simulates only what its row needs, and the longest benches start first.
+     - Every code of a corner and dvcm is measured in one deck that changes the code between transients, as the first cut's trim bench did, and the transistor calibration is built with one vote a bit. The current bench starts its frame after a hold of 0.44 µs from reset rather than 1.06 µs, which cuts its run by about 13% with the same figure. signoff hands out the locked rows' runs first, and those are the longest (the offset samples, the converter, the current and the model).
      - CI's run time, recorded with each landing.

@@ -50,7 +50,9 @@ Every figure below comes from one `.ci/run` on a fresh clone of this design (`ma
 | flow_slack_slow | at least 0 ns | 0.900 ns | slow Liberty corner, 5% derate | routed, flow's extraction |
 | flow_slack_fast | at least 0 ns | 0.291 ns | fast Liberty corner, 5% derate | routed, flow's extraction |
 
-`signoff run signoff/glosar_comparator.toml` ends SIGNOFF PASS: KLayout and Magic DRC, Magic and netgen LVS, the extraction, its decision-time row and the planted layout fault. The drawn core is 12.67 × 37.41 µm (474 µm²) with 47.1 fF of extracted wiring. `signoff run signoff/glosar.toml` ends SIGNOFF OPEN, because the energy row stands on `signoff/pending`, and its three planted faults (DAC drivers unscaled, H5 and H6 drivers on vdd, the LSB unit cleared on the wrong side) are caught. The comparator misses its energy limit by 9% after the attempts recorded in `doc/comparator.md`, and the wiring of the drawn core is the whole gap. The datasheet, `doc/datasheet.md`, gives every figure with its conditions, the power and the figure of merit.
+`signoff run signoff/glosar_comparator.toml` ends SIGNOFF PASS: KLayout and Magic DRC, Magic and netgen LVS, the extraction, its decision-time row and the planted layout fault. The drawn core is 12.67 × 36.71 µm (465 µm²) with 47.0 fF of extracted wiring. `signoff run signoff/glosar.toml` ends SIGNOFF OPEN, because the energy row stands on `signoff/pending`, and its three planted faults (DAC drivers unscaled, H5 and H6 drivers on vdd, the LSB unit cleared on the wrong side) are caught. The comparator misses its energy limit by 2.5%. Minimum stop inverters and low-threshold tail switches took 16.5 fJ off the first drawing with the offset kept, and the rest of the gap is the wiring of the latch outputs, the stop nets, the clocks and dip and din, which this floorplan cannot shorten net by net. `make energy-split` splits the energy by block and by net, and the section on the energy in `doc/comparator.md` gives every attempt and the wiring targets of the next floorplan.
+
+The offset trim is not built yet. A first cut of a capacitive trim on dip and din met the trim's step and range on the schematic but was not monotonic at four corners, and it slowed the decision at ss_cold_caplow by 0.74 ns at code zero, so the charge trim at the top plates is chosen (`doc/comparator.md`, Offset trim). `signoff/pending` lists it, its rows and fault, and the calibration that follows it. The datasheet, `doc/datasheet.md`, gives every figure with its conditions, the power and the figure of merit.
 
 The converter bench's codes in that run, with each code's error after the least-squares fit of offset and gain, and the model's codes on the same levels where they differ:
 
@@ -105,7 +107,7 @@ make test   # routes the logic, runs the Python and logic tests and signoff run 
 
 `make crossings` runs each block's shortest bench once at the crossings of the ranges, which CI does not run: comparator_speed, sampler_startup with dac, and comparator_offset with 6 samples. The crossings are ss_cold_caplow (ss, 1.62 V, −40 °C, res and cap low), ff_hot_lowv (ff, 1.62 V, 125 °C), ff_cold_highv (ff, 1.98 V, −40 °C), both with res and cap low as at ff_hot, and ss at 1.62 V and 125 °C with res and cap high (ss_hot_caphigh) and low (ss_hot_caplow). They are defined in `crossings/glosar_crossings.toml`, which includes `signoff/glosar.toml`, and ss_cold_caplow and ff_hot_lowv are corners of the project's configuration itself. Each row is judged at the crossing in place of its own corners, so a row held at one corner only (comp_energy at tt, for example) is printed against a limit that does not apply there. Every figure, row and table that `signoff sim` prints goes to `runs/crossings.txt`, failures too. A block is simulated again only when its cells, decks or the configurations change, so after a change to the comparator `make crossings` reruns the comparator alone. To run everything again, remove `build/crossings` first.
 
-`make long` converts a 2^18-point tone near 10 kHz and a 2^18-point sine histogram with the real-number model at tt (about 10 minutes on one core) and records every figure in `runs/long.txt`. `make decision-sweep` runs the extracted comparator's decision-time deck from 10 µV to 100 mV at tt and ss_cold and records it in `runs/decision_sweep.txt`. `make energy-split` runs comparator_speed on the extracted comparator at tt, dvcm +0.1, then the same deck again with a 0 V meter on each block's supply, and records the energy of each block and the wiring energy of each net in `runs/energy_split.txt`. It fails unless the blocks and the wiring on vdd add up to the deck's own energy within 0.5 fJ. `make plots` draws the pictures in `doc/` from the last whole run, the long records and the sweep, and needs matplotlib, so it is not part of `make test`. The notes on runs outside CI and plots give their figures and say which run each picture comes from.
+`make long` converts a 2^18-point tone near 10 kHz and a 2^18-point sine histogram with the real-number model at tt (about 10 minutes on one core) and records every figure in `runs/long.txt`. `make decision-sweep` runs the extracted comparator's decision-time deck from 10 µV to 100 mV at tt and ss_cold and records it in `runs/decision_sweep.txt`. `make energy-split` runs comparator_speed on the extracted comparator at tt, dvcm +0.1, then the same deck again with a 0 V meter on each block's supply, and records the energy of each block and the wiring energy of each net in `runs/energy_split.txt`. `runs/energy_split_first_drawing.txt` keeps the same split of the first drawing. It fails unless the blocks and the wiring on vdd add up to the deck's own energy within 0.5 fJ. `make plots` draws the pictures in `doc/` from the last whole run, the long records and the sweep, and needs matplotlib, so it is not part of `make test`. The notes on runs outside CI and plots give their figures and say which run each picture comes from.
 
 The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. While rows or parts stand on `signoff/pending`, the run ends SIGNOFF OPEN, and every open item is printed with its reason.
 
@@ -121,7 +123,7 @@ The last line of `signoff run` is the verdict. Only SIGNOFF PASS is signed off. 
 | `tests/` | pytest tests, the logic bench and reset test in `tests/logic/`; their own inputs in `tests/cases/`, planted faults (patches that signoff applies to a copy) in `tests/faults/` |
 | `signoff/` | the two sign-off configurations (`glosar.toml` for the converter, `glosar_comparator.toml` for the drawn comparator), their locked limits and the pending list |
 | `crossings/` | the configuration of the crossings of the ranges, outside CI |
-| `runs/` | recorded results of the make targets that CI does not run (`runs/endpoints.txt`, `runs/crossings.txt`, `runs/long.txt`, `runs/decision_sweep.txt`) |
+| `runs/` | recorded results of the make targets that CI does not run (`runs/endpoints.txt`, `runs/crossings.txt`, `runs/long.txt`, `runs/decision_sweep.txt`, `runs/energy_split.txt` and `runs/energy_split_first_drawing.txt`) |
 | `doc/` | block notes, the design review, notes on design failures, the notes on runs outside CI and plots, and the pictures |
 
 The datasheet is `doc/datasheet.md`. The block notes are `doc/comparator.md`, `doc/sampler_dac.md`, `doc/logic.md` and `doc/model.md`, and `doc/plots.md` covers the runs outside CI and the pictures. The review of the plan is `doc/design_review.rst`.

@@ -174,7 +174,7 @@ Each change below was made in the first drawing's extracted netlist and run with
 | Cross-coupled pfets 0.6u | 268.7 | 2.61 |
 | Stop inverters 0.42u and 0.5u | 269.7 | 2.60 |
 
-On attempt 7's extracted netlist (below), one stop switch driven by a NOR of outp and outn in place of the two stop switches gave 259 to 285 fJ against 269.0 fJ, and 2.53 to 2.89 ns, over its sizes.
+On attempt 7's extracted netlist (below), one stop switch driven by a NOR of outp and outn in place of the two stop switches gave 259 to 285 fJ against 269.0 fJ, and 2.53 to 2.89 ns at cap low, over the sizes tried.
 
 A latch that fires on a smaller fall was the lever that the plan named. The skewed stop inverters and the NOR stop both fire as the latch starts, but the stop comes at most 0.2 ns earlier and the tail is by then at 0.27 V, so neither saves more than it adds. The switches on dip and din stop the integration at a fall of 1 V at tt but choke it at cold, where dip and din must fall as far to fire the latch. Shrinking the load on dip and din alone makes them fall further for the same charge. The wiring on the latch outputs, the stop nets and the clocks costs far more than its own C·V², because it delays the stop and every picosecond of delay is charge on Ctail.
 

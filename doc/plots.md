@@ -1,6 +1,6 @@
 # Runs outside CI and plots
 
-Two make targets run what CI does not, and a third draws the pictures of the datasheet. `make long` converts long records with the real-number model at tt, and `make decision-sweep` runs the extracted comparator's decision-time deck over four decades of input. Each writes one record in `runs/` with a heading, the date, the commit, every uncommitted change to its inputs, the command, and all that `signoff sim` printed, its exit status and its table. A record is written whatever the run shows, so a failure is kept as it is. `make plots` draws the five pictures in `doc/` from the last runs.
+Three make targets run what CI does not, and a fourth draws the pictures of the datasheet. `make long` converts long records with the real-number model at tt, `make decision-sweep` runs the extracted comparator's decision-time deck over four decades of input, and `make energy-split` splits the extracted comparator's energy by block and by net. Each writes one record in `runs/` with a heading, the date, the commit, every uncommitted change to its inputs, the command, and all that `signoff sim` printed, its exit status and its table. A record is written whatever the run shows, so a failure is kept as it is. `make plots` draws the five pictures in `doc/` from the last runs.
 
 ## Long model records
 
@@ -14,8 +14,8 @@ which takes about 10 minutes on one core. The model bench makes its block runs (
 
 | Figure | Record | tt (`runs/long.txt`) |
 | --- | --- | --- |
-| `sndr_db`, `sfdr_db` | tone, 4096 points at 248.9 kHz | 60.73 dB, 79.73 dB |
-| `sndr_10khz_db`, `sfdr_10khz_db` | tone, 2^18 points at 10.0 kHz | 60.69 dB, 79.53 dB |
+| `sndr_db`, `sfdr_db` | tone, 4096 points at 248.9 kHz | 60.7 dB, 79.6 dB |
+| `sndr_10khz_db`, `sfdr_10khz_db` | tone, 2^18 points at 10.0 kHz | 60.67 dB, 79.53 dB |
 | `dnl_lsb`, `inl_lsb`, `missing_codes` | ramp, 20480 points | 0.26 LSB, 0.34 LSB, 0 |
 | `dnl_lsb_long`, `inl_lsb_long`, `missing_codes_long` | sine histogram, 2^18 points | 0.11 LSB, 0.19 LSB, 0 |
 
@@ -34,18 +34,18 @@ The deck steps the input by +vstep in its first cycle (`t_pos`, cmp rises) and b
 | vstep | tt, +vstep (ns) | tt, −vstep (ns) | ss_cold, +vstep (ns) | ss_cold, −vstep (ns) |
 | --- | --- | --- | --- | --- |
 | 10 µV | not measured | not measured | not measured | not measured |
-| 30 µV | 1.50 | 1.25 | 2.15 | 1.87 |
-| 100 µV | 1.33 | 1.22 | 1.94 | 1.81 |
-| 300 µV | 1.26 | 1.18 | 1.83 | 1.73 |
-| 1 mV | 1.19 | 1.12 | 1.72 | 1.64 |
-| 3 mV | 1.12 | 1.06 | 1.62 | 1.54 |
-| 10 mV | 1.06 | 1.00 | 1.50 | 1.42 |
-| 30 mV | 0.99 | 0.93 | 1.38 | 1.31 |
-| 100 mV | 0.88 | 0.84 | 1.21 | 1.17 |
+| 30 µV | not measured | not measured | 2.28 | 1.98 |
+| 100 µV | 1.43 | 1.31 | 2.06 | 1.92 |
+| 300 µV | 1.35 | 1.26 | 1.95 | 1.84 |
+| 1 mV | 1.28 | 1.20 | 1.85 | 1.75 |
+| 3 mV | 1.22 | 1.15 | 1.75 | 1.65 |
+| 10 mV | 1.16 | 1.09 | 1.62 | 1.53 |
+| 30 mV | 1.08 | 1.01 | 1.49 | 1.41 |
+| 100 mV | 0.94 | 0.90 | 1.29 | 1.24 |
 
-At 10 µV cmp stayed low after both steps at both corners (`cmp_after_pos` below 1 µV in each run log), so the +10 µV step decided the wrong way. The comparator's systematic offset is about 50 µV (`model_offset_v` is 53.7 µV at tt in the long run), and 10 µV does not overcome it. The −10 µV step decided the right way, but its time cannot be measured, because cmpb was already high from the first cycle and never rises. Both measures of each 10 µV run found nothing, so `signoff sim` voids those two runs, exits 1 and marks every row of its table as not measured. The rows hold at 1 mV and dvcm ±0.1, so that table is no verdict on them. At 30 µV both polarities decided the right way at both corners.
+At 10 µV at both corners, and at 30 µV at tt, cmp stayed low after both steps (`cmp_after_pos` below 1 µV in each run log), so the positive step decided the wrong way. The comparator's systematic offset is about 54 µV at tt (`model_offset_v` is 53.7 µV in the long run), and a step below it does not overcome it. The negative step decided the right way, but its time cannot be measured, because cmpb was already high from the first cycle and never rises. Both measures of each such run found nothing, so `signoff sim` voids those runs, exits 1 and marks every row of its table as not measured. The rows hold at 1 mV and dvcm ±0.1, so that table is no verdict on them. At 30 µV both polarities decided the right way at ss_cold, and at 100 µV at both corners.
 
-Below 1 mV the positive decision, which works against the offset, slows by about 0.2 ns a decade at tt and 0.3 ns at ss_cold, and the negative one by about 0.1 ns. The slowest measured decision, 2.15 ns at 30 µV and ss_cold, is far inside the 62.5 ns that the logic gives each comparison.
+Below 1 mV the positive decision, which works against the offset, slows by about 0.15 ns a decade at tt and 0.2 ns at ss_cold, and the negative one by 0.11 and 0.17 ns. The slowest measured decision, 2.28 ns at 30 µV and ss_cold, is far inside the 62.5 ns that the logic gives each comparison.
 
 ## Plots
 

@@ -16,34 +16,34 @@ glosar is a 10-bit, 500 kS/s differential SAR ADC on SKY130 for the telemetry ch
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a fresh clone of this design (`make test`, 24 min 58 s on 8 cores), which ran `signoff run` on both configurations. The comparator is drawn, so every figure that involves it is from its extracted layout (capacitance only). The sampler and the DAC are not drawn, so their figures, and the transistor converter's, are from their schematics, with the extracted comparator inside the converter. The model's figures come from the real-number model with its parameters from block runs at the same corner on those netlists. Rows on `signoff/pending` are listed as open.
+Every figure below comes from one `.ci/run` on a fresh clone of this design (`make test`, 19 min 24 s on 8 cores), which ran `signoff run` on both configurations. The comparator is drawn, so every figure that involves it is from its extracted layout (capacitance only). The sampler and the DAC are not drawn, so their figures, and the transistor converter's, are from their schematics, with the extracted comparator inside the converter. The model's figures come from the real-number model with its parameters from block runs at the same corner on those netlists. Rows on `signoff/pending` are listed as open.
 
 | Row | Limit | Figure | Worst corner | Source |
 | --- | --- | --- | --- | --- |
-| comp_offset_sigma | at most 5 mV | 3.91 mV (sigma of 20 samples) | ff_hot, dvcm −0.1 | extracted |
-| comp_offset_sigma_lowv (own row) | at most 5 mV | 4.10 mV (sigma of 20 samples) | ff_hot_lowv, dvcm +0.1 | extracted |
-| comp_offset_sigma_stretch | at most 3 mV (stretch) | 3.91 mV, missed | ff_hot, dvcm −0.1 | extracted |
-| comp_decision_time | at most 3 ns | 2.15 ns | ss_cold, dvcm −0.1 | extracted |
-| comp_decision_time_caplow (own row) | at most 3 ns | 2.57 ns | ss_cold_caplow, dvcm −0.1 | extracted |
-| comp_energy | at most 250 fJ | 273 fJ, missed, open | tt, dvcm +0.1 | extracted |
+| comp_offset_sigma | at most 5 mV | 3.09 mV (sigma of 20 samples) | ff_hot, dvcm −0.1 | extracted |
+| comp_offset_sigma_lowv (own row) | at most 5 mV | 3.28 mV (sigma of 20 samples) | ff_hot_lowv, dvcm −0.1 | extracted |
+| comp_offset_sigma_stretch | at most 3 mV (stretch) | 3.09 mV, missed | ff_hot, dvcm −0.1 | extracted |
+| comp_decision_time | at most 3 ns | 2.31 ns | ss_cold, dvcm −0.1 | extracted |
+| comp_decision_time_caplow (own row) | at most 3 ns | 2.75 ns | ss_cold_caplow, dvcm −0.1 | extracted |
+| comp_energy | at most 250 fJ | 256 fJ, missed, open | tt, dvcm +0.1 | extracted |
 | comp_hold (own row) | decision held | held | every corner and dvcm | extracted |
-| comp_noise (own row) | at most 500 µV rms | 345 µV, a .noise estimate | ff_hot, dvcm −0.1 | extracted |
-| comp_decision_time (glosar_comparator.toml) | at most 3 ns | 2.15 ns | ss_cold, dvcm −0.1 | extracted |
+| comp_noise (own row) | at most 500 µV rms | 351 µV, a .noise estimate | ff_hot, dvcm −0.1 | extracted |
+| comp_decision_time (glosar_comparator.toml) | at most 3 ns | 2.31 ns | ss_cold, dvcm −0.1 | extracted |
 | sampler_startup | boost ratio at least 0.9 | 1.001 | tt | schematic |
 | sampler_droop (own row) | at most 1.17 mV | 0.36 mV | ff_hot | schematic |
 | dac_parasitic (own row) | at most 45 Cu | 40.4 Cu, padding included | ff_hot_lowv | schematic |
 | dac_settling (own row) | at most 0.25 LSB | 0.0013 LSB | ff_hot | schematic |
 | dac_mid_dnl (own row) | at most 0.5 LSB | 0.093 LSB (5 samples a corner) | ss_cold_caplow | schematic |
-| converter_typical | at most 2 LSB | 0.43 LSB | tt | schematic, extracted comparator |
-| converter_corners | at most 4 LSB | 0.68 LSB | ff_hot_lowv | schematic, extracted comparator |
+| converter_typical | at most 2 LSB | 0.42 LSB | tt | schematic, extracted comparator |
+| converter_corners | at most 4 LSB | 0.43 LSB | ff_hot | schematic, extracted comparator |
 | converter_monotonic | 0 steps | 0 | every corner | schematic, extracted comparator |
 | converter_reach (own row) | ±1.19 V not on a rail | 1004 to 1014 and 9 to 19 | every corner | schematic, extracted comparator |
 | converter_lsb (own row) | 2.344 to 2.44 mV | 2.368 to 2.416 mV | ff_hot, ss_cold | schematic, extracted comparator |
 | comparator_cm (own row) | 0.91 to 0.97 V | 0.927 to 0.935 V | ff_hot, ss_cold | schematic, extracted comparator |
-| model_agreement | at most 1 LSB | 1 LSB | ff_hot_lowv (0 at the other four) | model against the transistor converter |
-| model_sndr | at least 57 dB | 60.11 dB | ff_hot | model |
-| total_current | at most 100 µA | 15.9 µA | tt | schematic, extracted comparator, routed logic |
-| total_current_stretch | at most 50 µA (stretch) | 15.9 µA | tt | schematic, extracted comparator, routed logic |
+| model_agreement | at most 1 LSB | 1 LSB | tt and ss_cold_caplow (0 at the other three) | model against the transistor converter |
+| model_sndr | at least 57 dB | 60.07 dB | ff_hot | model |
+| total_current | at most 100 µA | 15.8 µA | tt | schematic, extracted comparator, routed logic |
+| total_current_stretch | at most 50 µA (stretch) | 15.8 µA | tt | schematic, extracted comparator, routed logic |
 | logic_bench | 0 failed checks | 0 | | RTL around the ideal model, Icarus |
 | logic_reset | 0 unknown outputs | 0 | | RTL around the ideal model, Icarus |
 | flow_routed | 0 violations | 0 | | routed by the stock OpenROAD flow |
@@ -58,19 +58,19 @@ The converter bench's codes in that run, with each code's error after the least-
 
 | Level (V) | tt | ss_cold | ff_hot | ss_cold_caplow | ff_hot_lowv |
 | --- | --- | --- | --- | --- | --- |
-| −1.05 | 73 (0.00) | 77 (+0.17) | 68 (0.00) | 68 (0.00) | 68 (−0.17), model 69 |
-| −0.75 | 198 (−0.29) | 201 (−0.02) | 195 (+0.29) | 195 (+0.29) | 195 (+0.20) |
-| −0.45 | 324 (+0.43) | 325 (−0.21) | 321 (−0.43) | 321 (−0.43) | 321 (−0.43), model 322 |
-| −0.15 | 449 (+0.14) | 449 (−0.40) | 448 (−0.14) | 448 (−0.14) | 448 (−0.06) |
-| +0.15 | 574 (−0.14) | 574 (+0.40) | 575 (+0.14) | 575 (+0.14) | 575 (+0.31) |
-| +0.45 | 699 (−0.43) | 698 (+0.21) | 702 (+0.43) | 702 (+0.43) | 702 (+0.68), model 701 |
-| +0.75 | 825 (+0.29) | 822 (+0.02) | 828 (−0.29) | 828 (−0.29) | 828 (+0.05) |
-| +1.05 | 950 (0.00) | 946 (−0.17) | 955 (0.00) | 955 (0.00) | 954 (−0.58) |
+| −1.05 | 73 (−0.42) | 77 (+0.17) | 68 (0.00) | 68 (−0.25) | 69 (+0.17) |
+| −0.75 | 199 (+0.42), model 198 | 201 (−0.02) | 195 (+0.29) | 195 (+0.07) | 195 (−0.31) |
+| −0.45 | 324 (+0.25) | 325 (−0.21) | 321 (−0.43) | 322 (+0.39), model 321 | 322 (+0.21) |
+| −0.15 | 449 (+0.08) | 449 (−0.40) | 448 (−0.14) | 448 (−0.29) | 448 (−0.26) |
+| +0.15 | 574 (−0.08) | 574 (+0.40) | 575 (+0.14) | 575 (+0.04) | 575 (+0.26) |
+| +0.45 | 699 (−0.25) | 698 (+0.21) | 702 (+0.43) | 702 (+0.36) | 701 (−0.21) |
+| +0.75 | 824 (−0.42), model 825 | 822 (+0.02) | 828 (−0.29) | 828 (−0.32) | 828 (+0.31) |
+| +1.05 | 950 (+0.42) | 946 (−0.17) | 955 (0.00) | 955 (0.00) | 954 (−0.17) |
 | +1.19 | 1008 | 1004 | 1014 | 1014 | 1013 |
-| −1.19 | 15 | 19 | 9 | 9 | 9, model 10 |
-| Fitted LSB (mV) | 2.395 | 2.416 | 2.368 | 2.368 | 2.369 |
+| −1.19 | 15 | 19 | 9 | 9 | 10 |
+| Fitted LSB (mV) | 2.397 | 2.416 | 2.368 | 2.368 | 2.372 |
 | Comparator common mode (V) | 0.932 | 0.935 | 0.927 | 0.929 | 0.928 |
-| Model SNDR (dB) | 60.73 | 61.00 | 60.11 | 60.90 | 60.14 |
+| Model SNDR (dB) | 60.70 | 60.98 | 60.07 | 60.90 | 60.09 |
 
 ![Converter codes and their errors after the fit at every corner, with the model's codes](doc/converter.png)
 

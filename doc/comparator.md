@@ -119,13 +119,13 @@ The figures below come from the extracted core, with `signoff sim signoff/glosar
 
 | Corner | Noise, .noise estimate (µV), dvcm −0.1 / 0 / +0.1 | T (ns), dvcm −0.1 / 0 / +0.1 |
 | --- | --- | --- |
-| tt | 246 / 235 / 231 | 0.93 / 0.74 / 0.64 |
-| ss_cold | 179 / 168 / 163 | 1.43 / 1.04 / 0.88 |
-| ff_hot | 345 / 334 / 330 | 0.66 / 0.56 / 0.50 |
-| ss_cold_caplow | 190 / 172 / 163 | 1.77 / 1.18 / 0.95 |
-| ff_hot_lowv | 339 / 333 / 334 | 0.75 / 0.66 / 0.61 |
+| tt | 249 / 240 / 236 | 1.02 / 0.82 / 0.70 |
+| ss_cold | 181 / 172 / 168 | 1.56 / 1.15 / 0.96 |
+| ff_hot | 351 / 342 / 337 | 0.71 / 0.61 / 0.55 |
+| ss_cold_caplow | 191 / 176 / 169 | 1.91 / 1.29 / 1.04 |
+| ff_hot_lowv | 348 / 341 / 339 | 0.80 / 0.71 / 0.64 |
 
-The noise is largest at fast transistors and 125 C, where the thermal noise is highest and the early stop gives the shortest window. The schematic, which carries no wire loads and decides sooner, gives 280 / 272 / 267 µV at tt (`--schematic`).
+The noise is largest at fast transistors and 125 C, where the thermal noise is highest and the early stop gives the shortest window. The schematic, which carries no wire loads and decides sooner, gives 283 / 277 / 273 µV at tt (`--schematic`).
 
 ## Energy on the drawn core
 

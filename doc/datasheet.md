@@ -47,22 +47,22 @@ While rst_n is low the sampler is held in hold so that the bootstrap capacitors 
 
 ## Results
 
-The figures below come from one `.ci/run` on a fresh clone of this design (`make test`, which ran `signoff run` on `signoff/glosar.toml` and `signoff/glosar_comparator.toml`, 24 min 58 s on 8 cores). Each gives the worst case over the corners and conditions that its row covers. "Extracted" is the comparator's drawn layout with its capacitance, "schematic" the sampler and DAC as drawn in SPICE with the extracted comparator inside, and "model" the real-number model with its parameters from block runs at the same corner. Rows of the project's own are marked. Comparator noise is a .noise estimate.
+The figures below come from one `.ci/run` on a fresh clone of this design (`make test`, which ran `signoff run` on `signoff/glosar.toml` and `signoff/glosar_comparator.toml`, 19 min 24 s on 8 cores). Each gives the worst case over the corners and conditions that its row covers. "Extracted" is the comparator's drawn layout with its capacitance, "schematic" the sampler and DAC as drawn in SPICE with the extracted comparator inside, and "model" the real-number model with its parameters from block runs at the same corner. Rows of the project's own are marked. Comparator noise is a .noise estimate.
 
 ### Comparator
 
 | Row | Condition | Limit | Figure | Worst corner | Source |
 | --- | --- | --- | --- | --- | --- |
-| comp_offset_sigma | sigma of 20 mismatch samples, every corner, dvcm −0.1, 0 and +0.1 V | at most 5 mV | 3.91 mV | ff_hot, dvcm −0.1 | extracted |
-| comp_offset_sigma_lowv (own) | as above at ff_hot_lowv | at most 5 mV | 4.10 mV | ff_hot_lowv, dvcm +0.1 | extracted |
-| comp_offset_sigma_stretch | as comp_offset_sigma | at most 3 mV (stretch) | 3.91 mV, missed | ff_hot, dvcm −0.1 | extracted |
-| comp_decision_time | ±1 mV, ss_cold | at most 3 ns | 2.15 ns | ss_cold, dvcm −0.1 | extracted |
-| comp_decision_time_caplow (own) | ±1 mV, ss_cold_caplow | at most 3 ns | 2.57 ns | ss_cold_caplow, dvcm −0.1 | extracted |
-| comp_energy | +1 mV cycle, tt | at most 250 fJ | 273 fJ, missed (open after three recorded attempts) | tt, dvcm +0.1 | extracted |
+| comp_offset_sigma | sigma of 20 mismatch samples, every corner, dvcm −0.1, 0 and +0.1 V | at most 5 mV | 3.09 mV | ff_hot, dvcm −0.1 | extracted |
+| comp_offset_sigma_lowv (own) | as above at ff_hot_lowv | at most 5 mV | 3.28 mV | ff_hot_lowv, dvcm −0.1 | extracted |
+| comp_offset_sigma_stretch | as comp_offset_sigma | at most 3 mV (stretch) | 3.09 mV, missed | ff_hot, dvcm −0.1 | extracted |
+| comp_decision_time | ±1 mV, ss_cold | at most 3 ns | 2.31 ns | ss_cold, dvcm −0.1 | extracted |
+| comp_decision_time_caplow (own) | ±1 mV, ss_cold_caplow | at most 3 ns | 2.75 ns | ss_cold_caplow, dvcm −0.1 | extracted |
+| comp_energy | +1 mV cycle, tt | at most 250 fJ | 256 fJ, missed (open, attempts in the comparator's notes) | tt, dvcm +0.1 | extracted |
 | comp_hold (own) | decision held 10 ns after the clock falls | held | held | every corner and dvcm | extracted |
-| comp_noise (own) | input-referred, .noise estimate over the integration window | at most 500 µV rms | 345 µV | ff_hot, dvcm −0.1 | extracted |
+| comp_noise (own) | input-referred, .noise estimate over the integration window | at most 500 µV rms | 351 µV | ff_hot, dvcm −0.1 | extracted |
 
-The comparator's systematic offset without mismatch is 0.02 to 0.11 mV (block runs of the converter bench at the five corners). Its decision time grows as the log of the input falls, by about 0.05 ns a factor of e at tt (the converter bench's block runs at 1 mV and 0.25 mV).
+The comparator's systematic offset without mismatch is 0.02 to 0.13 mV (block runs of the model bench at the five corners). Its decision time grows as the log of the input falls, by about 0.05 ns a factor of e at tt (the converter bench's block runs at 1 mV and 0.25 mV).
 
 ### Sampler and DAC
 
@@ -80,34 +80,34 @@ Each side holds 1.43 pF of switched units at cap low (unit sigma 0.37% from the 
 
 | Row | Condition | Limit | Figure | Worst corner | Source |
 | --- | --- | --- | --- | --- | --- |
-| converter_typical | eight levels, error after the offset and gain fit, tt | at most 2 LSB | 0.43 LSB | tt | schematic |
-| converter_corners | as above, every corner | at most 4 LSB | 0.68 LSB | ff_hot_lowv | schematic |
+| converter_typical | eight levels, error after the offset and gain fit, tt | at most 2 LSB | 0.42 LSB | tt | schematic |
+| converter_corners | as above, every corner | at most 4 LSB | 0.43 LSB | ff_hot | schematic |
 | converter_monotonic | eight levels | 0 steps | 0 | every corner | schematic |
 | converter_reach (own) | ±1.19 V | neither 0 nor 1023 | 1004 to 1014 and 9 to 19 | every corner | schematic |
 | converter_lsb (own) | fitted LSB | 2.344 to 2.44 mV | 2.368 to 2.416 mV | ff_hot, ss_cold | schematic |
 | comparator_cm (own) | comparator input common mode as each evaluation starts | 0.91 to 0.97 V | 0.927 to 0.935 V | ff_hot, ss_cold | schematic |
-| total_current | 500 kS/s, tt | at most 100 µA | 15.9 µA | tt | schematic, routed logic |
-| total_current_stretch | as above | at most 50 µA (stretch) | 15.9 µA | tt | schematic, routed logic |
+| total_current | 500 kS/s, tt | at most 100 µA | 15.8 µA | tt | schematic, routed logic |
+| total_current_stretch | as above | at most 50 µA (stretch) | 15.8 µA | tt | schematic, routed logic |
 
 ### Model
 
 | Row | Condition | Limit | Figure | Worst corner | Source |
 | --- | --- | --- | --- | --- | --- |
-| model_agreement | raw codes of the model and the transistor converter on the eight levels and ±1.19 V | at most 1 LSB | 1 LSB | ff_hot_lowv (0 at the other four) | model and schematic |
-| model_sndr | 4096 points, fin = 2039/4096 · fs, −0.5 dB of the measured full scale, fixed-seed DAC mismatch, kT/C and comparator noise | at least 57 dB | 60.11 dB | ff_hot | model |
+| model_agreement | raw codes of the model and the transistor converter on the eight levels and ±1.19 V | at most 1 LSB | 1 LSB | tt and ss_cold_caplow (0 at the other three) | model and schematic |
+| model_sndr | 4096 points, fin = 2039/4096 · fs, −0.5 dB of the measured full scale, fixed-seed DAC mismatch, kT/C and comparator noise | at least 57 dB | 60.07 dB | ff_hot | model |
 
 | Figure of the model bench | tt | ss_cold | ff_hot | ss_cold_caplow | ff_hot_lowv |
 | --- | --- | --- | --- | --- | --- |
-| SNDR (dB) | 60.73 | 61.00 | 60.11 | 60.90 | 60.14 |
-| SFDR (dB) | 79.7 | 80.8 | 77.9 | 79.7 | 77.8 |
-| ENOB (bits) | 9.80 | 9.84 | 9.69 | 9.82 | 9.70 |
-| Measured full scale (V) | 1.227 | 1.237 | 1.212 | 1.212 | 1.214 |
+| SNDR (dB) | 60.70 | 60.98 | 60.07 | 60.90 | 60.09 |
+| SFDR (dB) | 79.6 | 80.8 | 78.2 | 79.7 | 77.8 |
+| ENOB (bits) | 9.79 | 9.84 | 9.69 | 9.82 | 9.69 |
+| Measured full scale (V) | 1.227 | 1.237 | 1.212 | 1.212 | 1.215 |
 | DNL of the ramp (LSB) | 0.26 | 0.21 | 0.26 | 0.21 | 0.26 |
-| INL of the ramp, end-point (LSB) | 0.34 | 0.26 | 0.31 | 0.29 | 0.31 |
+| INL of the ramp, end-point (LSB) | 0.34 | 0.28 | 0.34 | 0.30 | 0.31 |
 | Missing codes | 0 | 0 | 0 | 0 | 0 |
-| Comparator noise, .noise estimate (µV) | 235 | 174 | 333 | 179 | 333 |
+| Comparator noise, .noise estimate (µV) | 240 | 178 | 342 | 182 | 342 |
 
-`make long` converts two records of 2^18 points with the model at tt, outside CI (`runs/long.txt`, run from the same design as the CI run). A tone at bin 5243 (10.0 kHz) at −0.5 dB of the measured full scale gives 60.69 dB SNDR and 79.5 dB SFDR. A sine that overdrives both ends by 1% gives, by its code histogram, a DNL of 0.11 LSB and an end-point INL of 0.19 LSB, with no missing code. The ramp's figures above carry more of the model's noise and of the counting step, because the ramp gives each code only about 19 samples.
+`make long` converts two records of 2^18 points with the model at tt, outside CI (`runs/long.txt`, run from the same design as the CI run). A tone at bin 5243 (10.0 kHz) at −0.5 dB of the measured full scale gives 60.67 dB SNDR and 79.5 dB SFDR. A sine that overdrives both ends by 1% gives, by its code histogram, a DNL of 0.11 LSB and an end-point INL of 0.19 LSB, with no missing code. The ramp's figures above carry more of the model's noise and of the counting step, because the ramp gives each code only about 19 samples.
 
 ### Logic
 
@@ -127,15 +127,15 @@ The current bench converts one frame at tt (1.8 V, 27 °C) after a hold, with th
 
 | Part | Current (µA) | Power (µW) | Source |
 | --- | --- | --- | --- |
-| Supply (vdd) | 14.87 | 26.8 | current bench, CI run |
-| of which the comparator | 0.72 | 1.29 | 258 fJ a decision at dvcm 0, ten decisions a frame (comparator_speed, CI run) |
+| Supply (vdd) | 14.83 | 26.7 | current bench, CI run |
+| of which the comparator | 0.68 | 1.22 | 244 fJ a decision at dvcm 0, ten decisions a frame (comparator_speed, CI run) |
 | of which the logic, the switch drivers and leakage | 14.15 | 25.5 | the rest |
-| Reference (vref) | 1.01 | 1.22 | current bench, CI run |
-| Total | 15.88 | 28.0 | |
+| Reference (vref) | 1.00 | 1.20 | current bench, CI run |
+| Total | 15.83 | 27.9 | |
 
 The current bench does not split the rest of the supply current between the logic (62 flip-flops, a clock tree of 12 `clkbuf_2` and the port buffers at 8 MHz), the switch drivers and leakage. The synthesised logic without its clock tree and port buffers gave 11.5 µA in all.
 
-The Walden figure of merit, P / (2^ENOB · fs), is 28.0 µW / (2^9.80 · 500 kS/s) = 63 fJ a conversion step at tt, with the ENOB of the model's 4096-point tone at tt. With the worst corner's ENOB (9.69 at ff_hot) and the tt power it is 68 fJ.
+The Walden figure of merit, P / (2^ENOB · fs), is 27.9 µW / (2^9.79 · 500 kS/s) = 63 fJ a conversion step at tt, with the ENOB of the model's 4096-point tone at tt. With the worst corner's ENOB (9.69 at ff_hot) and the tt power it is 68 fJ.
 
 ## Sizing the tail capacitor
 
@@ -143,9 +143,9 @@ The pre-amplifier has no tail transistor. Its input pair discharges dip and din,
 
 The gain of the pre-amplifier is the differential drop on dip and din over the input, which grows with the time the pair integrates, and its common-mode drop, Ctail·Vtail/(2·Cp) for the tail voltage Vtail that the pair reaches and the capacitance Cp of dip and din, must reach the trigger level of the latch's PMOS input devices. A small Ctail fills before dip and din have fallen far enough, and the latch then regenerates from a small, slow drop: the decision is late and the pre-amplifier's gain is low, so the latch's own offset counts for more. A large Ctail drains dip and din and spends energy.
 
-The binding case is slow transistors at −40 °C and 1.62 V with the input common mode 0.1 V below the 0.94 V that the DAC sets, where the pair runs out of Vgs soonest, and with the MIM capacitors at their low end, where Ctail is 24% below its value at ss_cold. That crossing is kept as the corner ss_cold_caplow with its own decision-time row. A capacitor of 7 µm square sized at cap high took 3.16 ns there on the schematic, against a limit of 3 ns. Ctail is 9.5 µm square (186 fF at nominal), and the extracted core decides in 2.57 ns there.
+The binding case is slow transistors at −40 °C and 1.62 V with the input common mode 0.1 V below the 0.94 V that the DAC sets, where the pair runs out of Vgs soonest, and with the MIM capacitors at their low end, where Ctail is 24% below its value at ss_cold. That crossing is kept as the corner ss_cold_caplow with its own decision-time row. A capacitor of 7 µm square sized at cap high took 3.16 ns there on the schematic, against a limit of 3 ns. Ctail is 9.5 µm square (186 fF at nominal), and the extracted core decides in 2.75 ns there.
 
-At the fast corners the same capacitor would let the pair drain dip and din to the ground, so the tail switch opens two gate delays after the latch has decided (the early cut-off). This bounds the swing and the energy at every corner but the slow ones, where the cut-off comes after the tail has filled. The energy is budgeted at tt with the common mode 0.1 V high. Each femtofarad of Ctail costs about 0.3 fJ there, far less than the wiring: scratch runs of the extracted core put 9 µm against 8.5 µm at 0.33 ns faster at ss_cold_caplow for 5 fJ more at tt, and the devices alone draw about 200 fJ of the 273 fJ.
+At the fast corners the same capacitor would let the pair drain dip and din to the ground, so the tail switch opens two gate delays after the latch has decided (the early cut-off). This bounds the swing and the energy at every corner but the slow ones, where the cut-off comes after the tail has filled. The energy is budgeted at tt with the common mode 0.1 V high. Each femtofarad of Ctail costs about 0.3 fJ there, far less than the wiring: scratch runs of the extracted core put 9 µm against 8.5 µm at 0.33 ns faster at ss_cold_caplow for 5 fJ more at tt, and the schematic, which has no wiring, draws 184 fJ of the extracted core's 256 fJ.
 
 ## Plots
 
@@ -165,8 +165,8 @@ DNL and end-point INL of the model from the 2^18-point sine histogram of `make l
 
 ![Comparator decision time against input](decision_time.png)
 
-Decision time of the extracted comparator from 30 µV to 100 mV at tt and ss_cold, dvcm 0 (extracted, from `make decision-sweep`, recorded in `runs/decision_sweep.txt`). At 10 µV the positive step does not overcome the comparator's systematic offset of about 50 µV, so no time is measured there.
+Decision time of the extracted comparator from 100 µV to 100 mV at tt and from 30 µV at ss_cold, dvcm 0 (extracted, from `make decision-sweep`, recorded in `runs/decision_sweep.txt`). Below that the positive step does not overcome the comparator's systematic offset of about 54 µV at tt, so no time is measured there.
 
 ![Comparator core layout](comparator_layout.png)
 
-The comparator core as `scripts/draw_comparator.py` draws it, 12.67 × 37.41 µm with Ctail at the bottom and the input pair's common-centroid quad above it (`make layout-plot`).
+The comparator core as `scripts/draw_comparator.py` draws it, 12.67 × 36.71 µm with Ctail at the bottom and the input pair's common-centroid quad above it (`make layout-plot`).

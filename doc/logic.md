@@ -191,9 +191,9 @@ The current testbench takes the logic from the routed netlist. The flow's own `6
 
 The subcircuit is `glosar_sar`. Its ports are sorted by name, with bus bits written as `dn[0]`, and the supplies `VSS` and `VDD` come last. They are ports because the power grid has its pins on met5. The tap cells are included and hold no devices, and the fill cells are not written. The netlist carries no wiring capacitance. Because the port order comes from the tool, `make routed` runs `glosar.routed_ports`, which fails when the `xsar` line of the current testbench does not connect every port in that order.
 
-`signoff sim signoff/glosar.toml current --corner tt --out /tmp/ci_runs/current_after` gives total_ua = 15.87 µA at tt (14.87 µA from the supply, 1.00 µA from the reference, code 574), with the sampler and DAC from their schematics, the comparator extracted and the logic routed but without its wiring. The synthesized netlist gave 11.5 µA. The routed one adds a clock tree, port buffers and the resizer's changes to the synthesized cells.
+In the CI run that the README's results come from, the current bench gave total_ua = 15.83 µA at tt (14.83 µA from the supply, 1.00 µA from the reference, code 574), with the sampler and DAC from their schematics, the comparator extracted and the logic routed but without its wiring. The synthesized netlist gave 11.5 µA. The routed one adds a clock tree, port buffers and the resizer's changes to the synthesized cells.
 
-The bench is the longest run of CI, so it simulates no more than the frame needs. Reset is released 10 ns after the supply ramp, and the frame starts at 0.4375 µs in place of 1.0625 µs. The bootstrap capacitors still hold 1.799991 V when the frame starts, as they did after the longer hold. The earlier deck gave 15.880 µA (14.865 µA and 1.015 µA, code 574) with `signoff sim signoff/glosar.toml current --corner tt --out /tmp/ci_runs/current_before`. When the decks that the two runs wrote were run side by side with `ngspice -b` and `.options acct`, the new deck took 609 s, 22288 Newton iterations and 4837 time steps, and the earlier one took 699 s, 26065 iterations and 5816 steps.
+The bench is the longest run of CI, so it simulates no more than the frame needs. Reset is released 10 ns after the supply ramp, and the frame starts at 0.4375 µs in place of 1.0625 µs. The bootstrap capacitors still hold 1.799991 V when the frame starts, as they did after the longer hold. On the comparator of the first drawing, `signoff sim signoff/glosar.toml current --corner tt` gave 15.880 µA with the earlier deck (14.865 µA and 1.015 µA, code 574) and 15.872 µA with this one (14.869 µA and 1.003 µA, code 574). When the decks that the two runs wrote were run side by side with `ngspice -b` and `.options acct`, the new deck took 609 s, 22288 Newton iterations and 4837 time steps, and the earlier one took 699 s, 26065 iterations and 5816 steps.
 
 The step limit stays at 1 ns, also in the idle parts of the frame. In a copy of the written deck with the frame at 0.5625 µs and a 10 ns limit, run with `ngspice -b`, the solver skipped the slow end of the sampler's gate discharge at the start of hold, and the frame's current read 15.31 µA. Copies of the new deck with 2 ns and 3 ns limits gave 15.84 µA (a trapezoidal sum of the saved currents) and took 9% and 15% less time than with 1 ns.
 

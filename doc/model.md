@@ -58,21 +58,21 @@ The CI run that the README's results come from (`.ci/run` on a fresh clone, `sig
 
 | Figure | tt | ss_cold | ff_hot | ss_cold_caplow | ff_hot_lowv |
 | --- | --- | --- | --- | --- | --- |
-| model_difference_lsb | 0 | 0 | 0 | 0 | 1 |
-| sndr_db | 60.73 | 61.00 | 60.11 | 60.90 | 60.14 |
-| sfdr_db | 79.7 | 80.8 | 77.9 | 79.7 | 77.8 |
+| model_difference_lsb | 1 | 0 | 0 | 1 | 0 |
+| sndr_db | 60.70 | 60.98 | 60.07 | 60.90 | 60.09 |
+| sfdr_db | 79.6 | 80.8 | 78.2 | 79.7 | 77.8 |
 | dnl_lsb, ramp | 0.26 | 0.21 | 0.26 | 0.21 | 0.26 |
-| inl_lsb, ramp, end-point | 0.34 | 0.26 | 0.31 | 0.29 | 0.31 |
-| full_scale_v | 1.227 | 1.237 | 1.212 | 1.212 | 1.214 |
+| inl_lsb, ramp, end-point | 0.34 | 0.28 | 0.34 | 0.30 | 0.31 |
+| full_scale_v | 1.227 | 1.237 | 1.212 | 1.212 | 1.215 |
 | gain_p | 0.9127 | 0.9117 | 0.9140 | 0.9135 | 0.9138 |
-| cpar_p (units) | 21.8 | 17.7 | 27.4 | 27.8 | 26.7 |
-| step_scale | 0.9952 | 0.9951 | 0.9957 | 0.9949 | 0.9971 |
-| offset_v (µV) | 54 | 34 | 112 | 24 | 103 |
-| noise_v, .noise estimate (µV) | 235 | 174 | 333 | 179 | 333 |
+| cpar_p (units) | 21.8 | 17.7 | 27.4 | 27.8 | 26.4 |
+| step_scale | 0.9952 | 0.9951 | 0.9957 | 0.9949 | 0.9976 |
+| offset_v (µV) | 54 | 34 | 132 | 24 | 93 |
+| noise_v, .noise estimate (µV) | 240 | 178 | 342 | 182 | 342 |
 | sigma_unit (%) | 0.361 | 0.337 | 0.388 | 0.388 | 0.388 |
 | droop_v (µV) | 17 | −2 | 362 | 3 | 381 |
 
-At ff_hot_lowv the model's codes differ from the transistors' by one code at −1.05 V, −0.45 V, +0.45 V and −1.19 V, and agree at the other six levels. The P and N sides' gains agree within 0.005% at every corner. At the cold corners the droop is a few microvolts of either sign.
+At tt the model's codes differ from the transistors' by one code at −0.75 V and +0.75 V, and at ss_cold_caplow at −0.45 V, and they agree at every other level and corner. Each of those levels lies within 0.11 LSB of a code edge on the transistors' fitted line (+0.75 V at tt is 824.42 codes on it), so a difference of a few hundredths of an LSB between the model's line and the transistors' moves it across the edge. The P and N sides' gains agree within 0.005% at every corner. At the cold corners the droop is a few microvolts of either sign.
 
 ## Planted fault
 

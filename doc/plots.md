@@ -68,4 +68,4 @@ python3 scripts/plot_model_spectrum.py build/sim_model/spec --command "signoff s
 
 A script refuses another folder without `--command`, and it fails on a missing or garbled record, a log whose table of levels disagrees with the ngspice log, or a tone that is not in its bin.
 
-The pictures in `doc/` now come from runs at tt alone, because no whole `signoff run` has been made since the converter and model benches gained their block runs. Each caption names its run: the converter from `signoff sim signoff/glosar.toml converter --corner tt -j 1 --out build/sim_converter`, the spectrum and the linearity from the run of `make long` recorded in `runs/long.txt`, and the decision time from `runs/decision_sweep.txt`. Run `make plots` after the next whole run to draw them at every corner.
+The pictures in `doc/` come from the CI run that the README's results come from (the converter at every corner and the spectrum at ff_hot, copied from that clone's `build/signoff/glosar/spec`), from the run of `make long` recorded in `runs/long.txt` (the linearity) and from `runs/decision_sweep.txt` (the decision time). Each caption names its run.

@@ -258,7 +258,7 @@ The drawn core was then measured on its extracted netlist with `signoff sim sign
 | As above with a 9u Ctail and minimum set-reset latch devices | 47 | 267 | 2.55 | 4.09 |
 | As above with 2u/0.42u latch inputs and a 9.5u Ctail | 47 | 273 | 2.57 | 4.09, ff_hot_lowv included |
 
-Removing every wire capacitance from the mirrored drawing's extracted netlist, in a scratch ngspice run of the comparator_speed deck, gave 197 fJ and 1.72 ns, so the devices meet every target and the wiring is the whole gap. The last drawing was also tried with a 9.5u Ctail and 1u tail switches (255 fJ, offset 4.93 mV), and with 0.15u cross-coupled nfets as well (248 fJ, offset 6.03 mV). Both trade the offset for energy. The crossing run then found 5.8 mV at fast transistors, 125 C and 1.62 V (6 samples) with the 0.35u latch inputs, and 0.42u brought it to 4.1 mV (20 samples). The last row is the design, and the energy row stays open at 273 fJ against its limit of 250 fJ.
+Removing every wire capacitance from the mirrored drawing's extracted netlist, in a scratch ngspice run of the comparator_speed deck, gave 197 fJ and 1.72 ns, so the devices meet every target and the wiring is the whole gap. The last drawing was also tried with a 9.5u Ctail and 1u tail switches (255 fJ, offset 4.93 mV), and with 0.15u cross-coupled nfets as well (248 fJ, offset 6.03 mV). Both trade the offset for energy. The crossing run then found 5.8 mV at fast transistors, 125 C and 1.62 V (6 samples) with the 0.35u latch inputs, and 0.42u brought it to 4.1 mV (20 samples). The last row is the first drawing, at 273 fJ against the limit of 250 fJ. The attempts on the drawn core, under the energy on the drawn core above, took it to 256.2 fJ.
 
 ## Energy attempts on the first cut
 

@@ -231,7 +231,7 @@ The capacitive candidate was measured by a trim bench that finds, in one ngspice
 
 The step and the range were met at every corner, but the trim was monotonic at tt alone. The offset is not linear in the added capacitance and its curve follows the corner: bit 6 weighs 3.29 times bit 4 at ff_hot_lowv and 3.63 times at ss_cold_caplow, while it must stay within one step (1.6% of its weight) of the bits below it, so the step from 63 to 64 goes the wrong way at the hot corners and is more than twice the median at the cold ones. The switched-off devices cost 8.7 fJ at tt and 0.74 ns at ss_cold_caplow at code zero, because Ctail lets dip and din fall only just past the latch's trigger there, and at the largest codes the decision took 3.55 ns on the schematic, against 3 ns. The extracted core has neither the energy nor the decision time to spare (see the energy on the drawn core). A code found at 27 C for an 18 mV offset (+79) left −0.50 mV at 27 C, −1.69 mV at −40 C and +0.07 mV at 125 C.
 
-The charge trim at the top plates puts small capacitors on the two top plates that the code switches to vref after the sampling instant. Its step, vref·Ct/Ctot, does not depend on the pair's bias or the temperature, it is linear in the code, and it loads neither dip nor din. It needs sub-unit capacitors outside the drawn core and is the next part to be built.
+The charge trim at the top plates puts small capacitors on the two top plates that the code switches to vref after the sampling instant. Its step, vref·Ct/Ctot, does not depend on the pair's bias or the temperature, it is linear in the code, and it loads neither dip nor din. A step of 0.25 mV on a top plate of about 1.55 pF at cap low needs 0.32 fF switched through 1.2 V, far below the kit's smallest MIM capacitor, so the bits must act through a series capacitor or a divider outside the drawn core. It is the next part to be built.
 
 ## Margin attempts
 

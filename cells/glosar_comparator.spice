@@ -5,8 +5,8 @@
 * Invert the latch outputs for the tail and the set-reset latch
 * The stop switches take the latch outputs through one inverter each, so integration stops
 * two gate delays after either side fires. The same inverters drive the set-reset latch.
-xmrunp_p runp outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: light load on outp, 3 fJ less than 0.5u
-xmrunp_n runp outp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: the falling edge stops the tail and sets the latch; 0.7u cost 3 fJ more
+xmrunp_p runp outp vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: light load on outp
+xmrunp_n runp outp vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: the falling edge stops the tail and sets the latch; with the minimum pfet, 3 fJ less than 0.7u and 0.5u
 xmrunn_p runn outn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmrunp_p
 xmrunn_n runn outn vss vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xmrunp_n
 

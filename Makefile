@@ -21,11 +21,13 @@ all: cells build/glosar_sar_cosim.vvp synth routed converter
 
 include mk/logic.mk
 
-# Generated DAC netlist, checked against its generator
-cells: cells/glosar_cdac.spice
+# Generated DAC and trim netlists, checked against their generators
+cells: cells/glosar_cdac.spice cells/glosar_trimdac.spice
 	@mkdir -p build/cells
 	$(PYTHON) scripts/gen_cdac.py build/cells/glosar_cdac.spice
 	cmp build/cells/glosar_cdac.spice cells/glosar_cdac.spice
+	$(PYTHON) scripts/gen_trimdac.py build/cells/glosar_trimdac.spice
+	cmp build/cells/glosar_trimdac.spice cells/glosar_trimdac.spice
 
 # Transistor converter on its eight levels and two end points at tt, then the model on the same levels
 # signoff sim prints figures only, so the codes of each level are printed from the bench's own log, whatever the run showed.
@@ -52,7 +54,7 @@ offset_benches := comparator_offset
 offset_options := --samples $(CROSSING_SAMPLES)
 
 comparator_inputs := cells/glosar_comparator.spice benches/comparator_speed.sp
-sampler_dac_inputs := cells/glosar_bootswitch.spice cells/glosar_cdac.spice benches/sampler_startup.sp benches/dac.sp
+sampler_dac_inputs := cells/glosar_bootswitch.spice cells/glosar_cdac.spice cells/glosar_trimdac.spice benches/sampler_startup.sp benches/dac.sp
 offset_inputs := cells/glosar_comparator.spice benches/comparator_offset.sp
 
 CROSSING_RECORDS := $(foreach crossing,$(CROSSINGS),$(foreach block,$(CROSSING_BLOCKS),build/crossings/$(crossing)/$(block).txt))

@@ -28,9 +28,11 @@ rsourcep sourcep vinp 1k
 rsourcen sourcen vinn 1k
 
 * Converter and its logic
+* trim arrays at code zero
 xadc vinp vinn ref trk drive cmpclk
 + dp16 dp15 dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn16 dn15 dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ 0 0 0 0 0 0 0 0 0 0 0 0 0 0
 + cmp vdd 0 glosar_adc
 * The routed netlist orders its ports by name, with the supplies last
 xsar clkb clks cmp cmpclk

@@ -27,6 +27,10 @@ xswitch input top low vdd 0 glosar_bootswitch
 * comparator input, estimate
 ccomparator top 0 20f
 
+* trim array at code zero, its bridge reset before the first measure
+vtrim_trk trim_trk 0 pwl(0 {vdd} 50n {vdd} 50.1n 0)
+xtrim top low low low low low low low trim_trk vref vdd 0 glosar_trimdac
+
 xdac top input low_halves low_halves low_halves low_halves low_halves low_halves low_halves low_halves
 + msb plates plates plates plates plates plates plates plates
 + low high vref vdd 0 glosar_cdac
@@ -43,7 +47,7 @@ btemperature temperature 0 v=temper
 .meas tran cdac_pf param='unit_charge/vref_pin*512/511*1e12'
 
 * top-plate total from a 100 mV step with every bottom plate held
-* The padding units never switch, so cpar counts them with the switch, wires and comparator stand-in.
+* The padding units and the trim array never switch, so cpar counts them with the switch, wires and comparator stand-in.
 .meas tran step_charge integ i(vtop) from=690n to=1.15u
 .meas tran ctotal_pf param='-step_charge/0.1*1e12'
 .meas tran cpar_ff param='(ctotal_pf-cdac_pf)*1000'

@@ -5,6 +5,7 @@
 .subckt glosar_adc vinp vinn vref trk drive cmpclk
 + dp16 dp15 dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 dp2 dp1 dp0
 + dn16 dn15 dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
++ tp6 tp5 tp4 tp3 tp2 tp1 tp0 tn6 tn5 tn4 tn3 tn2 tn1 tn0
 + cmp vdd vss
 
 * Sampling switches
@@ -16,6 +17,10 @@ xdacp topp vinp dp16 dp15 dp14 dp13 dp12 dp11 dp10 dp9 dp8 dp7 dp6 dp5 dp4 dp3 d
 + trk drive vref vdd vss glosar_cdac
 xdacn topn vinn dn16 dn15 dn14 dn13 dn12 dn11 dn10 dn9 dn8 dn7 dn6 dn5 dn4 dn3 dn2 dn1 dn0
 + trk drive vref vdd vss glosar_cdac
+
+* Offset trim arrays
+xtrimp topp tp6 tp5 tp4 tp3 tp2 tp1 tp0 trk vref vdd vss glosar_trimdac
+xtrimn topn tn6 tn5 tn4 tn3 tn2 tn1 tn0 trk vref vdd vss glosar_trimdac
 
 * Comparator
 xcomparator topp topn cmp cmpb cmpclk vdd vss glosar_comparator

@@ -24,9 +24,9 @@ module glosar_model (
 
     // Block-run parameters, nominal values until a file is read
     real vref = 1.2;
-    real pad_units = 15;
+    real pad_units = 0;
     real gain[2] = '{0.913, 0.913};               // top-plate volts per input volt, P and N
-    real cpar[2] = '{24.0, 24.0};                 // top-plate capacitance beyond the units, in units
+    real cpar[2] = '{39.0, 39.0};                 // top-plate capacitance beyond the units, trim arrays included, in units
     real vcm[2] = '{0.935, 0.935};                // top plates at the first evaluation, input at vcm_in
     real unit_f = 2.9e-15;                        // unit capacitance
     real sigma_unit = 0.0;                        // unit mismatch, relative

@@ -20,10 +20,11 @@ DRIVER_PWIDTH_128 = 2.52
 SAMPLED = ("h5", "h6")
 
 # Grounded padding units on the top plate, never switched. The reach is vref*511/(464 + Cpar + PAD_UNITS)
-# with Cpar in units, which the converter's fitted LSB puts at 17 to 27 units with the extracted comparator.
-# 15 units keep the reach between 1.205 and 1.25 V at every corner. Tune it again whenever the
-# comparator's input capacitance changes.
-PAD_UNITS = 15
+# with Cpar in units, which the converter's fitted LSB puts at 32 to 42 units with the extracted comparator
+# and the trim array, whose branch loads the top plate with about 15 units in hold. The trim array takes
+# the place of the padding and keeps the reach between 1.205 and 1.25 V at every corner. Tune it again
+# whenever the comparator's input capacitance or the trim branch changes.
+PAD_UNITS = 0
 
 # Estimated wire loads in fF, before layout
 TOP_WIRE = 50
@@ -141,12 +142,13 @@ def netlist():
     if count != 512:
         raise SystemExit(f"unit count is {count}, not 512")
 
-    lines += [
-        "",
-        f"* padding, {PAD_UNITS} units never switched: sets the reach between 1.205 and 1.25 V",
-    ]
-    for unit in range(PAD_UNITS):
-        lines.append(f"xpad_{unit} top vss {MIM} w={UNIT_SIDE:g} l={UNIT_SIDE:g}")
+    if PAD_UNITS:
+        lines += [
+            "",
+            f"* padding, {PAD_UNITS} units never switched: sets the reach between 1.205 and 1.25 V",
+        ]
+        for unit in range(PAD_UNITS):
+            lines.append(f"xpad_{unit} top vss {MIM} w={UNIT_SIDE:g} l={UNIT_SIDE:g}")
 
     lines += [
         "",

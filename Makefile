@@ -15,7 +15,7 @@ CROSSING_BLOCKS := comparator sampler_dac offset
 CROSSING_SAMPLES := 6
 CROSSING_CORES := 3
 
-.PHONY: all cells converter endpoints crossings long decision-sweep energy-split plots test pytest signoff-run clean layout layout-plot
+.PHONY: all cells converter endpoints crossings long decision-sweep energy-split trim-drift plots test pytest signoff-run clean layout layout-plot
 
 all: cells build/glosar_sar_cosim.vvp synth routed converter
 
@@ -159,6 +159,26 @@ energy-split: layout
 	@cat runs/energy_split.txt
 	@grep -qx "energy split exit status 0" runs/energy_split.txt || { echo "energy-split: the split failed" >&2; exit 1; }
 	@echo "energy-split: wrote runs/energy_split.txt"
+
+# Drift of the trim code found at 27 C, recorded whatever it shows
+# Each run is one mismatch sample. Its deck searches the code at 27 C and bisects that code's residual at 27, -40 and 125 C,
+# changing the temperature between transients. signoff sim prints only each figure's spread, so the table is read from each sample's log.
+TRIM_DRIFT_CONFIG := crossings/glosar_trim_drift.toml
+TRIM_DRIFT_OUT := build/trim_drift
+TRIM_DRIFT_SAMPLES := 20
+TRIM_DRIFT_CORES := 2
+TRIM_DRIFT_COMMAND := $(SIGNOFF) sim $(TRIM_DRIFT_CONFIG) trim_drift --corner tt --samples $(TRIM_DRIFT_SAMPLES) \
+  -j $(TRIM_DRIFT_CORES) --out $(TRIM_DRIFT_OUT)
+TRIM_DRIFT_TABLE := $(PYTHON) -m glosar.trim_drift $(TRIM_DRIFT_OUT)/spec/trim_drift --samples $(TRIM_DRIFT_SAMPLES)
+TRIM_DRIFT_INPUTS := cells/glosar_comparator.spice cells/glosar_trimdac.spice benches/trim_drift.sp scripts/draw_comparator.py \
+  glosar/trim_drift.py $(TRIM_DRIFT_CONFIG) signoff/glosar.toml signoff/glosar.limits.toml
+
+trim-drift: layout
+	$(call record_run,runs/trim_drift.txt,$(TRIM_DRIFT_COMMAND),$(TRIM_DRIFT_OUT),$(TRIM_DRIFT_INPUTS),Drift of the offset trim over temperature$(comma) run by make trim-drift outside CI: for each mismatch sample of the extracted comparator at tt and 1.8 V$(comma) the code that the calibration's search finds at 27 C and that code's residual offset at 27$(comma) -40 and 125 C. The table after signoff sim's output is read from each sample's run log.)
+	@{ echo; echo "\$$ $(TRIM_DRIFT_TABLE)"; $(TRIM_DRIFT_TABLE) 2>&1; echo "trim drift table exit status $$?"; } >> runs/trim_drift.txt
+	@sed -n '/^ *sample  *code/,$$p' runs/trim_drift.txt
+	@grep -qx "trim drift table exit status 0" runs/trim_drift.txt || { echo "trim-drift: the table failed" >&2; exit 1; }
+	@echo "trim-drift: wrote runs/trim_drift.txt"
 
 # Datasheet plots from the last runs: the whole signoff run, make long's records and the decision sweep
 # PLOT_RUN and PLOT_COMMAND name another run, for example one bench at one corner with --out.

@@ -1,7 +1,7 @@
 Design review
 =============
 
-The plan of glosar was reviewed twice before design work, once more when the whole converter first converted on the schematic, and once more when the comparator had been drawn and the plan gained the energy redraw, the offset trim and the foreground calibration, each time by reading and hand calculation only. Cases 11 to 16 come from the third reading and cases 17 to 21 from the fourth. Case 19 belongs to the calibration, which is not built yet, and is left out of the table until it is. Each case below held for the plan or the design as it then stood. The table gives the failing case, its severity, the fix that the design carries (or the reason for none) and the test or run that covers it now. A case whose covering part is not built yet says so and stands on ``signoff/pending``.
+The plan of glosar was reviewed twice before design work, once more when the whole converter first converted on the schematic, and once more when the comparator had been drawn and the plan gained the energy redraw, the offset trim and the foreground calibration, each time by reading and hand calculation only. Cases 11 to 16 come from the third reading and cases 17 to 21 from the fourth. A fifth reading, when the trim moved to the top plates, gave cases 22 to 26. Cases 19, 22, 24 and 25 belong to the calibration, which is not built yet, and are left out of the table until it is. Each case below held for the plan or the design as it then stood. The table gives the failing case, its severity, the fix that the design carries (or the reason for none) and the test or run that covers it now. A case whose covering part is not built yet says so and stands on ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -65,7 +65,7 @@ The plan of glosar was reviewed twice before design work, once more when the who
    * - 11
      - The top-plate parasitic is 15 to 25 units, not the 45 that the plan allowed, so the reach is 1.25 to 1.28 V and the fitted LSB 2.46 to 2.51 mV against 2.34 mV.
      - serious
-     - Fifteen grounded padding units on each top plate, written by ``scripts/gen_cdac.py`` and never switched. Their number is set from the converter bench's fitted LSB, which holds the real comparator.
+     - Fifteen grounded padding units on each top plate, written by ``scripts/gen_cdac.py`` and never switched, set from the converter bench's fitted LSB, which holds the real comparator. The trim arrays' branch now loads each plate as the padding did, and the padding is zero (case 26).
      - Rows ``converter_lsb`` (2.344 to 2.44 mV) and ``converter_reach`` at every corner.
    * - 12
      - The offset row is a sigma of 20 samples, which scatters by about 16%, and extraction renumbers the devices and draws new samples. At 4.84 mV the chance of reading above 5 mV is about 38%.
@@ -100,15 +100,25 @@ The plan of glosar was reviewed twice before design work, once more when the who
    * - 18
      - A trim acting through the pair's I/gm grows 1.7 times from −40 C to 125 C, so six magnitude bits cannot give a 0.5 mV step at the fast, hot corner and an 18 mV range at the slow, cold one, and a code found at 27 C is wrong by a third at 125 C.
      - serious
-     - Seven magnitude bits and a sign. A first cut of a capacitive trim on dip and din met the step and the range at every corner on the schematic but was not monotonic at four corners, and a current trim beside the pair held no ratio across corners. The charge trim at the top plates, whose step holds over temperature, is chosen and is not built yet.
-     - The first cut's figures in the comparator's notes; the trim rows stand on ``signoff/pending`` until the charge trim is built.
+     - Seven magnitude bits and a sign. A first cut of a capacitive trim on dip and din met the step and the range at every corner on the schematic but was not monotonic at four corners, and a current trim beside the pair held no ratio across corners. The trim is now a charge on the top plates: a ``glosar_trimdac`` on each plate, seven binary groups of the DAC's unit behind a bridge of 17 units, whose step is a ratio of MIM capacitors and vref and so holds over temperature.
+     - Rows ``trim_step``, ``trim_range`` and ``trim_monotonic`` on the ``trim_weights`` deck at every corner; ``trim_ratio`` on the extracted comparator; ``make trim-drift`` records the residual of a code found at 27 C at −40 and 125 C in ``runs/trim_drift.txt``.
    * - 20
      - At the largest trim code the trip point moves by 18 to 25 mV, so a speed bench that steps ±1 mV about zero measures a saturated comparator.
      - serious
-     - The speed and energy figures at the largest code are to be measured about the trip point found at that code first.
-     - Not built: the rows ``comp_energy_trim`` and ``comp_decision_time_trim`` come with the trim and stand on ``signoff/pending``.
+     - The trim acts on the top plates, outside the comparator, so the comparator sees only the trimmed input and its energy and decision time do not depend on the code. No comparator row is repeated at the largest code.
+     - The rows of ``comparator_speed`` at code zero; ``trim_ratio`` shows that the trip point moves by the trim's own charge ratios up to ±127.
    * - 21
      - A trim sweep with a reset at each code, and a calibration of twelve frames at transistor level, add tens of CPU-minutes to a CI of 25 minutes.
      - serious
      - Every code of a corner and dvcm is measured in one deck that changes the code between transients, as the first cut's trim bench did, and the transistor calibration is built with one vote a bit. The current bench starts its frame after a hold of 0.44 µs from reset rather than 1.06 µs, which cuts its run by about 13% with the same figure. signoff hands out the locked rows' runs first, and those are the longest (the offset samples, the converter, the current and the model).
      - CI's run time, recorded with each landing.
+   * - 23
+     - The trim deck drives the comparator through the benches' fixed 1.9 pF source, which is not the corner's Ctot, so its trip-point moves are 0.76 to 1.25 times the trim's top-plate steps and a row on their absolute size fails at every corner.
+     - serious
+     - The trim deck judges the moves in ratios, move(127)/move(64) and move(64) − move(63) in steps of move(64)/64, against the same ratios of the trim's own charge, metered on a third array in the same deck. The absolute step is judged by ``trim_weights`` at the corner's Ctot.
+     - Row ``trim_ratio`` (at most one step) at every corner; rows ``trim_step`` and ``trim_range`` on ``trim_weights``.
+   * - 26
+     - Without the padding units the top plate keeps only 3 to 4 Cu of room under the LSB row once the trim arrays and the calibration switch are on it, and a bridge capacitor drawn as one plate would move the step by 17% between the capacitor corners.
+     - minor
+     - The bridge capacitor is 17 of the DAC's units in parallel, and the trim branch (about 15 Cu in hold) replaces the 15 padding units, so the padding is now zero. The calibration switch is not built yet, and its unit of capacitance will be checked against the same rows when it is.
+     - ``trim_weights`` prints Cb/Cu and the branch's load at every corner; rows ``dac_parasitic``, ``converter_lsb``, ``converter_reach`` and ``comparator_cm`` at every corner with the trim arrays in place.

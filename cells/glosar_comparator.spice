@@ -31,12 +31,12 @@ xmin_n4 din inn cs vss sky130_fd_pr__nfet_01v8_lvt w=3 l=0.45 ad=0.87 as=0.435 p
 xmtail_rst tail clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: empties Ctail well within reset
 
 * Tail switch, opened by clk low or by either latch output
-xmtail_clk cs clk tailclk vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1u/0.15u lvt: less gate on clkc and the stop nets than 1.5u regular, at about the same series resistance
-xmtail_runp tailclk runp tailrun vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmtail_clk
-xmtail_runn tailrun runn tail vss sky130_fd_pr__nfet_01v8_lvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmtail_clk
+xmtail_clk cs clk tailclk vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ 0.8u/0.15u lvt: the series resistance slows Ctail's charging, so less charge flows before the stop; 1u drew 8 fJ more
+xmtail_runp tailclk runp tailrun vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ as xmtail_clk
+xmtail_runn tailrun runn tail vss sky130_fd_pr__nfet_01v8_lvt w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ as xmtail_clk
 
 * Tail capacitor
-xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=9.5 l=9.5  $ 9.5u x 9.5u: decision at ss, cold, cap low with the 0.42u latch inputs
+xctail tail vss sky130_fd_pr__cap_mim_m3_1 w=10.4 l=10.4  $ 10.4u x 10.4u: decision within 2.7 ns at ss, cold, cap low with the 0.8u tail switches
 
 .ends glosar_preamp
 
@@ -47,10 +47,10 @@ xmin_p np dip vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.42 ad=0.58 as=0.58 pd=
 xmin_n nn din vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.42 ad=0.58 as=0.58 pd=4.58 ps=4.58  $ as xmin_p
 
 * Cross-coupled pair
-xmcp_p outp outn np vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ 1u/0.35u lvt: a second full threshold in the stack was too slow; 0.6u saved 6 fJ but took the offset at ff_hot_lowv to 5.0 mV
-xmcp_n outn outp nn vdd sky130_fd_pr__pfet_01v8_lvt w=1 l=0.35 ad=0.29 as=0.29 pd=2.58 ps=2.58  $ as xmcp_p
-xmcn_p outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u/0.3u lvt: 0.3u took 0.5 mV off the offset at ff_hot
-xmcn_n outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.3 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ as xmcn_p
+xmcp_p outp outn np vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ 0.8u/0.35u lvt: lighter outputs, 3 fJ less than 1u; 0.6u took the offset at ff_hot_lowv to 5.0 mV
+xmcp_n outn outp nn vdd sky130_fd_pr__pfet_01v8_lvt w=0.8 l=0.35 ad=0.232 as=0.232 pd=2.18 ps=2.18  $ as xmcp_p
+xmcn_p outp outn vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ 0.42u/0.3u lvt: the length keeps the offset at ff_hot, the width the output load
+xmcn_n outn outp vss vss sky130_fd_pr__nfet_01v8_lvt w=0.42 l=0.3 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ as xmcn_p
 
 * Reset outputs low
 * Each reset path also passes through a device gated by its own side's dip or din. An output is
@@ -83,9 +83,9 @@ xmqb_n2 qbmid q vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 
 
 * Buffer the clock
 * clkn resets the latch and Ctail, and clkc then releases the precharge and closes the tail switch.
-xmclk1_p clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58  $ 0.5u: latch and Ctail reset gates
+xmclk1_p clkn clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: latch and Ctail reset gates within the reset phase
 xmclk1_n clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
-xmclk2_p clkc clkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.6 l=0.15 ad=0.174 as=0.174 pd=1.78 ps=1.78  $ 0.6u: precharge and clocked tail switch
+xmclk2_p clkc clkn vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum: precharge and clocked tail switch
 xmclk2_n clkc clkn vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42  $ minimum
 
 * Pre-amplifier and latch

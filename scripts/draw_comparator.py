@@ -64,10 +64,12 @@ LABEL = {M1: (68, 5), M2: (69, 5)}
 # Grid
 PITCH = 0.42        # diffusion column to gate column
 TRACK = 0.40        # metal1 track pitch in a channel
+STEP = {"ck": 0.55}  # clock channel's two levels, far enough apart for the facing poly pads
 PAD = 0.33          # poly contact centre beyond the diffusion edge, 0.245 clear of p+ diffusion
 RAIL = 0.41         # tap strip height
 RAIL_GAP = 0.40     # tap to diffusion
 EDGE = 1.6          # rail ends beyond the widest row, the supply straps 1.3 um out from it
+VDD_GAP = 1.0       # ring's vss rail to the vdd rail of the latch above it
 
 layout = db.Layout()
 layout.dbu = 0.001
@@ -126,40 +128,45 @@ ROWS = {
     # The quad rows sit half a column either side of the axis, so each row is the other turned half a turn.
     "pair_low": ("n", -1, -PITCH / 2, [(-4, PAIR_LOW, PAIR)]),
     "pair_high": ("n", 1, PITCH / 2, [(-4, PAIR_HIGH, PAIR)]),
-    # Band above the ring: the tail switches on the axis with the clock buffer and the precharge devices
-    # either side, so that every clkc and clkn gate but the latch resets faces the band channel
-    "band_n": ("n", 1, 0.0, [
-        (-8, ["vss", "clk", "clkn"], ["xmclk1_n"]),
-        (-4, ["cs", "clkc", None, "s_n", None, "r_n", "tail", "clkn", "vss"],
-         ["xpreamp.xmtail_clk", "xpreamp.xmtail_runp", "xpreamp.xmtail_runn", "xpreamp.xmtail_rst"]),
-        (6, ["clkc", "clkn", "vss"], ["xmclk2_n"]),
-    ]),
-    "band_p": ("p", -1, 0.0, [
-        (-8, ["dip", "clkc", "vdd", "clk", "clkn"], ["xpreamp.xmpre_p", "xmclk1_p"]),
-        (4, ["clkc", "clkn", "vdd", "clkc", "din"], ["xmclk2_p", "xpreamp.xmpre_n"]),
-    ]),
-    # Latch rows, the stop inverters sharing the outer supply columns of the latch
+    # Latch right above the ring, so dip and din rise straight into its channel
     "latch_p": ("p", 1, 0.0, [
-        (-8, ["s_n", "outp", "vdd", "dip", None, "outn", "outp"], ["xpreamp.xmrunp_p", "xlatch.xmin_p", "xlatch.xmcp_p"]),
-        (2, ["outn", "outp", None, "din", "vdd", "outn", "r_n"], ["xlatch.xmcp_n", "xlatch.xmin_n", "xpreamp.xmrunn_p"]),
+        (-6, ["vdd", "dip", None, "outn", "outp"], ["xlatch.xmin_p", "xlatch.xmcp_p"]),
+        (2, ["outn", "outp", None, "din", "vdd"], ["xlatch.xmcp_n", "xlatch.xmin_n"]),
     ]),
     "latch_n": ("n", -1, 0.0, [
-        (-8, ["s_n", "outp", "vss", "dip", None, "clkn", "outp", "outn", "vss", "outp", "outn", "clkn", None, "din",
-              "vss", "outn", "r_n"],
-         ["xpreamp.xmrunp_n", "xlatch.xmrstdip_p", "xlatch.xmrst_p", "xlatch.xmcn_p", "xlatch.xmcn_n", "xlatch.xmrst_n",
-          "xlatch.xmrstdip_n", "xpreamp.xmrunn_n"]),
+        (-6, ["vss", "dip", None, "clkn", "outp", "outn", "vss", "outp", "outn", "clkn", None, "din", "vss"],
+         ["xlatch.xmrstdip_p", "xlatch.xmrst_p", "xlatch.xmcn_p", "xlatch.xmcn_n", "xlatch.xmrst_n",
+          "xlatch.xmrstdip_n"]),
     ]),
-    # Set-reset latch halves under the s_n and r_n risers
+    # Band of clocked and stop devices: the tail switches on the axis and the stop inverters either side
+    "band_n": ("n", 1, 0.0, [
+        (-8, ["vss", "outp", "s_n"], ["xpreamp.xmrunp_n"]),
+        (-4, ["cs", "clkc", None, "s_n", None, "r_n", "tail", "clkn", "vss"],
+         ["xpreamp.xmtail_clk", "xpreamp.xmtail_runp", "xpreamp.xmtail_runn", "xpreamp.xmtail_rst"]),
+        (6, ["r_n", "outn", "vss"], ["xpreamp.xmrunn_n"]),
+    ]),
+    # The precharge devices face the clocked tail switch, so that clkc stays short
+    "band_p": ("p", -1, 0.0, [
+        (-8, ["vdd", "outp", "s_n"], ["xpreamp.xmrunp_p"]),
+        (-4, ["dip", "clkc", "vdd"], ["xpreamp.xmpre_p"]),
+        (2, ["vdd", "clkc", "din"], ["xpreamp.xmpre_n"]),
+        (6, ["r_n", "outn", "vdd"], ["xpreamp.xmrunn_p"]),
+    ]),
+    # Clock buffer on the axis in rows of its own above the band
+    "ck_p": ("p", 1, 0.0, [(-2, ["clkn", "clk", "vdd", "clkn", "clkc"], ["xmclk1_p", "xmclk2_p"])]),
+    "ck_n": ("n", -1, 0.0, [(-2, ["clkn", "clk", "vss", "clkn", "clkc"], ["xmclk1_n", "xmclk2_n"])]),
+    # Set-reset latch halves at the top of the s_n and r_n risers
     "sr_n": ("n", 1, 0.0, [
-        (-10.5, ["q", "s_n", None, "qb", "vss"], ["xsr.xmq_n1", "xsr.xmq_n2"]),
-        (6.5, ["vss", "q", None, "r_n", "qb"], ["xsr.xmqb_n2", "xsr.xmqb_n1"]),
+        (-7, ["q", "s_n", None, "qb", "vss"], ["xsr.xmq_n1", "xsr.xmq_n2"]),
+        (3, ["vss", "q", None, "r_n", "qb"], ["xsr.xmqb_n2", "xsr.xmqb_n1"]),
     ]),
     "sr_p": ("p", -1, 0.0, [
-        (-10.5, ["vdd", "s_n", "q", "qb", "vdd"], ["xsr.xmq_p1", "xsr.xmq_p2"]),
-        (6.5, ["vdd", "q", "qb", "r_n", "vdd"], ["xsr.xmqb_p2", "xsr.xmqb_p1"]),
+        (-7, ["vdd", "s_n", "q", "qb", "vdd"], ["xsr.xmq_p1", "xsr.xmq_p2"]),
+        (3, ["vdd", "q", "qb", "r_n", "vdd"], ["xsr.xmqb_p2", "xsr.xmqb_p1"]),
     ]),
 }
-SUPPLY = {"band_n": "vss", "band_p": "vdd", "latch_p": "vdd", "latch_n": "vss", "sr_n": "vss", "sr_p": "vdd"}
+SUPPLY = {"latch_p": "vdd", "latch_n": "vss", "band_n": "vss", "band_p": "vdd", "ck_p": "vdd", "ck_n": "vss",
+          "sr_n": "vss", "sr_p": "vdd"}
 
 # Channels: for each metal1 level from the bottom, the nets, the columns they join as (row, column),
 # and for matched nets the span in columns that both halves share. Each column reaches its level on li1.
@@ -177,60 +184,73 @@ CHANNELS = {
         [("inp", [("pair_high", -1), ("pair_high", 1)], None)],
         [("inn", [("pair_high", -3), ("pair_high", 3)], None)],
     ],
-    # clkn has only the short clk track beside it, because a clock beside a net switching the other way
-    # costs twice its capacitance
-    "band": [
-        [("clkn", [("band_n", -6), ("band_p", -4), ("band_n", 3), ("band_p", 5), ("band_n", 7)], (-7, 7))],
-        [("clk", [("band_n", -7), ("band_p", -5)], None)],
-        [("s_n", [("band_n", -1)], None), ("r_n", [("band_n", 1)], None)],
-        [("clkc", [("band_p", -7), ("band_n", -3), ("band_p", 4), ("band_n", 6), ("band_p", 7)], None)],
-    ],
-    # The latch outputs cross at the bottom of the channel, each on li1 under the other's metal1, and each
-    # reaches its two cross-coupled gates through four levels of li1. The vss line under clkn keeps the
-    # clock's coupling to the two crossing tracks equal. Without it the difference was 0.035 fF, which
-    # moved the offset by 0.4 mV.
+    # The latch outputs cross in the channel, each on li1 under the other's metal1, and step out to their
+    # stop inverters a level above, between the crossing and clkn's landings on the reset gates. With the
+    # crossing right under the landings, outn took 0.09 fF more of clkn than outp.
     "latch": [
-        [("outp", [("latch_p", -2), ("latch_p", 3), ("latch_n", 1)], None),
-         ("s_n", [("latch_p", -8), ("latch_n", -8)], None), ("r_n", [("latch_p", 8), ("latch_n", 8)], None),
-         ("dip", [("latch_p", -5), ("latch_n", -5)], None), ("din", [("latch_p", 5), ("latch_n", 5)], None)],
-        [("outn", [("latch_p", -3), ("latch_n", -1), ("latch_p", 2)], None)],
-        [("outp", [("latch_p", -7), ("latch_n", -7), ("latch_p", -2), ("latch_n", -2)], None),
-         ("outn", [("latch_p", 7), ("latch_n", 7), ("latch_p", 2), ("latch_n", 2)], None)],
-        [("vss", [("latch_n", 0)], (-1.5, 1.5))],
-        [("clkn", [("latch_n", -3), ("latch_n", 3)], None)],
+        [("dip", [("latch_p", -5), ("latch_n", -5)], None),
+         ("outp", [("latch_p", -2), ("latch_n", -2), ("latch_p", 3), ("latch_n", 1)], None),
+         ("din", [("latch_p", 5), ("latch_n", 5)], None)],
+        [("outn", [("latch_p", -3), ("latch_n", -1), ("latch_p", 2), ("latch_n", 2)], None)],
+        [("outp", [("latch_n", -2)], None), ("outn", [("latch_n", 2)], None)],
+        [],
+    ],
+    # The stop inverters' gates face each other across the band channel
+    "band": [
+        [("outp", [("band_n", -7), ("band_p", -7)], None), ("outn", [("band_n", 7), ("band_p", 7)], None)],
+        [("s_n", [("band_n", -6), ("band_p", -6), ("band_n", -1)], None),
+         ("r_n", [("band_n", 6), ("band_p", 6), ("band_n", 1)], None)],
+        [("clkc", [("band_n", -3), ("band_p", -3), ("band_p", 3)], None)],
+    ],
+    # clk comes in from the left on the top level, beside clkc
+    "ck": [
+        [("clkn", [("ck_p", -2), ("ck_n", -2), ("ck_p", 1), ("ck_n", 1)], None)],
+        [("clk", [("ck_p", -1), ("ck_n", -1)], None), ("clkc", [("ck_p", 2), ("ck_n", 2)], None)],
     ],
     # q and qb switch opposite ways, so they run a level apart
     "sr": [
-        [("s_n", [("sr_n", -9.5), ("sr_p", -9.5)], None), ("r_n", [("sr_n", 9.5), ("sr_p", 9.5)], None)],
-        [("q", [("sr_n", -10.5), ("sr_p", -8.5), ("sr_n", 7.5), ("sr_p", 7.5)], None)],
+        [("s_n", [("sr_n", -6), ("sr_p", -6)], None), ("r_n", [("sr_n", 6), ("sr_p", 6)], None)],
+        [("q", [("sr_n", -7), ("sr_p", -5), ("sr_n", 4), ("sr_p", 4)], None)],
         [],
-        [("qb", [("sr_p", -7.5), ("sr_n", -7.5), ("sr_p", 8.5), ("sr_n", 10.5)], None)],
-        [],
+        [("qb", [("sr_p", -4), ("sr_n", -4), ("sr_p", 5), ("sr_n", 7)], None)],
     ],
 }
 
 # Rows and channels from the bottom
-STACK = ["input_low", "pair_low", "pair_mid", "pair_high", "input_high", "band_n", "band", "band_p",
-         "latch_p", "latch", "latch_n", "sr_n", "sr", "sr_p"]
+STACK = ["input_low", "pair_low", "pair_mid", "pair_high", "input_high", "latch_p", "latch", "latch_n",
+         "band_n", "band", "band_p", "ck_p", "ck", "ck_n", "sr_n", "sr", "sr_p"]
 
 # Metal2 risers: net, column, the places it joins with via1 (a channel level, a row's far contact or
 # gate pad, the cell's bottom edge, or a rail it only reaches), and a level it only reaches, so matched
-# nets get the same metal. cs climbs on the axis and turns to its tail switch on metal2, and it reaches
-# down past the lower row of the quad, so dip and din see the same cs wire. dip and din leave the quad
-# outside the dummies and step in over the vdd rail to their latch gates.
+# nets get the same metal. Jogs run on metal2 over a rail, where they see the rail alone.
 RISERS = [
     ("inp", -5, [("edge",), ("input_low", 0), ("input_high", 0)], ("input_high", 1)),
     ("inn", 5, [("edge",), ("input_low", 1), ("input_high", 1)], None),
-    ("dip", -8, [("pair_mid", 2), ("far", "band_p", -8), ("rail", "band_p")], ("pair_mid", 0)),
-    ("din", 8, [("pair_mid", 0), ("far", "band_p", 8), ("rail", "band_p")], None),
-    ("dip", -5, [("rail", "band_p"), ("latch", 0)], None),
-    ("din", 5, [("rail", "band_p"), ("latch", 0)], None),
-    ("cs", 0, [("pair_mid", 1), ("far", "band_n", -4)], ("input_low", 0)),
-    ("s_n", -9.5, [("band", 2), ("latch", 0), ("sr", 0)], None),
-    ("r_n", 9.5, [("band", 2), ("latch", 0), ("sr", 0)], None),
-    ("clkn", 0, [("band", 0), ("latch", 4)], None),
+    # dip and din leave the quad outside the dummies, step in over the ring's rail and rise past their
+    # latch gates to the precharge drains in the band
+    ("dip", -8, [("pair_mid", 2), ("rail", "ring")], ("pair_mid", 0)),
+    ("din", 8, [("pair_mid", 0), ("rail", "ring")], None),
+    ("dip", -5, [("rail", "ring"), ("latch", 0), ("far", "band_p", -4)], None),
+    ("din", 5, [("rail", "ring"), ("latch", 0), ("far", "band_p", 4)], None),
+    # cs climbs the axis, turning to metal3 under the clkn jog, and reaches down past the lower row of
+    # the quad, so dip and din see the same cs wire
+    ("cs", 0, [("pair_mid", 1), ("rail", "ring")], ("input_low", 0)),
+    # Latch outputs straight up to their stop inverters
+    ("outp", -7, [("latch", 2), ("pad", "band_n", -7)], None),
+    ("outn", 7, [("latch", 2), ("pad", "band_n", 7)], None),
+    # clkc comes down beside the axis, and a stub mirrors it over the band, because the riser alone gave
+    # din 0.033 fF more of clkc than dip, which moved the offset by 0.4 mV
+    ("clkc", 3, [("ck", 1), ("band", 2)], None),
+    ("clkc", -3, [("band", 2), ("rail", "band_p")], None),
+    # clkn comes down the axis and steps out over the vss rail to the latch resets
+    ("clkn", 0, [("ck", 0), ("rail", "latch_n")], None),
+    ("clkn", -3, [("rail", "latch_n"), ("pad", "latch_n", -3)], None),
+    ("clkn", 3, [("pad", "band_n", 3), ("rail", "latch_n"), ("pad", "latch_n", 3)], None),
+    # s_n and r_n rise straight from the band to the set-reset latch
+    ("s_n", -6, [("band", 1), ("sr", 0)], None),
+    ("r_n", 6, [("band", 1), ("sr", 0)], None),
 ]
-JOGS = [("dip", -8, -5, "band_p"), ("din", 8, 5, "band_p")]
+JOGS = [("dip", -8, -5, "ring"), ("din", 8, 5, "ring"), ("clkn", -3, 3, "latch_n")]
 
 NETS = {"q": "cmp", "qb": "cmpb"}
 
@@ -300,8 +320,9 @@ def rail(name, x0, x1):
     box(implant, x0 - 0.125, y - RAIL / 2 - 0.125, x1 + 0.125, y + RAIL / 2 + 0.125)
     if row["kind"] == "p":
         box(NWELL, x0 - 0.18, row["edge"] + row["side"] * 0.18, x1 + 0.18, y - row["side"] * (RAIL / 2 + 0.18))
-    box(LI, x0 + 0.035, y - 0.17, x1 - 0.035, y + 0.17, SUPPLY[name])
-    box(M1, x0, y - 0.24, x1, y + 0.24, SUPPLY[name])
+    net = SUPPLY.get(name, "vss")
+    box(LI, x0 + 0.035, y - 0.17, x1 - 0.035, y + 0.17, net)
+    box(M1, x0, y - 0.24, x1, y + 0.24, net)
     k = int(x0 / PITCH) + 1 if x0 > 0 else -int(-x0 / PITCH) + 1
     while k * PITCH + 0.205 < x1:
         square(LICON, k * PITCH, y, 0.17)
@@ -327,8 +348,8 @@ def place(ring_bottom):
         if name in CHANNELS:
             count = len(CHANNELS[name])
             for level in range(count):
-                level_y[(name, level)] = y + level * TRACK
-            y += (count - 1) * TRACK
+                level_y[(name, level)] = y + level * STEP.get(name, TRACK)
+            y += (count - 1) * STEP.get(name, TRACK)
             continue
         kind, side, offset, _ = ROWS[name]
         row = rows[name] = {"kind": kind, "side": side, "offset": offset}
@@ -344,9 +365,13 @@ def place(ring_bottom):
                 y = row["edge"] + width + 0.35
             continue
 
-        # Share each rail between the rows either side, the first one with the top of the ring
+        # Share each rail between the rows either side. The first row gets its own rail above the
+        # ring's, far enough for its well to clear the ring's tap.
+        if rail is None:
+            rows["ring"] = {"kind": "n", "rail": y + 0.6}
+            rail = y + 0.6 + (VDD_GAP if kind == "p" else 0.0)
         if side > 0:
-            row["rail"] = rail if rail is not None else y + 0.6
+            row["rail"] = rail
             row["edge"] = row["rail"] + RAIL / 2 + RAIL_GAP + width
             y = row["edge"] + PAD
         else:
@@ -362,7 +387,7 @@ def main(argv):
     # Place the rows and channels
     ring_bottom = CAP_BOTTOM + CTAIL[1] + 0.9
     place(ring_bottom)
-    ring_top = rows["band_n"]["rail"]
+    ring_top = rows["ring"]["rail"]
     cell_top = rows["sr_p"]["rail"] + 0.6
 
     # Draw the rows
@@ -393,7 +418,7 @@ def main(argv):
     # Draw the supply rails
     x_low = min(row_span(name)[0] for name in SUPPLY)
     x_high = max(row_span(name)[1] for name in SUPPLY)
-    for name in SUPPLY:
+    for name in ["ring"] + list(SUPPLY):
         rail(name, x_low - EDGE, x_high + EDGE)
 
     # Draw the guard ring round the pair
@@ -507,21 +532,40 @@ def main(argv):
         y = rows[row]["rail"]
         box(M2, min(first, last) * PITCH - 0.07, y - 0.07, max(first, last) * PITCH + 0.07, y + 0.07, net)
 
+    # Take cs over the clkn jog on metal3, and across to its tail switch
+    # The via stack mirrors the tail's, because at the cs column beside the dip riser it gave dip
+    # 0.074 fF more of cs than din.
+    end = terminals[("band_n", -4)]
+    xc, yc = end["x"], end["far"]
+    x_stack = -terminals[("band_n", 2)]["x"]
+    y_turn = rows["latch_n"]["rail"] - 0.4
+    box(M2, -0.07, ring_top, 0.07, y_turn, "cs")
+    for x, y in ((0.0, y_turn), (x_stack, yc)):
+        box(M2, x - 0.185, y - 0.185, x + 0.185, y + 0.185, "cs")
+        square(VIA2, x, y, 0.2)
+        square(M3, x, y, 0.5)
+    box(M3, -0.15, y_turn, 0.15, yc)
+    box(M3, x_stack, yc - 0.15, 0.15, yc + 0.15)
+    via1(x_stack, yc, "cs")
+    mcon(xc, yc, "cs")
+    box(M1, xc - 0.07, yc - 0.07, x_stack, yc + 0.07, "cs")
+
     # Run the supply straps and label the supply ports at the top
     strap_vss = x_low - EDGE + 0.3
     box(M2, strap_vss - 0.15, ring_top, strap_vss + 0.15, cell_top, "vss")
-    for y in (ring_top, rows["latch_n"]["rail"]):
+    for y in [ring_top] + [rows[name]["rail"] for name, net in SUPPLY.items() if net == "vss"]:
         via1(strap_vss, y, "vss")
     label(M2, strap_vss, cell_top - 0.2, "vss")
     strap_vdd = x_high + EDGE - 0.3
-    box(M2, strap_vdd - 0.15, rows["band_p"]["rail"], strap_vdd + 0.15, cell_top, "vdd")
-    for y in (rows["band_p"]["rail"], rows["sr_p"]["rail"]):
+    vdd_rails = [rows[name]["rail"] for name, net in SUPPLY.items() if net == "vdd"]
+    box(M2, strap_vdd - 0.15, min(vdd_rails), strap_vdd + 0.15, cell_top, "vdd")
+    for y in vdd_rails:
         via1(strap_vdd, y, "vdd")
     label(M2, strap_vdd, cell_top - 0.2, "vdd")
 
-    # Bring clk in from the left edge on the second level of the band channel
-    y = level_y[("band", 1)]
-    box(M1, x_low - EDGE, y - 0.07, terminals[("band_n", -7)]["x"], y + 0.07, "clk")
+    # Bring clk in from the left edge on the top level of the clock channel
+    y = level_y[("ck", 1)]
+    box(M1, x_low - EDGE, y - 0.07, terminals[("ck_n", -1)]["x"], y + 0.07, "clk")
     label(M1, x_low - 0.8, y, "clk")
     for net, text in NETS.items():
         label(M1, *track_x[net], text)

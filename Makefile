@@ -110,7 +110,7 @@ LONG_INPUTS := glosar rtl benches/model_run.sv benches/frame_clocks.sv benches/s
   benches/comparator_noise.sp benches/sampler_startup.sp benches/dac_weights.sp cells scripts/draw_comparator.py \
   signoff/glosar.toml signoff/glosar.limits.toml
 
-long: layout
+long: build/glosar_sar_cosim.vvp layout
 	$(call record_run,runs/long.txt,$(LONG_COMMAND),$(LONG_OUT),$(LONG_INPUTS),Long model records$(comma) run by make long outside CI: the real-number model at tt with its parameters from block runs on the extracted comparator and the schematic sampler and DAC. A 2^18-point tone at bin 5243 (near 10 kHz) and a 2^18-point sine that overdrives both ends follow the 4096-point tone and the ramp.,$(LONG_OUT)/spec/model/*/command.log)
 	@grep -E '^ *(sndr|sfdr|dnl_lsb|inl_lsb|missing_codes)\w* *=|exit status' runs/long.txt || true
 	@echo "long: wrote runs/long.txt"

@@ -24,21 +24,21 @@ Each latch reset device is in series with an NMOS gated by its own side's dip or
 | Device | Size | Reason |
 | --- | --- | --- |
 | Input pair (nfet_01v8_lvt) | 4 x 3u/0.45u a side, ABBA over BAAB | offset, see the measured figures |
-| Ctail (cap_mim_m3_1) | 9.5u x 9.5u, 186 fF at nominal | decision time at ss, −40 C, 1.62 V with cap low, see below |
-| Tail switches (nfet_01v8_lvt) | 1u/0.15u, three in series | clk, runp and runn each open the tail. The three in series degenerate the pair, so their resistance sets the gain where the stop comes early: regular 1u devices took the offset at ff_hot to 4.9 mV. The low-threshold 1u devices have about the series resistance of 1.5u regular ones with a third less gate on clkc and the stop nets (see the energy attempts on the drawn core) |
+| Ctail (cap_mim_m3_1) | 10.4u x 10.4u, 222 fF at nominal | decision time at ss, −40 C, 1.62 V with cap low, see below |
+| Tail switches (nfet_01v8_lvt) | 0.8u/0.15u, three in series | clk, runp and runn each open the tail. Their series resistance slows Ctail's charging, so less charge flows in the stop's own delay: 0.8u drew 8 fJ less than 1u at tt on the redrawn core, and a 10.4u Ctail buys the decision time back. They also set the gain where the stop comes early, and 0.6u took the offset at ff_hot_lowv to 4.5 mV (20 samples) |
 | Stop inverters | pfet 0.42u, nfet 0.5u | falling edge stops the tail and drives the set-reset latch; 0.5u and 0.7u cost 4 fJ more at tt |
 | Precharge (pfet_01v8) | 0.42u/0.15u | least drain on dip, reset lasts 62 ns |
 | Latch inputs (pfet_01v8_lvt) | 2u/0.42u | offset at ff, 1.62 V, 125 C, where 0.35u gave 5.8 mV (extracted, 6 samples, make crossings); 0.5u was too slow at cap low |
-| Latch cross pair | pfet lvt 1u/0.35u, nfet lvt 0.5u/0.3u | regeneration at 1.62 V and −40 C; the longer nfet took 0.5 mV off the offset at ff_hot (schematic, see the margin attempts) |
+| Latch cross pair | pfet lvt 0.8u/0.35u, nfet lvt 0.42u/0.3u | regeneration at 1.62 V and −40 C with light outputs. 0.8u pfets saved 3.3 fJ at the same decision time, and 0.6u took the offset at ff_hot_lowv to 5.0 mV. The 0.3u nfet length took 0.5 mV off the offset at ff_hot (schematic, see the margin attempts) |
 | Latch reset | two 0.42u nfet in series a side | cleared by clkn high and its own dip or din high |
-| Clock buffer | 0.5u/0.42u, then 0.6u/0.42u | clkn to the resets, clkc to the precharge and the tail switch |
+| Clock buffer | minimum devices in both inverters | clkn to the resets, clkc to the precharge and the tail switch. Minimum pfets saved 1.4 fJ over 0.5u and 0.6u |
 | Set-reset latch | minimum devices, nfets stacked | 5 fF logic load; 0.6u devices cost 3 fJ more (extracted, scratch run) |
 
-Ctail is sized for the slowest case, slow transistors at −40 C and 1.62 V with the input common mode at 0.84 V and the capacitors at their low end (the project's corner ss_cold_caplow), where the pair runs out of Vgs soonest and the MIM capacitor is 24% below its value at ss_cold. The common-mode drop of dip and din must reach the latch's trigger there before the tail is full. The 7u capacitor sized at cap high took 3.16 ns at that corner on the schematic (the review's `signoff sim` run of comparator_speed). Scratch ngspice runs of the comparator_speed deck on the extracted netlist, with Ctail or the latch inputs edited in the netlist, gave the following. 9u instead of 8.5u was 0.33 ns faster there and cost 5 fJ at tt, so the capacitor is cheap in energy next to the wiring. The 0.42u latch inputs, chosen for the offset at ff_hot_lowv, cost 0.3 ns there, so Ctail is 9.5u.
+Ctail is sized for the slowest case, slow transistors at −40 C and 1.62 V with the input common mode at 0.84 V and the capacitors at their low end (the project's corner ss_cold_caplow), where the pair runs out of Vgs soonest and the MIM capacitor is 24% below its value at ss_cold. The common-mode drop of dip and din must reach the latch's trigger there before the tail is full. The 7u capacitor sized at cap high took 3.16 ns at that corner on the schematic (the review's `signoff sim` run of comparator_speed). Scratch ngspice runs of the comparator_speed deck on the extracted netlist, with Ctail or the latch inputs edited in the netlist, gave the following. 9u instead of 8.5u was 0.33 ns faster there and cost 5 fJ at tt, so the capacitor is cheap in energy next to the wiring. The 0.42u latch inputs, chosen for the offset at ff_hot_lowv, cost 0.3 ns there, so Ctail was 9.5u on the first floorplan. The redrawn core, with 0.8u tail switches, needs 10.4u for a decision within 2.7 ns there.
 
 ## Layout
 
-The core is drawn by `scripts/draw_comparator.py`, which places rectangles on the PDK's layers with klayout.db and writes `build/gds/glosar_comparator.gds`. Run it with `make layout`, and `make layout-plot` to redraw the picture below. The script reads every device's W, L and finger count and Ctail's size from `cells/glosar_comparator.spice`, so the schematic is the one place to change a size. The GDS is never committed. The cell is 12.67 um wide and 36.71 um tall (465.1 um², tail capacitor included).
+The core is drawn by `scripts/draw_comparator.py`, which places rectangles on the PDK's layers with klayout.db and writes `build/gds/glosar_comparator.gds`. Run it with `make layout`, and `make layout-plot` to redraw the picture below. The script reads every device's W, L and finger count and Ctail's size from `cells/glosar_comparator.spice`, so the schematic is the one place to change a size. The GDS is never committed. The cell is 10.80 um wide and 40.21 um tall (434.3 um², tail capacitor included).
 
 ![Comparator core layout](comparator_layout.png)
 
@@ -46,24 +46,31 @@ From the bottom up the cell holds the following.
 
 | Band | Contents |
 | --- | --- |
-| Bottom | Ctail, 9.5u x 9.5u MIM, with inp and inn running under it to the bottom edge |
+| Bottom | Ctail, 10.4u x 10.4u MIM, with inp and inn running under it to the bottom edge |
 | Input pair | two rows of four fingers a side, ABBA over BAAB, a dummy finger at each end of each row, inside a p+ guard ring |
-| Tail band | the three tail switches, the Ctail reset, the clock buffer and the precharge devices; clk enters from the left |
-| Latch | input devices, cross-coupled pair, reset devices and the stop inverters, drawn as mirror images about the axis |
+| Latch | right above the ring on a vdd rail of its own: the input devices and the cross-coupled pfets, then the cross-coupled nfets and the reset chains, drawn as mirror images about the axis |
+| Stop band | the three tail switches and the Ctail reset on the axis, the stop inverters either side, and the precharge devices facing the clocked tail switch |
+| Clock | the two clock inverters on the axis in rows of their own; clk enters from the left |
 | Top | the two halves of the set-reset latch, cmp and cmpb, vdd and vss straps |
 
-Everything that couples to dip and din, outp and outn is mirrored about the vertical axis, and the clock nets run on the axis or in mirrored pairs. The outputs cross once, at the bottom of the latch channel, each on li1 under the other's metal1, with a short vss line between the crossing and clkn.
+This is the second floorplan. The first put the tail switches, the clock buffer and the precharge devices in a band right above the ring and the stop inverters at the outer ends of the latch rows, so dip and din climbed past that band to the latch, and s_n and r_n ran from the top of the latch down to the tail switches and up again to the set-reset latch. Now dip and din rise from the quad straight into the latch channel, the latch outputs reach the stop inverters one row up, and the stop inverters, the stop switches of the tail and the precharge devices share one channel. The common source climbs on the axis through the latch to the tail switches, and the tail runs down the axis on metal4 to Ctail.
 
-signoff checks the drawing in both configurations: KLayout's and Magic's DRC, Magic and netgen LVS, and capacitance-only extraction. The extracted netlist, not the schematic, is what every comparator row and the converter and current testbenches simulate. In the CI run that the README's results come from, the extraction gives 47.0 fF of wiring in all. The switching nets carry the following.
+Everything that couples to dip and din, outp and outn is mirrored about the vertical axis, and the clock nets run on the axis or in mirrored pairs. The outputs cross once in the latch channel, each on li1 under the other's metal1, and step out to their stop inverters a level above the crossing.
 
-| Net | Wiring (fF) | Net | Wiring (fF) |
-| --- | --- | --- | --- |
-| dip, din | 4.56, 4.56 | outp, outn | 2.42, 2.44 |
-| clkn | 3.57 | clkc | 2.11 |
-| s_n, r_n | 3.07, 2.95 | cmp, cmpb | 1.84, 1.82 |
-| common source | 3.91 | tail | 2.14 |
+signoff checks the drawing in both configurations: KLayout's and Magic's DRC, Magic and netgen LVS, and capacitance-only extraction. The extracted netlist, not the schematic, is what every comparator row and the converter and current testbenches simulate. The extraction gives 49.8 fF of wiring in all (`make energy-split`, `runs/energy_split.txt`). The switching nets carry the following.
 
-With the sample mismatch off, the extracted core's offset is 0.04 to 0.07 mV at tt for dvcm −0.1 to +0.1 (`signoff sim signoff/glosar.toml comparator_offset --corner tt --samples 0`).
+| Net | First floorplan (fF) | Now (fF) |
+| --- | --- | --- |
+| dip, din | 4.56, 4.56 | 4.92, 4.97 |
+| outp, outn | 2.42, 2.44 | 2.70, 2.70 |
+| clkn | 3.57 | 3.27 |
+| clkc | 2.11 | 2.03 |
+| s_n, r_n | 3.07, 2.95 | 2.19, 2.16 |
+| cmp, cmpb | 1.84, 1.82 | 1.42, 1.43 |
+| common source | 3.91 | 5.05 |
+| tail | 2.14 | 2.85 |
+
+With the sample mismatch off, the extracted core's offset is −0.015 mV at tt, dvcm 0 (`signoff sim signoff/glosar.toml comparator_offset --corner tt --samples 0`).
 
 The planted fault `tests/faults/pair_finger_wrong_drain.patch` is a deliberate slip in the script: one finger of the quad has its drain written as din instead of dip and joined to the din track. The drawing stays DRC-clean, and `signoff run signoff/glosar_comparator.toml` expects LVS to fail on it.
 
@@ -129,28 +136,28 @@ The noise is largest at fast transistors and 125 C, where the thermal noise is h
 
 ## Energy on the drawn core
 
-The energy row is judged at tt, dvcm +0.1, on the extracted core. `make energy-split` runs comparator_speed there and then the same deck with a 0 V meter on each block's supply, and lists the wiring of every net with the energy it costs (vdd × C × the swing across each capacitor, half to each net where both switch). Its records are `runs/energy_split_first_drawing.txt`, for the first drawing, and `runs/energy_split.txt`, for the design as it stands. The wiring figures overlap the block figures, because each wire is charged by the block that drives it.
+The energy row is judged at tt, dvcm +0.1, on the extracted core. `make energy-split` runs comparator_speed there and then the same deck with a 0 V meter on each block's supply, and lists the wiring of every net with the energy it costs (vdd × C × the swing across each capacitor, half to each net where both switch). Its records are `runs/energy_split_first_drawing.txt` for the first drawing, `runs/energy_split_first_floorplan.txt` for the last design on the first floorplan, and `runs/energy_split.txt` for the design as it stands. The wiring figures overlap the block figures, because each wire is charged by the block that drives it.
 
-| Block | First drawing (fJ) | Now (fJ) |
-| --- | --- | --- |
-| Clock buffer | 46.8 | 44.9 |
-| Precharge of dip and din | 105.1 | 97.8 |
-| Latch | 61.7 | 58.8 |
-| Stop inverters | 26.3 | 21.8 |
-| Set-reset latch | 32.1 | 32.1 |
-| Wiring to vdd | 0.9 | 0.9 |
-| Total | 272.7 | 256.2 |
+| Block | First drawing (fJ) | First floorplan, last (fJ) | Now (fJ) |
+| --- | --- | --- | --- |
+| Clock buffer | 46.8 | 44.9 | 41.0 |
+| Precharge of dip and din | 105.1 | 97.8 | 98.1 |
+| Latch | 61.7 | 58.8 | 55.7 |
+| Stop inverters | 26.3 | 21.8 | 18.6 |
+| Set-reset latch | 32.1 | 32.1 | 30.2 |
+| Wiring to vdd | 0.9 | 0.9 | 0.7 |
+| Total | 272.7 | 256.2 | 244.3 |
 
-| Net | First drawing: wiring (fF), energy (fJ) | Now: wiring (fF), energy (fJ) |
-| --- | --- | --- |
-| clkn | 3.54, 11.3 | 3.57, 11.4 |
-| dip, din | 4.60, 10.2 and 10.0 | 4.56, 9.8 and 9.7 |
-| s_n | 3.12, 10.1 | 3.07, 9.9 |
-| clkc | 2.11, 7.2 | 2.11, 7.2 |
-| outp | 2.42, 6.9 | 2.42, 6.9 |
-| cmp, cmpb | 1.84, 6.1 each | 1.84, 6.1 each |
-| common source | 3.93, 4.6 | 3.91, 4.5 |
-| outn | 2.44, 4.3 | 2.44, 4.2 |
+| Net | First drawing: wiring (fF), energy (fJ) | First floorplan, last | Now |
+| --- | --- | --- | --- |
+| clkn | 3.54, 11.3 | 3.57, 11.4 | 3.27, 10.0 |
+| dip, din | 4.60, 10.2 and 10.0 | 4.56, 9.8 and 9.7 | 4.92, 10.6 and 4.97, 10.5 |
+| s_n | 3.12, 10.1 | 3.07, 9.9 | 2.19, 7.0 |
+| clkc | 2.11, 7.2 | 2.11, 7.2 | 2.03, 6.8 |
+| outp | 2.42, 6.9 | 2.42, 6.9 | 2.70, 7.8 |
+| cmp, cmpb | 1.84, 6.1 each | 1.84, 6.1 each | 1.42, 4.7 and 1.43, 4.8 |
+| common source | 3.93, 4.6 | 3.91, 4.5 | 5.05, 5.9 |
+| outn | 2.44, 4.3 | 2.44, 4.2 | 2.70, 4.6 |
 
 The precharge energy is vdd·Ctail·Vtail, since every coulomb that dip and din lose ends on Ctail and leaves through its reset switch. A scratch ngspice run of the comparator_speed deck on the first drawing's extracted netlist, with the inner nodes saved, shows how Vtail builds up at tt, dvcm +0.1. The common source floats near 0.90 V through the reset phase and drops its charge onto Ctail as the clock rises, which takes the tail to 0.08 V before dip and din have moved. dip and din then fall from 1.9 V (the precharge devices' gate feedthrough) to 1.0 V in 0.3 ns, and only then do the latch outputs begin to rise, with the tail at 0.23 V. The stop inverters fire 0.35 ns later, at 0.30 V. About a quarter of the precharge energy is therefore the common source's reset charge, half is the charge that takes dip and din down to the latch's firing level, and a quarter is spent while the latch regenerates. The early cut-off can only act on the last quarter.
 
@@ -198,9 +205,38 @@ On attempt 10's extracted netlist, scratch runs that scaled one net's wiring by 
 
 The energy row stays open at 256.2 fJ, 2.5% over its limit, on `signoff/pending`.
 
+### What the first floorplan's wiring cost
+
+Before the second floorplan was drawn, the wiring of the last design on the first floorplan (256.2 fJ, 2.75 ns) was priced net by net. Each row below is a scratch ngspice run of the comparator_speed deck that signoff wrote for tt, dvcm +0.1 and for ss_cold_caplow, dvcm −0.1, with the named extracted wiring capacitors deleted from its netlist. Decision time is the slower sign at ss_cold_caplow.
+
+| Wiring removed | Energy at tt (fJ) | Decision, cap low (ns) |
+| --- | --- | --- |
+| None | 256.2 | 2.75 |
+| outp and outn, all | 230.8 | 2.43 |
+| s_n and r_n, all | 236.6 | 2.56 |
+| clkn, all | 238.9 | 2.67 |
+| dip and din, all | 246.1 | 2.18 |
+| clkc, all | 246.2 | |
+| cmp and cmpb, all | 246.6 | 2.69 |
+| clk, all | 251.6 | |
+| common source, all | 255.4 | |
+| tail, all | 255.6 | |
+| outp to outn (0.75 fF) | 249.0 | |
+| clkn to clkc (0.42 fF) | 251.7 | |
+| outp and outn to clkn (0.37 fF) | 252.7 | |
+| outp and outn to s_n and r_n (0.34 fF) | 252.9 | |
+| outp and outn to dip and din (0.48 fF) | 252.9 | |
+| s_n and r_n to clk and clkc (1.0 fF) | 252.4 | |
+| cmp to cmpb (0.54 fF) | 253.0 | |
+| dip and din to vss and vdd (3.9 fF) | | 2.44 |
+
+A coupling between two nets that switch costs far more than the same capacitance to a rail, and the length of a metal2 riser costs little. The latch outputs, the stop nets and clkn carry the energy, and dip and din carry the decision time at cap low. The common source and the tail cost almost nothing: 3 fF added to the tail or to the node between the clocked and the stop switches cost 0.6 and 1.6 fJ and made the cap-low decision 0.04 to 0.06 ns faster, since they act as part of Ctail.
+
+Local changes to the first floorplan gained nothing (`signoff sim` runs of comparator_speed as above): a 0.5 um track pitch in the latch channel gave 257.6 fJ and 2.77 ns, the same in the tail band 256.4 fJ and 2.75 ns, and 0.6 um in the set-reset channel 256.8 fJ and 2.76 ns. The tail band's levels reordered with s_n and r_n lowest gave 258.2 fJ and 2.77 ns, a vss line between the crossing latch outputs 256.9 fJ and 2.77 ns, and the set-reset latch halves at the centre 256.2 fJ and 2.76 ns.
+
 ## Offset trim
 
-The comparator has no trim yet. The plan gives it seven magnitude bits and a sign (trim[7:0]), a step of at most 0.5 mV where the step is largest, a range of at least 18 mV where it is smallest, and no step that moves the wrong way or by more than twice the median. Two trims inside the core were compared in a first cut on the schematic of the first drawing's sizes, and the charge trim at the top plates is chosen. The first cut is kept in the project's history at commit 7215c32 (cells, benches and measurement code), not in the design, and every figure in this section comes from `signoff sim` runs of that commit on the schematic.
+The comparator's offset is cancelled on the top plates, by a glosar_trimdac on each side (see the trim array's notes in `doc/trim.md`), so the core carries no trim and its rows are those of code zero. The trim has seven magnitude bits and a sign (trim[7:0]), a step of at most 0.5 mV where the step is largest, a range of at least 18 mV where it is smallest, and no step that moves the wrong way or by more than twice the median. Two trims inside the core were compared first, in a cut on the schematic of the first drawing's sizes, and both were dropped. The first cut is kept in the project's history at commit 7215c32 (cells, benches and measurement code), not in the design, and every figure in this section comes from `signoff sim` runs of that commit on the schematic.
 
 The capacitive candidate put, for each bit and side, an nfet with its gate on dip or din and its source and drain on a select line, which a NOR gate and an inverter drive from the sign and the bit behind the trim inputs' own inverters. With the line low the channel adds its gate capacitance to dip or din. Bits 4 to 6 were 0.42u, 0.82u and 1.65u wide at 0.5u, bit 3 two minimum devices and bit 2 one, and bits 0 and 1 switched a 0.52u or 0.63u device onto the chosen side and a 0.42u one onto the other, because a minimum device alone moves the offset by about four steps. A capacitor on dip moves the offset by 3.7 mV/fF at ss_cold_caplow, dvcm −0.1, and by 5.4 mV/fF at ff_hot, dvcm +0.1 (scratch runs of the offset deck with an ideal capacitor on dip), so the step needs about 0.07 fF.
 
@@ -231,7 +267,7 @@ The capacitive candidate was measured by a trim bench that finds, in one ngspice
 
 The step and the range were met at every corner, but the trim was monotonic at tt alone. The offset is not linear in the added capacitance and its curve follows the corner: bit 6 weighs 3.29 times bit 4 at ff_hot_lowv and 3.63 times at ss_cold_caplow, while it must stay within one step (1.6% of its weight) of the bits below it, so the step from 63 to 64 goes the wrong way at the hot corners and is more than twice the median at the cold ones. The switched-off devices cost 8.7 fJ at tt and 0.74 ns at ss_cold_caplow at code zero, because Ctail lets dip and din fall only just past the latch's trigger there, and at the largest codes the decision took 3.55 ns on the schematic, against 3 ns. The extracted core has neither the energy nor the decision time to spare (see the energy on the drawn core). A code found at 27 C for an 18 mV offset (+79) left −0.50 mV at 27 C, −1.69 mV at −40 C and +0.07 mV at 125 C.
 
-The charge trim at the top plates puts small capacitors on the two top plates that the code switches to vref after the sampling instant. Its step, vref·Ct/Ctot, does not depend on the pair's bias or the temperature, it is linear in the code, and it loads neither dip nor din. A step of 0.25 mV on a top plate of about 1.55 pF at cap low needs 0.32 fF switched through 1.2 V, far below the kit's smallest MIM capacitor, so the bits must act through a series capacitor or a divider outside the drawn core. It is the next part to be built.
+The charge trim at the top plates puts small capacitors on the two top plates that the code switches to vref after the sampling instant. Its step, vref·Ct/Ctot, does not depend on the pair's bias or the temperature, it is linear in the code, and it loads neither dip nor din. A step of 0.25 mV on a top plate of about 1.55 pF at cap low needs 0.32 fF switched through 1.2 V, far below the kit's smallest MIM capacitor, so the bits must act through a series capacitor or a divider outside the drawn core. It is built as a bridged array of the DAC's own units, described in `doc/trim.md`.
 
 ## Margin attempts
 

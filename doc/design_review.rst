@@ -75,7 +75,7 @@ The plan of glosar was reviewed twice before design work, once more when the who
    * - 13
      - Ctail sized at cap high is 24% smaller at cap low. At slow transistors, −40 C and 1.62 V with res and cap low the decision took 3.16 ns.
      - serious
-     - Ctail is 9.5 µm square and sized at cap low, on the extracted core. The crossing is kept as the project's corner ``ss_cold_caplow``.
+     - Ctail is sized at cap low on the extracted core, now 10.4 µm square with 0.8u tail switches. The crossing is kept as the project's corner ``ss_cold_caplow``.
      - Row ``comp_decision_time_caplow`` at ``ss_cold_caplow``, on the extracted core.
    * - 14
      - Layout wiring of 3.5 fF switched every cycle spends the whole 11 fJ energy margin at tt, dvcm +0.1.
@@ -95,8 +95,8 @@ The plan of glosar was reviewed twice before design work, once more when the who
    * - 17
      - The wiring of the drawn comparator costs about 2.1 fJ/fF on the nets that switch every cycle, not 3.2, and the devices alone draw 197 fJ, so 225 fJ cannot be reached by placing wires alone.
      - serious
-     - The energy is split by block and by net on the extracted core, and the wiring of each net is costed in femtojoules from its own swing. The swing and load of dip and din were tried first on the first drawing's extracted netlist, then ten attempts were drawn and extracted. The design draws 256.2 fJ at tt, dvcm +0.1, 16.5 fJ less than the first drawing, and still misses 250 fJ. The runs set per-net wiring targets for a new floorplan, which is not drawn yet.
-     - ``comp_energy`` on the extracted core (open on ``signoff/pending``); ``make energy-split``, recorded in ``runs/energy_split_first_drawing.txt`` and ``runs/energy_split.txt``; the attempts in the comparator's notes.
+     - The energy is split by block and by net on the extracted core, and the wiring of each net is costed from its own swing and, by removing it from the extracted netlist, from what it costs the stop. The first floorplan ended at 256.2 fJ after ten drawn attempts. A second floorplan puts the latch right above the input pair and the stop inverters, the tail switches and the precharge devices in one band, and 0.8u tail switches with a 10.4 µm Ctail, lighter cross-coupled devices and a minimum clock buffer bring it to 244.2 fJ at tt, dvcm +0.1, within 250 fJ but short of the 237 fJ aimed at. The per-net wiring targets are not met.
+     - ``comp_energy`` on the extracted core; ``make energy-split``, recorded in ``runs/energy_split_first_drawing.txt``, ``runs/energy_split_first_floorplan.txt`` and ``runs/energy_split.txt``; the attempts in the comparator's notes.
    * - 18
      - A trim acting through the pair's I/gm grows 1.7 times from −40 C to 125 C, so six magnitude bits cannot give a 0.5 mV step at the fast, hot corner and an 18 mV range at the slow, cold one, and a code found at 27 C is wrong by a third at 125 C.
      - serious

@@ -80,23 +80,23 @@ The extracted figures are from the CI run that the README's results come from (`
 
 | Figure | Corner | Schematic, dvcm −0.1 / 0 / +0.1 | Extracted, dvcm −0.1 / 0 / +0.1 | Limit |
 | --- | --- | --- | --- | --- |
-| Energy (fJ) | tt | 164 / 174 / 184 | 232 / 244 / 256 | 250 |
-| Energy (fJ) | ss_cold | 129 / 139 / 149 | 183 / 195 / 208 | |
-| Energy (fJ) | ff_hot | 496 / 507 / 517 | 591 / 605 / 617 | |
-| Decision time (ns) | ss_cold | 1.55 / 1.43, 1.26 / 1.20, 1.13 / 1.08 | 2.31 / 2.15, 1.85 / 1.75, 1.65 / 1.58 | 3 |
-| Decision time (ns) | ss_cold_caplow | 1.76 / 1.58, 1.35 / 1.26, 1.18 / 1.12 | 2.75 / 2.46, 2.02 / 1.87, 1.74 / 1.65 | 3 (own row) |
-| Decision time (ns) | tt | 1.06 / 0.98, 0.90 / 0.85, 0.81 / 0.77 | 1.52 / 1.41, 1.28 / 1.20, 1.16 / 1.10 | |
-| Decision time (ns) | ff_hot | 0.81 / 0.78, 0.72 / 0.69, 0.66 / 0.64 | 1.13 / 1.08, 1.00 / 0.96, 0.92 / 0.89 | |
-| Lowest dip/din (V) | ss_cold | 0.35 / 0.34 / 0.34 | 0.37 / 0.34 / 0.33 | |
-| Lowest dip/din (V) | ff_hot | 0.67 / 0.63 / 0.64 | 0.72 / 0.65 / 0.64 | |
+| Energy (fJ) | tt | 157 / 166 / 174 | 224 / 234 / 244 | 250 |
+| Energy (fJ) | ss_cold | 124 / 134 / 142 | 177 / 188 / 200 | |
+| Energy (fJ) | ff_hot | 469 / 479 / 488 | 567 / 577 / 586 | |
+| Decision time (ns) | ss_cold | 1.60 / 1.49, 1.33 / 1.27, 1.20 / 1.16 | 2.38 / 2.25, 1.96 / 1.88, 1.77 / 1.72 | 3 |
+| Decision time (ns) | ss_cold_caplow | 1.74 / 1.59, 1.40 / 1.32, 1.24 / 1.18 | 2.66 / 2.49, 2.09 / 1.97, 1.84 / 1.77 | 3 (own row) |
+| Decision time (ns) | tt | 1.09 / 1.02, 0.94 / 0.89, 0.86 / 0.82 | 1.57 / 1.49, 1.35 / 1.28, 1.23 / 1.18 | |
+| Decision time (ns) | ff_hot | 0.83 / 0.80, 0.75 / 0.72, 0.69 / 0.67 | 1.18 / 1.13, 1.05 / 1.02, 0.97 / 0.94 | |
+| Lowest dip/din (V) | ss_cold | 0.34 / 0.34 / 0.35 | 0.36 / 0.34 / 0.33 | |
+| Lowest dip/din (V) | ff_hot | 0.68 / 0.65 / 0.65 | 0.74 / 0.66 / 0.65 | |
 | Decision held 10 ns after clk falls | every corner | yes | yes | |
-| Offset sigma, 20 samples (mV) | tt | 2.69 / 2.69 / 2.69 | 2.79 / 2.78 / 2.79 | 5 |
-| Offset sigma, 20 samples (mV) | ss_cold | 2.87 / 2.88 / 2.88 | 2.81 / 2.82 / 2.84 | 5 |
-| Offset sigma, 20 samples (mV) | ff_hot | 2.29 / 2.27 / 2.29 | 3.09 / 3.04 / 3.01 | 5 |
-| Offset sigma, 20 samples (mV) | ss_cold_caplow | 2.86 / 2.87 / 2.88 | 2.81 / 2.82 / 2.83 | |
-| Offset sigma, 20 samples (mV) | ff_hot_lowv | 2.22 / 2.23 / 2.24 | 3.28 / 3.23 / 3.22 | 5 (own row) |
+| Offset sigma, 20 samples (mV) | tt | 2.68 / 2.70 / 2.70 | 2.61 / 2.61 / 2.62 | 5 |
+| Offset sigma, 20 samples (mV) | ss_cold | 2.88 / 2.89 / 2.90 | 2.66 / 2.68 / 2.71 | 5 |
+| Offset sigma, 20 samples (mV) | ff_hot | 2.26 / 2.28 / 2.26 | 2.91 / 2.86 / 2.84 | 5 |
+| Offset sigma, 20 samples (mV) | ss_cold_caplow | 2.87 / 2.89 / 2.89 | 2.65 / 2.67 / 2.70 | |
+| Offset sigma, 20 samples (mV) | ff_hot_lowv | 2.22 / 2.23 / 2.23 | 3.07 / 3.04 / 3.02 | 5 (own row) |
 
-The extracted and schematic offsets come from different sample draws, because extraction numbers the devices in its own order, and any change of size can reorder them. A 20-sample sigma scatters by about 16%, and the drawings of the energy attempts read from 3.28 to 5.04 mV at ff_hot_lowv with sizes that differ little, so the 5 mV row keeps less margin than these figures suggest. Every figure meets 5 mV, and the 3 mV stretch is met at tt, ss_cold and ss_cold_caplow on the extracted core. The wiring costs about 73 fJ at tt and 1.0 ns at ss_cold_caplow, and it is why the energy misses its limit.
+The extracted and schematic offsets come from different sample draws, because extraction numbers the devices in its own order, and any change of size can reorder them. A 20-sample sigma scatters by about 16%. Over 60 samples at ff_hot_lowv, dvcm −0.1, this design reads 4.42 mV, and a near-equal one with a 10.25u Ctail 4.08 mV, so the 5 mV row keeps less margin than the 20-sample figures suggest. Every figure meets 5 mV, and in this draw the 3 mV stretch is met at tt, ss_cold, ff_hot and ss_cold_caplow. The extracted offsets at ss_cold_caplow, which no row covers, come from `signoff sim signoff/glosar.toml comparator_offset --corner ss_cold_caplow --samples 20`. The wiring costs about 78 fJ at tt (`runs/energy_split.txt`), and the schematic without it draws 174 fJ.
 
 At ff_hot the comparator draws more than 500 fJ a cycle. Most of it is subthreshold leakage of the low-threshold latch devices through the reset phase. No row bounds the energy at ff_hot.
 
@@ -122,17 +122,17 @@ The input-referred noise is a .noise estimate. ngspice has no periodic noise ana
 
 The estimate leaves out the latch's own noise while it regenerates, and it takes the bias at T/2 for the whole window although the pair's current falls as Ctail fills. In a scratch run of the same deck with ngspice's summary per device (ss_cold, dvcm 0), each of the eight input-pair fingers gave 12.5% of the output noise, and no other device more than 0.01%. The input-referred density there is white at 7.7 nV/√Hz above about 1 MHz, and flicker noise below that adds about 1% to the integrated figure.
 
-The figures below come from the extracted core, with `signoff sim signoff/glosar.toml comparator_noise --corner CORNER -j 2` at each corner. The row comp_noise holds them to 500 µV at every corner for dvcm −0.1, 0 and +0.1. The CI run that the README's results come from gave the same figures to the last digit shown.
+The figures below come from the extracted core in the CI run that the README's results come from (`signoff run signoff/glosar.toml`). The row comp_noise holds them to 500 µV at every corner for dvcm −0.1, 0 and +0.1.
 
 | Corner | Noise, .noise estimate (µV), dvcm −0.1 / 0 / +0.1 | T (ns), dvcm −0.1 / 0 / +0.1 |
 | --- | --- | --- |
-| tt | 249 / 240 / 236 | 1.02 / 0.82 / 0.70 |
-| ss_cold | 181 / 172 / 168 | 1.56 / 1.15 / 0.96 |
-| ff_hot | 351 / 342 / 337 | 0.71 / 0.61 / 0.55 |
-| ss_cold_caplow | 191 / 176 / 169 | 1.91 / 1.29 / 1.04 |
-| ff_hot_lowv | 348 / 341 / 339 | 0.80 / 0.71 / 0.64 |
+| tt | 241 / 234 / 231 | 1.09 / 0.90 / 0.79 |
+| ss_cold | 174 / 168 / 165 | 1.66 / 1.28 / 1.09 |
+| ff_hot | 345 / 338 / 335 | 0.76 / 0.67 / 0.61 |
+| ss_cold_caplow | 179 / 169 / 165 | 1.90 / 1.39 / 1.16 |
+| ff_hot_lowv | 345 / 340 / 340 | 0.88 / 0.78 / 0.72 |
 
-The noise is largest at fast transistors and 125 C, where the thermal noise is highest and the early stop gives the shortest window. The schematic, which carries no wire loads and decides sooner, gives 283 / 277 / 273 µV at tt (`--schematic`).
+The noise is largest at fast transistors and 125 C, where the thermal noise is highest and the early stop gives the shortest window. The schematic, which carries no wire loads and decides sooner, gives 279 / 274 / 271 µV at tt (`signoff sim signoff/glosar.toml comparator_noise --schematic --corner tt`).
 
 ## Energy on the drawn core
 
@@ -203,7 +203,7 @@ Attempt 9 is the design. Attempt 5 shortened the s_n and r_n risers by 4.6 µm b
 
 On attempt 10's extracted netlist, scratch runs that scaled one net's wiring by 0.6 gave the following: clkn 246.0 fJ, dip and din 248.8 fJ (and 0.25 ns faster at cap low, which would allow a 5% smaller Ctail), s_n and r_n 245.2 fJ, outp and outn 242.8 fJ. These set the wiring targets for the next drawing: outp and outn at most 1.5 fF, s_n and r_n at most 1.8 fF, clkn at most 2.1 fF and dip and din at most 2.8 fF, about 28 fJ if the savings add, with Ctail then trimmed to the same decision time. The present floorplan cannot reach them by moving single nets, because the stop nets must join the latch rows, the tail switches in the band below and the set-reset latch above, and the clock buffer in the band must reach the latch resets at the top of the latch. A floorplan that puts the stop inverters, the tail's stop switches and the set-reset latch side by side, with the latch resets beside the clock buffer, is the next step.
 
-The energy row stays open at 256.2 fJ, 2.5% over its limit, on `signoff/pending`.
+The first floorplan ended there, at 256.2 fJ, 2.5% over the limit. The second floorplan below meets it.
 
 ### What the first floorplan's wiring cost
 
@@ -233,6 +233,42 @@ Before the second floorplan was drawn, the wiring of the last design on the firs
 A coupling between two nets that switch costs far more than the same capacitance to a rail, and the length of a metal2 riser costs little. The latch outputs, the stop nets and clkn carry the energy, and dip and din carry the decision time at cap low. The common source and the tail cost almost nothing: 3 fF added to the tail or to the node between the clocked and the stop switches cost 0.6 and 1.6 fJ and made the cap-low decision 0.04 to 0.06 ns faster, since they act as part of Ctail.
 
 Local changes to the first floorplan gained nothing (`signoff sim` runs of comparator_speed as above): a 0.5 um track pitch in the latch channel gave 257.6 fJ and 2.77 ns, the same in the tail band 256.4 fJ and 2.75 ns, and 0.6 um in the set-reset channel 256.8 fJ and 2.76 ns. The tail band's levels reordered with s_n and r_n lowest gave 258.2 fJ and 2.77 ns, a vss line between the crossing latch outputs 256.9 fJ and 2.77 ns, and the set-reset latch halves at the centre 256.2 fJ and 2.76 ns.
+
+### Attempts on the second floorplan
+
+Each drawing below was measured with `signoff sim signoff/glosar.toml comparator_speed` at tt, dvcm +0.1 (energy) and at ss_cold_caplow, dvcm −0.1 (decision time, the slower sign), with the first floorplan's device sizes. "Systematic" is the offset with the mismatch off at tt, dvcm +0.1. The energy at +1 mV moves by about 6 fJ for each millivolt of systematic offset, so drawings are compared only where it is under 0.1 mV. Wiring is given for clkn, clkc, dip, outp, s_n and cmp.
+
+| Drawing | Ctail | Energy (fJ) | Decision, cap low (ns) | Systematic (mV) | Wiring (fF) |
+| --- | --- | --- | --- | --- | --- |
+| Precharge at the latch row's ends, clock buffer beside the stop inverters | 9.5u | no decision at −1 mV | | above 1 | 4.24, 3.95, 4.06, 2.85, 2.09, 1.43 |
+| Clock buffer between the set-reset latch halves | 9.5u | no decision at −1 mV | | above 1 | 3.85, 4.29, 4.06, 2.78, 2.10, 1.81 |
+| vss line under clkn in the latch channel | 9.5u | 257.8 | 2.79 | −1.07 | 3.82, 4.35, 4.10, 2.96, 2.10, 1.81 |
+| Precharge in the stop band, facing the clocked tail switch | 9.5u | 249.8 | 2.79 | −0.61 | 3.83, 2.06, 5.01, 2.78, 1.97, 1.81 |
+| clkc on one riser with a mirrored stub | 9.5u | 253.7 | 2.83 | −0.21 | 3.86, 2.28, 4.99, 2.77, 1.98, 1.81 |
+| clkn risers straight over the reset gates | 9.5u | 254.9 | 2.84 | +0.01 | 3.70, 2.27, 4.95, 2.77, 1.98, 1.81 |
+| Clock buffer in rows of its own | 9.8u | 256.4 | 2.68 | +0.03 | 3.35, 2.04, 4.94, 2.76, 2.27, 1.53 |
+| Two-level clock channel at 0.55 um, four-level set-reset channel | 9.8u | 255.0 | 2.66 | +0.01 | 3.33, 2.06, 4.95, 2.77, 2.20, 1.42 |
+| Three-level latch channel | 9.8u | 249.4 | 2.63 | −0.87 | 3.35, 2.06, 4.91, 2.68, 2.20, 1.42 |
+| The four-level drawing with a 9.75u Ctail | 9.75u | 254.6 | 2.68 | +0.01 | 3.33, 2.06, 4.95, 2.77, 2.20, 1.42 |
+
+The four-level drawing is the floorplan of the design. At the same decision time the first floorplan needed a 9.6u Ctail and drew 257.0 fJ, so the floorplan alone saved about 2.9 fJ. s_n and r_n lost 0.9 fF and cmp and cmpb 0.4 fF, but dip and din gained 0.4 fF, each latch output 0.35 fF from its riser, and the common source 1.2 fF. Its offset sigma at ff_hot_lowv is 3.27 mV over 60 samples, against 3.96 mV for the first floorplan's last design (`comparator_offset --corner ff_hot_lowv --at dvcm=-0.1 --samples 60`).
+
+The device sizes were then trimmed on this drawing, with the same two runs and the 60-sample offset at ff_hot_lowv, dvcm −0.1, for the candidates.
+
+| Change from the four-level drawing (9.75u Ctail) | Energy (fJ) | Decision, cap low (ns) | Offset, 60 samples (mV) |
+| --- | --- | --- | --- |
+| None | 254.6 | 2.68 | 3.27 |
+| Tail switches 0.8u | 246.3 | 2.86 | |
+| Tail switches 0.8u, Ctail 10u | 247.8 | 2.76 | |
+| Cross-coupled pfets 0.8u | 251.3 | 2.68 | |
+| Clock buffer pfets 0.42u, cross-coupled nfets 0.42u | 252.0 | 2.71 | |
+| Both of the above | 248.6 | 2.71 | |
+| Both, tail switches 0.9u | 244.5 | 2.79 | |
+| Both, tail switches 0.8u, Ctail 10.25u | 243.4 | 2.71 | 4.08 |
+| Cross-coupled pfets 0.8u, tail switches 0.8u, Ctail 10.25u | 246.0 | 2.68 | |
+| Both, tail switches 0.8u, Ctail 10.4u (the design) | 244.3 | 2.66 | 4.42 |
+
+On the first floorplan the same trade gave less: 0.8u tail switches with a 10u Ctail drew 251.7 fJ at 2.72 ns, and 0.6u switches with a 10.5u Ctail 244.0 fJ at 2.88 ns with an offset of 4.51 mV at ff_hot_lowv over 20 samples. The series resistance of the tail switches slows Ctail's charging, so less charge flows in the delay between the latch's decision and the stop, but it also leaves less pre-amplifier gain where the stop comes early, and the offset at ff_hot_lowv grows. Two 60-sample draws of near-equal designs (4.08 and 4.42 mV) differ by their scatter of about 9%. The design reads 244.3 fJ, 2.3% under the 250 fJ limit, and misses the target of 237 fJ set for the redraw. The wiring targets set from the first floorplan's scratch runs (outp and outn at most 1.5 fF, s_n and r_n 1.8, clkn 2.1, dip and din 2.8) are not met by this drawing either.
 
 ## Offset trim
 
@@ -329,3 +365,9 @@ The figures in these notes come from `signoff sim` runs of comparator_speed and 
 - The clkn, s_n and r_n risers moved to metal3 gained capacitance from the via stacks and the wider metal, and the drawing failed DRC. They stay on metal2.
 - Tail switches gated by dip and din stopped the integration on the fall itself and saved 18 fJ at tt, but at ss_cold_caplow they choked the integration before the latch fired (3.76 ns). They were dropped.
 - The first-cut capacitive trim on dip and din was not monotonic at four corners and slowed the decision at ss_cold_caplow by 0.74 ns at code zero. The charge trim at the top plates replaces it.
+- On the second floorplan, the clock buffer beside the stop inverters with clkn running in the latch channel gave outn 0.61 fF of clkn against 0.30 fF for outp, and the comparator never decided at −1 mV. The clock buffer now has rows of its own, and clkn lands on the reset gates from risers.
+- A vss line between the crossing outputs and clkn evened the clock's coupling but loaded outn 0.15 fF more than outp (−1.07 mV of systematic offset). No clock runs in the latch channel now, and the outputs' outer tracks sit between the crossing and clkn's landings.
+- The common source's via stack beside the dip riser gave dip 0.074 fF more of the common source than din, and a single clkc riser beside the axis gave din 0.033 fF more of clkc (about 0.4 mV). The stack now mirrors the tail's, and clkc has a mirrored stub.
+- A three-level latch channel ran outn's track under both clkn landings (+0.09 fF, −0.87 mV), which made its energy read low. The channel keeps four levels.
+- The common source's metal3 turn left a 0.15 um notch (m3.1), and the clock channel's two levels at 0.4 um put the facing poly pads 0.07 um apart (poly.2). The turn now runs to the riser's far edge, and the clock levels are 0.55 um apart.
+- Tail switches of 0.6u on the first floorplan saved 12 fJ but took the offset at ff_hot_lowv to 4.5 mV (20 samples), because their resistance leaves less pre-amplifier gain where the stop comes early. They are 0.8u, with a larger Ctail for the decision time.

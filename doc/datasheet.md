@@ -47,31 +47,31 @@ While rst_n is low the sampler is held in hold so that the bootstrap capacitors 
 
 ## Results
 
-The figures below come from one `.ci/run` on a fresh clone of this design (`make test`, which ran `signoff run` on `signoff/glosar.toml` and `signoff/glosar_comparator.toml`, 19 min 24 s on 8 cores). Each gives the worst case over the corners and conditions that its row covers. "Extracted" is the comparator's drawn layout with its capacitance, "schematic" the sampler and DAC as drawn in SPICE with the extracted comparator inside, and "model" the real-number model with its parameters from block runs at the same corner. Rows of the project's own are marked. Comparator noise is a .noise estimate.
+The figures below come from one `.ci/run` on a fresh clone of this design (`make test`, which ran `signoff run` on `signoff/glosar.toml` and `signoff/glosar_comparator.toml`, 24 min 43 s on 8 cores). Each gives the worst case over the corners and conditions that its row covers. "Extracted" is the comparator's drawn layout with its capacitance, "schematic" the sampler, the DAC and the trim arrays as drawn in SPICE with the extracted comparator inside, and "model" the real-number model with its parameters from block runs at the same corner. Rows of the project's own are marked. Comparator noise is a .noise estimate.
 
 ### Comparator
 
 | Row | Condition | Limit | Figure | Worst corner | Source |
 | --- | --- | --- | --- | --- | --- |
-| comp_offset_sigma | sigma of 20 mismatch samples, every corner, dvcm −0.1, 0 and +0.1 V | at most 5 mV | 3.09 mV | ff_hot, dvcm −0.1 | extracted |
-| comp_offset_sigma_lowv (own) | as above at ff_hot_lowv | at most 5 mV | 3.28 mV | ff_hot_lowv, dvcm −0.1 | extracted |
-| comp_offset_sigma_stretch | as comp_offset_sigma | at most 3 mV (stretch) | 3.09 mV, missed | ff_hot, dvcm −0.1 | extracted |
-| comp_decision_time | ±1 mV, ss_cold | at most 3 ns | 2.31 ns | ss_cold, dvcm −0.1 | extracted |
-| comp_decision_time_caplow (own) | ±1 mV, ss_cold_caplow | at most 3 ns | 2.75 ns | ss_cold_caplow, dvcm −0.1 | extracted |
-| comp_energy | +1 mV cycle, tt | at most 250 fJ | 256 fJ, missed (open, attempts in the comparator's notes) | tt, dvcm +0.1 | extracted |
+| comp_offset_sigma | sigma of 20 mismatch samples, every corner, dvcm −0.1, 0 and +0.1 V | at most 5 mV | 2.91 mV | ff_hot, dvcm −0.1 | extracted |
+| comp_offset_sigma_lowv (own) | as above at ff_hot_lowv | at most 5 mV | 3.07 mV | ff_hot_lowv, dvcm −0.1 | extracted |
+| comp_offset_sigma_stretch | as comp_offset_sigma | at most 3 mV (stretch) | 2.91 mV, met | ff_hot, dvcm −0.1 | extracted |
+| comp_decision_time | ±1 mV, ss_cold | at most 3 ns | 2.38 ns | ss_cold, dvcm −0.1 | extracted |
+| comp_decision_time_caplow (own) | ±1 mV, ss_cold_caplow | at most 3 ns | 2.66 ns | ss_cold_caplow, dvcm −0.1 | extracted |
+| comp_energy | +1 mV cycle, tt | at most 250 fJ | 244.2 fJ | tt, dvcm +0.1 | extracted |
 | comp_hold (own) | decision held 10 ns after the clock falls | held | held | every corner and dvcm | extracted |
-| comp_noise (own) | input-referred, .noise estimate over the integration window | at most 500 µV rms | 351 µV | ff_hot, dvcm −0.1 | extracted |
+| comp_noise (own) | input-referred, .noise estimate over the integration window | at most 500 µV rms | 345 µV | ff_hot, dvcm −0.1 | extracted |
 
-The comparator's systematic offset without mismatch is 0.02 to 0.13 mV (block runs of the model bench at the five corners). Its decision time grows as the log of the input falls, by about 0.05 ns a factor of e at tt (the converter bench's block runs at 1 mV and 0.25 mV).
+The comparator's systematic offset without mismatch is −0.06 to +0.07 mV (block runs of the model bench at the five corners). Its decision time grows as the log of the input falls, by about 0.06 ns a factor of e at tt (the converter bench's block runs at 1 mV and 0.25 mV).
 
 ### Sampler and DAC
 
 | Row | Condition | Limit | Figure | Worst corner | Source |
 | --- | --- | --- | --- | --- | --- |
 | sampler_startup | boost of the first track phase after power-up over the settled one | at least 0.9 | 1.001 | tt | schematic |
-| sampler_droop (own) | 1.5 µs of hold, vin 0 | at most 1.17 mV | 0.36 mV | ff_hot | schematic |
-| dac_parasitic (own) | top-plate capacitance beyond the switched array | at most 45 units | 40.4 units | ff_hot_lowv | schematic |
-| dac_settling (own) | H8 step, 50 ns after its edge | at most 0.25 LSB | 0.0013 LSB | ff_hot | schematic |
+| sampler_droop (own) | 1.5 µs of hold, vin 0 | at most 1.17 mV | 0.37 mV | ff_hot | schematic |
+| dac_parasitic (own) | top-plate capacitance beyond the switched array, trim branch included | at most 45 units | 40.4 units | ff_hot_lowv | schematic |
+| dac_settling (own) | H8 step, 50 ns after its edge | at most 0.25 LSB | 0.0015 LSB | ff_hot | schematic |
 | dac_mid_dnl (own) | one side's weights with mismatch, 5 samples a corner | at most 0.5 LSB | 0.093 LSB | ss_cold_caplow | schematic |
 
 Each side holds 1.43 pF of switched units at cap low (unit sigma 0.37% from the kit's coefficient, kT/C 88 µV at 125 °C, dac bench). The unit sigma that the DAC weights give over four mismatch samples is 0.34 to 0.39% (model bench block runs).
@@ -86,28 +86,28 @@ Each side holds 1.43 pF of switched units at cap low (unit sigma 0.37% from the 
 | converter_reach (own) | ±1.19 V | neither 0 nor 1023 | 1004 to 1014 and 9 to 19 | every corner | schematic |
 | converter_lsb (own) | fitted LSB | 2.344 to 2.44 mV | 2.368 to 2.416 mV | ff_hot, ss_cold | schematic |
 | comparator_cm (own) | comparator input common mode as each evaluation starts | 0.91 to 0.97 V | 0.927 to 0.935 V | ff_hot, ss_cold | schematic |
-| total_current | 500 kS/s, tt | at most 100 µA | 15.8 µA | tt | schematic, routed logic |
-| total_current_stretch | as above | at most 50 µA (stretch) | 15.8 µA | tt | schematic, routed logic |
+| total_current | 500 kS/s, tt | at most 100 µA | 15.9 µA | tt | schematic, routed logic |
+| total_current_stretch | as above | at most 50 µA (stretch) | 15.9 µA | tt | schematic, routed logic |
 
 ### Model
 
 | Row | Condition | Limit | Figure | Worst corner | Source |
 | --- | --- | --- | --- | --- | --- |
-| model_agreement | raw codes of the model and the transistor converter on the eight levels and ±1.19 V | at most 1 LSB | 1 LSB | tt and ss_cold_caplow (0 at the other three) | model and schematic |
-| model_sndr | 4096 points, fin = 2039/4096 · fs, −0.5 dB of the measured full scale, fixed-seed DAC mismatch, kT/C and comparator noise | at least 57 dB | 60.07 dB | ff_hot | model |
+| model_agreement | raw codes of the model and the transistor converter on the eight levels and ±1.19 V | at most 1 LSB | 1 LSB | ss_cold_caplow (0 at the other four) | model and schematic |
+| model_sndr | 4096 points, fin = 2039/4096 · fs, −0.5 dB of the measured full scale, fixed-seed DAC mismatch, kT/C and comparator noise | at least 57 dB | 60.08 dB | ff_hot_lowv | model |
 
 | Figure of the model bench | tt | ss_cold | ff_hot | ss_cold_caplow | ff_hot_lowv |
 | --- | --- | --- | --- | --- | --- |
-| SNDR (dB) | 60.70 | 60.98 | 60.07 | 60.90 | 60.09 |
-| SFDR (dB) | 79.6 | 80.8 | 78.2 | 79.7 | 77.8 |
-| ENOB (bits) | 9.79 | 9.84 | 9.69 | 9.82 | 9.69 |
+| SNDR (dB) | 60.68 | 60.97 | 60.10 | 60.84 | 60.08 |
+| SFDR (dB) | 78.5 | 80.0 | 78.7 | 77.7 | 78.2 |
+| ENOB (bits) | 9.79 | 9.84 | 9.69 | 9.81 | 9.69 |
 | Measured full scale (V) | 1.227 | 1.237 | 1.212 | 1.212 | 1.215 |
-| DNL of the ramp (LSB) | 0.26 | 0.21 | 0.26 | 0.21 | 0.26 |
-| INL of the ramp, end-point (LSB) | 0.34 | 0.28 | 0.34 | 0.30 | 0.31 |
+| DNL of the ramp (LSB) | 0.26 | 0.26 | 0.32 | 0.21 | 0.31 |
+| INL of the ramp, end-point (LSB) | 0.31 | 0.24 | 0.36 | 0.26 | 0.38 |
 | Missing codes | 0 | 0 | 0 | 0 | 0 |
-| Comparator noise, .noise estimate (µV) | 240 | 178 | 342 | 182 | 342 |
+| Comparator noise, .noise estimate (µV) | 234 | 173 | 339 | 175 | 339 |
 
-`make long` converts two records of 2^18 points with the model at tt, outside CI (`runs/long.txt`, run from the same design as the CI run). A tone at bin 5243 (10.0 kHz) at −0.5 dB of the measured full scale gives 60.67 dB SNDR and 79.5 dB SFDR. A sine that overdrives both ends by 1% gives, by its code histogram, a DNL of 0.11 LSB and an end-point INL of 0.19 LSB, with no missing code. The ramp's figures above carry more of the model's noise and of the counting step, because the ramp gives each code only about 19 samples.
+`make long` converts two records of 2^18 points with the model at tt, outside CI (`runs/long.txt`, run from the same design as the CI run). A tone at bin 5243 (10.0 kHz) at −0.5 dB of the measured full scale gives 60.70 dB SNDR and 79.6 dB SFDR. A sine that overdrives both ends by 1% gives, by its code histogram, a DNL of 0.13 LSB and an end-point INL of 0.18 LSB, with no missing code. The ramp's figures above carry more of the model's noise and of the counting step, because the ramp gives each code only about 19 samples.
 
 ### Logic
 
@@ -127,15 +127,15 @@ The current bench converts one frame at tt (1.8 V, 27 °C) after a hold, with th
 
 | Part | Current (µA) | Power (µW) | Source |
 | --- | --- | --- | --- |
-| Supply (vdd) | 14.83 | 26.7 | current bench, CI run |
-| of which the comparator | 0.68 | 1.22 | 244 fJ a decision at dvcm 0, ten decisions a frame (comparator_speed, CI run) |
-| of which the logic, the switch drivers and leakage | 14.15 | 25.5 | the rest |
+| Supply (vdd) | 14.89 | 26.8 | current bench, CI run |
+| of which the comparator | 0.65 | 1.17 | 234 fJ a decision at dvcm 0, ten decisions a frame (comparator_speed, CI run) |
+| of which the logic, the switch drivers and leakage | 14.24 | 25.6 | the rest |
 | Reference (vref) | 1.00 | 1.20 | current bench, CI run |
-| Total | 15.83 | 27.9 | |
+| Total | 15.89 | 28.0 | |
 
 The current bench does not split the rest of the supply current between the logic (62 flip-flops, a clock tree of 12 `clkbuf_2` and the port buffers at 8 MHz), the switch drivers and leakage. The synthesised logic without its clock tree and port buffers gave 11.5 µA in all.
 
-The Walden figure of merit, P / (2^ENOB · fs), is 27.9 µW / (2^9.79 · 500 kS/s) = 63 fJ a conversion step at tt, with the ENOB of the model's 4096-point tone at tt. With the worst corner's ENOB (9.69 at ff_hot) and the tt power it is 68 fJ.
+The Walden figure of merit, P / (2^ENOB · fs), is 28.0 µW / (2^9.79 · 500 kS/s) = 63 fJ a conversion step at tt, with the ENOB of the model's 4096-point tone at tt. With the worst corner's ENOB (9.69 at ff_hot_lowv) and the tt power it is 68 fJ.
 
 ## Sizing the tail capacitor
 
@@ -143,9 +143,22 @@ The pre-amplifier has no tail transistor. Its input pair discharges dip and din,
 
 The gain of the pre-amplifier is the differential drop on dip and din over the input, which grows with the time the pair integrates, and its common-mode drop, Ctail·Vtail/(2·Cp) for the tail voltage Vtail that the pair reaches and the capacitance Cp of dip and din, must reach the trigger level of the latch's PMOS input devices. A small Ctail fills before dip and din have fallen far enough, and the latch then regenerates from a small, slow drop: the decision is late and the pre-amplifier's gain is low, so the latch's own offset counts for more. A large Ctail drains dip and din and spends energy.
 
-The binding case is slow transistors at −40 °C and 1.62 V with the input common mode 0.1 V below the 0.94 V that the DAC sets, where the pair runs out of Vgs soonest, and with the MIM capacitors at their low end, where Ctail is 24% below its value at ss_cold. That crossing is kept as the corner ss_cold_caplow with its own decision-time row. A capacitor of 7 µm square sized at cap high took 3.16 ns there on the schematic, against a limit of 3 ns. Ctail is 9.5 µm square (186 fF at nominal), and the extracted core decides in 2.75 ns there.
+The binding case is slow transistors at −40 °C and 1.62 V with the input common mode 0.1 V below the 0.94 V that the DAC sets, where the pair runs out of Vgs soonest, and with the MIM capacitors at their low end, where Ctail is 24% below its value at ss_cold. That crossing is kept as the corner ss_cold_caplow with its own decision-time row. A capacitor of 7 µm square sized at cap high took 3.16 ns there on the schematic, against a limit of 3 ns. Ctail is 10.4 µm square (222 fF at nominal), and the extracted core decides in 2.66 ns there.
 
-At the fast corners the same capacitor would let the pair drain dip and din to the ground, so the tail switch opens two gate delays after the latch has decided (the early cut-off). This bounds the swing and the energy at every corner but the slow ones, where the cut-off comes after the tail has filled. The energy is budgeted at tt with the common mode 0.1 V high. Each femtofarad of Ctail costs about 0.3 fJ there, far less than the wiring: scratch runs of the extracted core put 9 µm against 8.5 µm at 0.33 ns faster at ss_cold_caplow for 5 fJ more at tt, and the schematic, which has no wiring, draws 184 fJ of the extracted core's 256 fJ.
+At the fast corners the same capacitor would let the pair drain dip and din to the ground, so the tail switch opens two gate delays after the latch has decided (the early cut-off). This bounds the swing and the energy at every corner but the slow ones, where the cut-off comes after the tail has filled. The energy is budgeted at tt with the common mode 0.1 V high. There the charge that flows in the cut-off's own delay counts, so the three tail switches are 0.8 µm wide: their series resistance slows Ctail's charging, which saved 8 fJ at tt against 1 µm switches and cost 0.18 ns at ss_cold_caplow, while each 0.25 µm more on Ctail's side buys back about 0.1 ns for 1.6 fJ (`signoff sim` runs of comparator_speed on the extracted core, 9.75 µm against 10 µm). The schematic, which has no wiring, draws far less than the extracted core, so the wiring of the drawn core sets most of the rest.
+
+## Offset trim
+
+The comparator's offset is cancelled by a charge on the top plates. Each plate carries a glosar_trimdac: seven binary groups of the DAC's own unit (64 down to 1) and a terminating unit join on a bridge node, which meets the top plate through 17 units in parallel. A group's driver raises its bottom plates from vss to vref after the sampling instant, so the plate moves by a ratio of MIM capacitors times vref, which holds over temperature and the capacitor corners. The code is sign and magnitude: sign 0 raises topp, sign 1 raises topn, and code zero switches nothing, so every comparator row above is a row at code zero. The trim's controls are the analog top's tp[6:0] and tn[6:0] (glosar_adc). The logic does not drive them yet, so every converter bench holds them low. The array is described in `doc/trim.md`.
+
+| Row | Condition | Limit | Figure | Worst corner | Source |
+| --- | --- | --- | --- | --- | --- |
+| trim_step (own) | largest top-plate step between neighbouring codes, at the corner's Ctot | at most 0.5 mV | 0.259 mV | ss_cold | schematic |
+| trim_range (own) | top-plate move at code 127 | at least 18 mV | 31.93 mV | ss_cold_caplow | schematic |
+| trim_monotonic (own) | codes whose step is negative or over twice the median | 0 | 0 | every corner | schematic |
+| trim_ratio (own) | the extracted comparator's trip point at codes 0, ±63, ±64, ±127 against the trim's own charge ratios | at most 1 step | 0.37 steps | ff_hot | extracted comparator, schematic trim |
+
+Calibrate after every power-up, at the temperature of use. The trim's step holds over temperature, but the comparator's own offset drifts: for 20 mismatch samples of the extracted comparator at tt and 1.8 V, a code found at 27 C left at most 0.24 mV at 27 C, 0.44 mV at −40 C and 0.94 mV at 125 C (`make trim-drift`, `runs/trim_drift.txt`). That is about 0.01 mV a degree at worst, so calibrate again whenever the die has moved by more than about 20 C since the last calibration, and after any change of supply, whose drift is not measured.
 
 ## Plots
 
@@ -165,8 +178,8 @@ DNL and end-point INL of the model from the 2^18-point sine histogram of `make l
 
 ![Comparator decision time against input](decision_time.png)
 
-Decision time of the extracted comparator from 100 µV to 100 mV at tt and from 30 µV at ss_cold, dvcm 0 (extracted, from `make decision-sweep`, recorded in `runs/decision_sweep.txt`). Below that the positive step does not overcome the comparator's systematic offset of about 54 µV at tt, so no time is measured there.
+Decision time of the extracted comparator from 30 µV to 100 mV at tt and from 100 µV at ss_cold, dvcm 0 (extracted, from `make decision-sweep`, recorded in `runs/decision_sweep.txt`). Below that the negative step does not overcome the comparator's systematic offset of about −15 µV at tt, so no time is measured there.
 
 ![Comparator core layout](comparator_layout.png)
 
-The comparator core as `scripts/draw_comparator.py` draws it, 12.67 × 36.71 µm with Ctail at the bottom and the input pair's common-centroid quad above it (`make layout-plot`).
+The comparator core as `scripts/draw_comparator.py` draws it, 10.80 × 40.21 µm with Ctail at the bottom, the input pair's common-centroid quad above it, then the latch, the band of stop inverters, tail switches and precharge devices, the clock buffer and the set-reset latch (`make layout-plot`).

@@ -27,8 +27,8 @@ The model's LSB is `vref · (1/Ctot,p + 1/Ctot,n) / (g_p + g_n)`, and its `ideal
 | Parameter | Block run (deck) | Figure |
 | --- | --- | --- |
 | `gain_p`, `gain_n`, `vcm_p`, `vcm_n` | `benches/side_gain.sp`: switches, DAC, extracted comparator and logic at ±1.05 V and ±1.19 V | top plates 1 ns before the first evaluation against the sampled input, a line fit a side |
-| `cpar_p`, `cpar_n` | the same run | each side's step per unit over the way back to the common mode (first to tenth evaluation), scaled to the run's codes |
-| `pad_units` | the DAC netlist that signoff hands over | units that never switch |
+| `cpar_p`, `cpar_n` | the same run, with each side's trim array at code zero | each side's step per unit over the way back to the common mode (first to tenth evaluation), scaled to the run's codes |
+| `pad_units` | the DAC netlist that signoff hands over | units that never switch, 0 since the trim arrays took their place |
 | `offset_v` | `benches/comparator_offset.sp`, no mismatch, dvcm 0 | `offset_mv` |
 | `delay_1mv_ns`, `delay_tau_ns` | `benches/comparator_speed.sp` at 1 mV and at 0.25 mV | `decision_ns` of both signs |
 | `noise_v` | `benches/comparator_noise.sp`, dvcm 0 | `noise_uv`, a .noise estimate |

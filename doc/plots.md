@@ -1,6 +1,6 @@
 # Runs outside CI and plots
 
-Three make targets run what CI does not, and a fourth draws the pictures of the datasheet. `make long` converts long records with the real-number model at tt, `make decision-sweep` runs the extracted comparator's decision-time deck over four decades of input, and `make energy-split` splits the extracted comparator's energy by block and by net. Each writes one record in `runs/` with a heading, the date, the commit, every uncommitted change to its inputs, the command, and all that `signoff sim` printed, its exit status and its table. A record is written whatever the run shows, so a failure is kept as it is. `make plots` draws the five pictures in `doc/` from the last runs.
+Four make targets run what CI does not, and a fifth draws the pictures of the datasheet. `make long` converts long records with the real-number model at tt, `make decision-sweep` runs the extracted comparator's decision-time deck over four decades of input, `make energy-split` splits the extracted comparator's energy by block and by net, and `make trim-drift` records how far a trim code found at 27 C drifts at −40 and 125 C. Each writes one record in `runs/` with a heading, the date, the commit, every uncommitted change to its inputs, the command, and all that `signoff sim` printed, its exit status and its table. A record is written whatever the run shows, so a failure is kept as it is. `make plots` draws the five pictures in `doc/` from the last runs.
 
 ## Long model records
 
@@ -14,10 +14,10 @@ which takes about 10 minutes on one core. The model bench makes its block runs (
 
 | Figure | Record | tt (`runs/long.txt`) |
 | --- | --- | --- |
-| `sndr_db`, `sfdr_db` | tone, 4096 points at 248.9 kHz | 60.7 dB, 79.6 dB |
-| `sndr_10khz_db`, `sfdr_10khz_db` | tone, 2^18 points at 10.0 kHz | 60.67 dB, 79.53 dB |
-| `dnl_lsb`, `inl_lsb`, `missing_codes` | ramp, 20480 points | 0.26 LSB, 0.34 LSB, 0 |
-| `dnl_lsb_long`, `inl_lsb_long`, `missing_codes_long` | sine histogram, 2^18 points | 0.11 LSB, 0.19 LSB, 0 |
+| `sndr_db`, `sfdr_db` | tone, 4096 points at 248.9 kHz | 60.68 dB, 78.53 dB |
+| `sndr_10khz_db`, `sfdr_10khz_db` | tone, 2^18 points at 10.0 kHz | 60.70 dB, 79.60 dB |
+| `dnl_lsb`, `inl_lsb`, `missing_codes` | ramp, 20480 points | 0.26 LSB, 0.31 LSB, 0 |
+| `dnl_lsb_long`, `inl_lsb_long`, `missing_codes_long` | sine histogram, 2^18 points | 0.13 LSB, 0.18 LSB, 0 |
 
 The ramp runs 5% beyond both ends and gives each code about 19 samples, and the sine about 256 on average, so the ramp's DNL and INL carry more of the model's noise and of the counting step. Read linearity from the sine. INL is end-point in both.
 
@@ -34,18 +34,18 @@ The deck steps the input by +vstep in its first cycle (`t_pos`, cmp rises) and b
 | vstep | tt, +vstep (ns) | tt, −vstep (ns) | ss_cold, +vstep (ns) | ss_cold, −vstep (ns) |
 | --- | --- | --- | --- | --- |
 | 10 µV | not measured | not measured | not measured | not measured |
-| 30 µV | not measured | not measured | 2.28 | 1.98 |
-| 100 µV | 1.43 | 1.31 | 2.06 | 1.92 |
-| 300 µV | 1.35 | 1.26 | 1.95 | 1.84 |
-| 1 mV | 1.28 | 1.20 | 1.85 | 1.75 |
-| 3 mV | 1.22 | 1.15 | 1.75 | 1.65 |
-| 10 mV | 1.16 | 1.09 | 1.62 | 1.53 |
-| 30 mV | 1.08 | 1.01 | 1.49 | 1.41 |
-| 100 mV | 0.94 | 0.90 | 1.29 | 1.24 |
+| 30 µV | 1.52 | 1.52 | not measured | not measured |
+| 100 µV | 1.48 | 1.43 | 2.14 | 2.20 |
+| 300 µV | 1.42 | 1.36 | 2.06 | 2.01 |
+| 1 mV | 1.35 | 1.28 | 1.96 | 1.88 |
+| 3 mV | 1.29 | 1.22 | 1.85 | 1.77 |
+| 10 mV | 1.22 | 1.16 | 1.71 | 1.63 |
+| 30 mV | 1.14 | 1.08 | 1.58 | 1.51 |
+| 100 mV | 1.00 | 0.95 | 1.38 | 1.33 |
 
-At 10 µV at both corners, and at 30 µV at tt, cmp stayed low after both steps (`cmp_after_pos` below 1 µV in each run log), so the positive step decided the wrong way. The comparator's systematic offset is about 54 µV at tt (`model_offset_v` is 53.7 µV in the long run), and a step below it does not overcome it. The negative step decided the right way, but its time cannot be measured, because cmpb was already high from the first cycle and never rises. Both measures of each such run found nothing, so `signoff sim` voids those runs, exits 1 and marks every row of its table as not measured. The rows hold at 1 mV and dvcm ±0.1, so that table is no verdict on them. At 30 µV both polarities decided the right way at ss_cold, and at 100 µV at both corners.
+At 10 µV at both corners, and at 30 µV at ss_cold, cmp stayed high after both steps (`cmp_after_neg` near vdd in each run log), so the negative step decided the wrong way. The comparator's systematic offset is about −15 µV at tt (`model_offset_v` is −14.6 µV in the long run, and `comparator_offset --samples 0` gives −0.015 mV), and a step below it does not overcome it. The positive step decided the right way, but its time cannot be measured in the second cycle, so both measures of each such run found nothing, `signoff sim` voids those runs, exits 1 and marks every row of its table as not measured. The rows hold at 1 mV and dvcm ±0.1, so that table is no verdict on them. At 30 µV both polarities decided the right way at tt, and at 100 µV at both corners.
 
-Below 1 mV the positive decision, which works against the offset, slows by about 0.15 ns a decade at tt and 0.2 ns at ss_cold, and the negative one by 0.11 and 0.17 ns. The slowest measured decision, 2.28 ns at 30 µV and ss_cold, is far inside the 62.5 ns that the logic gives each comparison.
+From 1 mV down to 100 µV the negative decision, which works against the offset, slows by 0.15 ns at tt and 0.32 ns at ss_cold, and the positive one by 0.13 and 0.18 ns. The slowest measured decision, 2.20 ns at 100 µV and ss_cold, is far inside the 62.5 ns that the logic gives each comparison.
 
 ## Plots
 

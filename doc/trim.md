@@ -91,3 +91,52 @@ The figures below are from the schematic, with `signoff sim signoff/glosar.toml 
 | ff_hot_lowv | 0.11567 | 0.23134 | 0.46281 | 0.92574 | 1.8516 | 3.7035 | 7.4076 |
 
 The largest step is the one from 63 to 64, about 0.6% above the median at tt and 1.0% at ff_hot. The capacitance on the bridge, the reset NMOS's drain junction in part, falls as the bridge rises with the code, so the higher groups gain a little. With the mismatch off the weights are the only source of a wrong step, and the planted fault trimdac_groups_swapped (the 64- and 32-unit groups exchanged) gives nonmonotonic = 3 at every corner.
+
+## Trip point of the comparator
+
+The trim deck (`benches/trim.sp`) checks that the extracted comparator's trip point moves by the trim's own weights. Each input is driven as in the comparator testbenches, a bench source coupled onto a floating node through 1.9 pF with 70 fF to ground, and a glosar_trimdac hangs on each of the two nodes. In every transient trk is high through the operating point and falls at 4 ns, the controls rise at 8 ns and the clock first rises at 20 ns, and the decision read is the second one. One ngspice run finds the trip point by bisection at codes 0, ±64, ±63 and ±127, changing the control sources between transients without a reset. A third array, its top plate held at 0.93 V with a charge meter as in the weights deck, follows whichever side's controls are raised and gives the trim's own charge W(c) at each code.
+
+The bench's fixed 1.9 pF is not the corner's Ctot, so its moves are 0.76 to 1.25 times the trim's steps on the converter's plates, and the deck is judged in ratios. It prints each trip point and its move from code zero in mV, and ratio_err_steps, the larger over both sides of two errors in units of one step (move(64)/64): move(127)/move(64) against W(127)/W(64), and move(64) − move(63) against W(64) − W(63). The row trim_ratio holds it to one step at every corner. A trip point at the edge of its search window leaves the figure unprinted, so the row fails. The deck must keep its 50 ps time step, because a step allowed to grow to 1 ns between edges moved the trip points at 63 and 64 by 0.16 mV. It takes about 4 CPU-minutes a corner.
+
+The figures below are from the CI run that the README's results come from (`signoff run signoff/glosar.toml`, extracted comparator with schematic trim arrays). Moves are for sign 0, whose trip point falls; sign 1 gave the same within 0.03 mV.
+
+| Corner | Trip point at code 0 (mV) | move(64) (mV) | move(127) (mV) | ratio_err_steps |
+| --- | --- | --- | --- | --- |
+| tt | −0.015 | −15.89 | −31.53 | 0.018 |
+| ss_cold | −0.063 | −20.19 | −40.07 | 0.014 |
+| ff_hot | +0.073 | −12.25 | −24.28 | 0.365 |
+| ss_cold_caplow | −0.054 | −12.25 | −24.33 | 0.043 |
+| ff_hot_lowv | +0.034 | −12.25 | −24.32 | 0.182 |
+
+The deck's moves are the trim's top-plate moves scaled by the corner's Ctot over the bench node's capacitance (about 2.0 pF with the trim branch), as expected, and their ratios agree with the trim's own charge within 0.37 of a step at every corner.
+
+## Drift over temperature
+
+The trim's step does not drift, but the comparator's own offset does. `make trim-drift` runs `benches/trim_drift.sp` through `crossings/glosar_trim_drift.toml`, outside CI, for 20 mismatch samples of the extracted comparator at the tt process and 1.8 V. For each sample it searches the code at 27 C as the calibration will (the sign at code zero, then each magnitude bit from the MSB, keeping a bit while the decision keeps the sign's), then holds that code and bisects the residual offset at 27, −40 and 125 C, changing the temperature between transients with `option temp` (which gave the same offsets as separate runs with the same seed). `glosar/trim_drift.py` reads each sample's log into the table of `runs/trim_drift.txt`.
+
+The record on the design (`runs/trim_drift.txt`, extracted comparator, schematic trim arrays) gives the following. The codes are signed, + for sign 0 and − for sign 1.
+
+| Sample | Code | 27 C (mV) | −40 C (mV) | 125 C (mV) |
+| --- | --- | --- | --- | --- |
+| 1 | +17 | 0.210 | −0.044 | 0.825 |
+| 2 | −6 | −0.229 | −0.132 | −0.278 |
+| 3 | −7 | −0.210 | 0.054 | −0.454 |
+| 4 | +3 | 0.229 | 0.396 | −0.376 |
+| 5 | −8 | −0.005 | −0.444 | 0.942 |
+| 6 | +9 | 0.093 | 0.054 | 0.161 |
+| 7 | +2 | 0.083 | −0.024 | 0.513 |
+| 8 | −11 | −0.151 | 0.142 | −0.903 |
+| 9 | +0 | −0.083 | −0.171 | 0.151 |
+| 10 | −7 | −0.044 | 0.269 | −0.786 |
+| 11 | −27 | −0.239 | 0.073 | −0.854 |
+| 12 | +4 | 0.142 | 0.171 | 0.073 |
+| 13 | −6 | −0.093 | −0.278 | 0.298 |
+| 14 | −4 | −0.054 | −0.181 | 0.308 |
+| 15 | +11 | 0.181 | −0.161 | 0.903 |
+| 16 | +5 | 0.005 | −0.073 | 0.337 |
+| 17 | +14 | 0.112 | 0.054 | 0.308 |
+| 18 | −1 | −0.005 | 0.229 | −0.503 |
+| 19 | +0 | −0.034 | −0.288 | 0.337 |
+| 20 | −8 | −0.005 | 0.132 | −0.317 |
+
+The largest residuals are 0.24 mV at 27 C, 0.44 mV at −40 C and 0.94 mV at 125 C. From 27 C a sample's residual moved by at most 0.44 mV on cooling to −40 C and by 0.95 mV on heating to 125 C, about 0.01 mV a degree at worst, and 8 of the 20 samples end above 0.5 mV at 125 C. The row trim_drift_residual in that configuration only prints. The drift at the other supplies is not measured.

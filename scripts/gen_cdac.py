@@ -160,13 +160,17 @@ def netlist():
     return "\n".join(lines) + "\n"
 
 
-def main():
-    path = os.path.normpath(sys.argv[1] if len(sys.argv) > 1 else OUTPUT)
+def write_netlist(text, default_path, detail):
+    """Write a generated netlist to the path on the command line or to its place in cells/."""
+    path = os.path.normpath(sys.argv[1] if len(sys.argv) > 1 else default_path)
     print(f"generating {path}")
-    text = netlist()
     with open(path, "w") as handle:
         handle.write(text)
-    print(f"wrote {text.count(MIM)} unit capacitors ({PAD_UNITS} padding), {text.count(chr(10) + 'm')} transistors")
+    print(f"wrote {text.count(MIM)} unit capacitors ({detail}), {text.count(chr(10) + 'm')} transistors")
+
+
+def main():
+    write_netlist(netlist(), OUTPUT, f"{PAD_UNITS} padding")
 
 
 if __name__ == "__main__":

@@ -2,9 +2,8 @@
 """Offset trim array netlist generator."""
 
 import os
-import sys
 
-from gen_cdac import MIM, NFET, UNIT_SIDE, driver_width, inverter, mos
+from gen_cdac import MIM, NFET, UNIT_SIDE, driver_width, inverter, mos, write_netlist
 
 # Units of each group, from ctl6 down to ctl0
 GROUP_UNITS = (64, 32, 16, 8, 4, 2, 1)
@@ -118,12 +117,7 @@ def netlist():
 
 
 def main():
-    path = os.path.normpath(sys.argv[1] if len(sys.argv) > 1 else OUTPUT)
-    print(f"generating {path}")
-    text = netlist()
-    with open(path, "w") as handle:
-        handle.write(text)
-    print(f"wrote {text.count(MIM)} unit capacitors ({BRIDGE_UNITS} in the bridge), {text.count(chr(10) + 'm')} transistors")
+    write_netlist(netlist(), OUTPUT, f"{BRIDGE_UNITS} in the bridge")
 
 
 if __name__ == "__main__":

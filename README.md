@@ -18,13 +18,13 @@ glosar is a 10-bit, 500 kS/s differential SAR ADC on SKY130 for the telemetry ch
 
 ## Results
 
-Every figure below comes from one `.ci/run` on a fresh clone of this design (`make test`, 24 min 43 s on 8 cores), which ran `signoff run` on both configurations. The comparator is drawn, so every figure that involves it is from its extracted layout (capacitance only). The sampler, the DAC and the trim arrays are not drawn, so their figures, and the transistor converter's, are from their schematics, with the extracted comparator inside the converter. The model's figures come from the real-number model with its parameters from block runs at the same corner on those netlists. Rows on `signoff/pending` are listed as open.
+Every figure below comes from one `.ci/run` on a fresh clone of this design (`make test`, 24 min 43 s on 8 cores), which ran `signoff run` on both configurations, except the comparator's 60-sample offset, which comes from `signoff sim signoff/glosar.toml comparator_offset --corner ff_hot_lowv --at dvcm=-0.1 --samples 60` on the same extracted core, outside CI. The comparator is drawn, so every figure that involves it is from its extracted layout (capacitance only). The sampler, the DAC and the trim arrays are not drawn, so their figures, and the transistor converter's, are from their schematics, with the extracted comparator inside the converter. The model's figures come from the real-number model with its parameters from block runs at the same corner on those netlists. Rows on `signoff/pending` are listed as open.
 
 | Row | Limit | Figure | Worst corner | Source |
 | --- | --- | --- | --- | --- |
-| comp_offset_sigma | at most 5 mV | 2.91 mV (sigma of 20 samples) | ff_hot, dvcm −0.1 | extracted |
-| comp_offset_sigma_lowv (own row) | at most 5 mV | 3.07 mV (sigma of 20 samples) | ff_hot_lowv, dvcm −0.1 | extracted |
-| comp_offset_sigma_stretch | at most 3 mV (stretch) | 2.91 mV, met | ff_hot, dvcm −0.1 | extracted |
+| comp_offset_sigma | at most 5 mV | 2.91 mV (sigma of 20 samples); 4.42 mV over 60 samples at ff_hot_lowv, dvcm −0.1 | ff_hot, dvcm −0.1 | extracted |
+| comp_offset_sigma_lowv (own row) | at most 5 mV | 3.07 mV (sigma of 20 samples); 4.42 mV over 60 samples | ff_hot_lowv, dvcm −0.1 | extracted |
+| comp_offset_sigma_stretch | at most 3 mV (stretch) | not met: 4.42 mV over 60 samples at ff_hot_lowv, dvcm −0.1 (2.91 mV is CI's 20-sample figure at ff_hot, dvcm −0.1) | ff_hot_lowv, dvcm −0.1 | extracted |
 | comp_decision_time | at most 3 ns | 2.38 ns | ss_cold, dvcm −0.1 | extracted |
 | comp_decision_time_caplow (own row) | at most 3 ns | 2.66 ns | ss_cold_caplow, dvcm −0.1 | extracted |
 | comp_energy | at most 250 fJ | 244.2 fJ | tt, dvcm +0.1 | extracted |

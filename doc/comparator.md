@@ -96,7 +96,7 @@ The extracted figures are from the CI run that the README's results come from (`
 | Offset sigma, 20 samples (mV) | ss_cold_caplow | 2.87 / 2.89 / 2.89 | 2.65 / 2.67 / 2.70 | |
 | Offset sigma, 20 samples (mV) | ff_hot_lowv | 2.22 / 2.23 / 2.23 | 3.07 / 3.04 / 3.02 | 5 (own row) |
 
-The extracted and schematic offsets come from different sample draws, because extraction numbers the devices in its own order, and any change of size can reorder them. A 20-sample sigma scatters by about 16%. Over 60 samples at ff_hot_lowv, dvcm −0.1, this design reads 4.42 mV, and a near-equal one with a 10.25u Ctail 4.08 mV, so the 5 mV row keeps less margin than the 20-sample figures suggest. Every figure meets 5 mV, and in this draw the 3 mV stretch is met at tt, ss_cold, ff_hot and ss_cold_caplow. The extracted offsets at ss_cold_caplow, which no row covers, come from `signoff sim signoff/glosar.toml comparator_offset --corner ss_cold_caplow --samples 20`. The wiring costs about 78 fJ at tt (`runs/energy_split.txt`), and the schematic without it draws 174 fJ.
+The extracted and schematic offsets come from different sample draws, because extraction numbers the devices in its own order, and any change of size can reorder them. A 20-sample sigma scatters by about 16%, and CI's draw reads low: over 60 samples at ff_hot_lowv, dvcm −0.1, this design reads 4.42 mV against the 3.07 mV of its 20 (`signoff sim signoff/glosar.toml comparator_offset --corner ff_hot_lowv --at dvcm=-0.1 --samples 60`, extracted), and a near-equal one with a 10.25u Ctail 4.08 mV. The 5 mV row holds, with less margin than the 20-sample figures suggest, and the 3 mV stretch is not met. The extracted offsets at ss_cold_caplow, which no row covers, come from `signoff sim signoff/glosar.toml comparator_offset --corner ss_cold_caplow --samples 20`. The wiring costs about 78 fJ at tt (`runs/energy_split.txt`), and the schematic without it draws 174 fJ.
 
 At ff_hot the comparator draws more than 500 fJ a cycle. Most of it is subthreshold leakage of the low-threshold latch devices through the reset phase. No row bounds the energy at ff_hot.
 

@@ -47,15 +47,15 @@ While rst_n is low the sampler is held in hold so that the bootstrap capacitors 
 
 ## Results
 
-The figures below come from one `.ci/run` on a fresh clone of this design (`make test`, which ran `signoff run` on `signoff/glosar.toml` and `signoff/glosar_comparator.toml`, 24 min 43 s on 8 cores). Each gives the worst case over the corners and conditions that its row covers. "Extracted" is the comparator's drawn layout with its capacitance, "schematic" the sampler, the DAC and the trim arrays as drawn in SPICE with the extracted comparator inside, and "model" the real-number model with its parameters from block runs at the same corner. Rows of the project's own are marked. Comparator noise is a .noise estimate.
+The figures below come from one `.ci/run` on a fresh clone of this design (`make test`, which ran `signoff run` on `signoff/glosar.toml` and `signoff/glosar_comparator.toml`, 24 min 43 s on 8 cores), except the comparator's 60-sample offset, which comes from `signoff sim signoff/glosar.toml comparator_offset --corner ff_hot_lowv --at dvcm=-0.1 --samples 60` on the same extracted core, outside CI. Each gives the worst case over the corners and conditions that its row covers. "Extracted" is the comparator's drawn layout with its capacitance, "schematic" the sampler, the DAC and the trim arrays as drawn in SPICE with the extracted comparator inside, and "model" the real-number model with its parameters from block runs at the same corner. Rows of the project's own are marked. Comparator noise is a .noise estimate.
 
 ### Comparator
 
 | Row | Condition | Limit | Figure | Worst corner | Source |
 | --- | --- | --- | --- | --- | --- |
-| comp_offset_sigma | sigma of 20 mismatch samples, every corner, dvcm −0.1, 0 and +0.1 V | at most 5 mV | 2.91 mV | ff_hot, dvcm −0.1 | extracted |
-| comp_offset_sigma_lowv (own) | as above at ff_hot_lowv | at most 5 mV | 3.07 mV | ff_hot_lowv, dvcm −0.1 | extracted |
-| comp_offset_sigma_stretch | as comp_offset_sigma | at most 3 mV (stretch) | 2.91 mV, met | ff_hot, dvcm −0.1 | extracted |
+| comp_offset_sigma | sigma of 20 mismatch samples, every corner, dvcm −0.1, 0 and +0.1 V | at most 5 mV | 2.91 mV (20 samples); 4.42 mV over 60 samples at ff_hot_lowv, dvcm −0.1 | ff_hot, dvcm −0.1 | extracted |
+| comp_offset_sigma_lowv (own) | as above at ff_hot_lowv | at most 5 mV | 3.07 mV (20 samples); 4.42 mV over 60 samples | ff_hot_lowv, dvcm −0.1 | extracted |
+| comp_offset_sigma_stretch | as comp_offset_sigma | at most 3 mV (stretch) | not met: 4.42 mV over 60 samples at ff_hot_lowv, dvcm −0.1 (2.91 mV is CI's 20-sample figure at ff_hot, dvcm −0.1) | ff_hot_lowv, dvcm −0.1 | extracted |
 | comp_decision_time | ±1 mV, ss_cold | at most 3 ns | 2.38 ns | ss_cold, dvcm −0.1 | extracted |
 | comp_decision_time_caplow (own) | ±1 mV, ss_cold_caplow | at most 3 ns | 2.66 ns | ss_cold_caplow, dvcm −0.1 | extracted |
 | comp_energy | +1 mV cycle, tt | at most 250 fJ | 244.2 fJ | tt, dvcm +0.1 | extracted |

@@ -70,7 +70,7 @@ The plan of glosar was reviewed twice before design work, once more when the who
    * - 12
      - The offset row is a sigma of 20 samples, which scatters by about 16%, and extraction renumbers the devices and draws new samples. At 4.84 mV the chance of reading above 5 mV is about 38%.
      - serious
-     - The schematic was brought down towards 4 mV with a quad input pair of 4 × 3u/0.45u a side, shorter latch inputs and longer cross-coupled nfets. Three attempts are recorded in the comparator's notes, and the best design is kept where the margin stays short. The design reads 4.42 mV over 60 samples at ff_hot_lowv, dvcm −0.1, against 2.91 to 3.07 mV in CI's 20-sample draw, so the 5 mV row holds with little margin and the 3 mV stretch is not met.
+     - The schematic was brought down towards 4 mV with a quad input pair of 4 × 3u/0.45u a side, shorter latch inputs and longer cross-coupled nfets. Three attempts are recorded in the comparator's notes, and the best design is kept where the margin stays short. The extracted core reads 4.42 mV over 60 samples at ff_hot_lowv, dvcm −0.1 (Comparator, Measured figures), against 2.91 to 3.07 mV in CI's 20-sample draw: the 5 mV row holds, the 3 mV stretch is not met.
      - ``comp_offset_sigma`` on the extracted core at tt, ss_cold and ff_hot for dvcm −0.1, 0 and +0.1, and the project's row ``comp_offset_sigma_lowv`` at ff_hot_lowv, the crossing where the offset was largest.
    * - 13
      - Ctail sized at cap high is 24% smaller at cap low. At slow transistors, −40 C and 1.62 V with res and cap low the decision took 3.16 ns.
